@@ -1,0 +1,94 @@
+apsis_famir_1 sizing, two-stage ripple on the schematic
+
+.lib cornerMOSlv.lib mos_tt
+.temp 25
+.param vdd=1.2
+.param wcn=0.62u wcp=0.74u wsn=0.30u wsp=0.30u win=0.62u wip=0.90u
+.param period=1.5n slew=0.1n
+
+.subckt famir A B CI S CO VDD VSS wcn=0.62u wcp=0.74u wsn=0.30u wsp=0.30u win=0.62u wip=0.90u
+
+* carry gate
+XMN1 n2 A VSS VSS sg13_lv_nmos w={wcn} l=0.13u ng=1
+XMN2 n2 B VSS VSS sg13_lv_nmos w={wcn} l=0.13u ng=1
+XMN3 CON CI n2 VSS sg13_lv_nmos w={wcn} l=0.13u ng=1
+XMN4 n1 A VSS VSS sg13_lv_nmos w={wcn} l=0.13u ng=1
+XMN5 CON B n1 VSS sg13_lv_nmos w={wcn} l=0.13u ng=1
+XMP1 p2 A VDD VDD sg13_lv_pmos w={wcp} l=0.13u ng=1
+XMP2 p2 B VDD VDD sg13_lv_pmos w={wcp} l=0.13u ng=1
+XMP3 CON CI p2 VDD sg13_lv_pmos w={wcp} l=0.13u ng=1
+XMP4 p1 A VDD VDD sg13_lv_pmos w={wcp} l=0.13u ng=1
+XMP5 CON B p1 VDD sg13_lv_pmos w={wcp} l=0.13u ng=1
+
+* sum gate
+XMN6 m1 A VSS VSS sg13_lv_nmos w={wsn} l=0.13u ng=1
+XMN7 m1 B VSS VSS sg13_lv_nmos w={wsn} l=0.13u ng=1
+XMN8 m1 CI VSS VSS sg13_lv_nmos w={wsn} l=0.13u ng=1
+XMN9 SN CON m1 VSS sg13_lv_nmos w={wsn} l=0.13u ng=1
+XMN10 m3 A VSS VSS sg13_lv_nmos w={wsn} l=0.13u ng=1
+XMN11 m2 B m3 VSS sg13_lv_nmos w={wsn} l=0.13u ng=1
+XMN12 SN CI m2 VSS sg13_lv_nmos w={wsn} l=0.13u ng=1
+XMP6 q1 A VDD VDD sg13_lv_pmos w={wsp} l=0.13u ng=1
+XMP7 q1 B VDD VDD sg13_lv_pmos w={wsp} l=0.13u ng=1
+XMP8 q1 CI VDD VDD sg13_lv_pmos w={wsp} l=0.13u ng=1
+XMP9 SN CON q1 VDD sg13_lv_pmos w={wsp} l=0.13u ng=1
+XMP10 q3 A VDD VDD sg13_lv_pmos w={wsp} l=0.13u ng=1
+XMP11 q2 B q3 VDD sg13_lv_pmos w={wsp} l=0.13u ng=1
+XMP12 SN CI q2 VDD sg13_lv_pmos w={wsp} l=0.13u ng=1
+
+* output inverters
+XMN13 S SN VSS VSS sg13_lv_nmos w={win} l=0.13u ng=1
+XMP13 S SN VDD VDD sg13_lv_pmos w={wip} l=0.13u ng=1
+XMN14 CO CON VSS VSS sg13_lv_nmos w={win} l=0.13u ng=1
+XMP14 CO CON VDD VDD sg13_lv_pmos w={wip} l=0.13u ng=1
+.ends
+
+* cell under test on its own supply, second copy as its carry load
+Vcell vcell 0 {vdd}
+Vnext vnext 0 {vdd}
+X1 a b ci s1 co1 vcell 0 famir wcn={wcn} wcp={wcp} wsn={wsn} wsp={wsp} win={win} wip={wip}
+X2 vnext 0 co1 s2 co2 vnext 0 famir wcn={wcn} wcp={wcp} wsn={wsn} wsp={wsp} win={win} wip={wip}
+Cco1 co1 0 2f
+Cs1 s1 0 5f
+Cco2 co2 0 2f
+Cs2 s2 0 5f
+
+* pattern from A=1 B=0 CI=0: CI up, CI down, A down, A up, B up, A down, A up, B down
+Vci ci 0 pwl(0 0 {1*period} 0 {1*period+slew} {vdd} {2*period} {vdd} {2*period+slew} 0)
+Va a 0 pwl(0 {vdd} {3*period} {vdd} {3*period+slew} 0 {4*period} 0 {4*period+slew} {vdd}
++ {6*period} {vdd} {6*period+slew} 0 {7*period} 0 {7*period+slew} {vdd})
+Vb b 0 pwl(0 0 {5*period} 0 {5*period+slew} {vdd} {8*period} {vdd} {8*period+slew} 0)
+
+.meas tran ci_co_rise trig v(ci) val={vdd/2} td={1*period} rise=1 targ v(co1) val={vdd/2} td={1*period} rise=1
+.meas tran ci_co_fall trig v(ci) val={vdd/2} td={2*period} fall=1 targ v(co1) val={vdd/2} td={2*period} fall=1
+.meas tran ci_s_fall trig v(ci) val={vdd/2} td={1*period} rise=1 targ v(s1) val={vdd/2} td={1*period} fall=1
+.meas tran ci_s_rise trig v(ci) val={vdd/2} td={2*period} fall=1 targ v(s1) val={vdd/2} td={2*period} rise=1
+.meas tran a_s_fall trig v(a) val={vdd/2} td={3*period} fall=1 targ v(s1) val={vdd/2} td={3*period} fall=1
+.meas tran a_s_rise trig v(a) val={vdd/2} td={4*period} rise=1 targ v(s1) val={vdd/2} td={4*period} rise=1
+.meas tran ag_s_rise trig v(a) val={vdd/2} td={6*period} fall=1 targ v(s1) val={vdd/2} td={6*period} rise=1
+.meas tran ag_s_fall trig v(a) val={vdd/2} td={7*period} rise=1 targ v(s1) val={vdd/2} td={7*period} fall=1
+.meas tran q_carry integ i(Vcell) from={1*period} to={3*period}
+.meas tran q_all integ i(Vcell) from={1*period} to={9*period}
+.meas tran q_quiet integ i(Vcell) from={9*period} to={10*period}
+.meas tran q_a1 integ i(Va) from={4*period} to={5*period}
+.meas tran q_a2 integ i(Va) from={7*period} to={8*period}
+.meas tran q_b integ i(Vb) from={5*period} to={6*period}
+
+.meas tran t_carry param='max(ci_co_rise, ci_co_fall)'
+.meas tran t_sum param='max(max(max(ci_s_fall, ci_s_rise), max(a_s_fall, a_s_rise)), max(ag_s_rise, ag_s_fall))'
+.meas tran t_add8 param='7*t_carry + t_sum'
+
+* leakage of the quiet window is taken out, and the A and B pin charge is counted
+* on their rising edges because a driver pays it from its own supply
+.meas tran e_carry param='-(q_carry - 2*q_quiet) * vdd / 2'
+.meas tran e_edge param='-(q_all - 8*q_quiet + q_a1 + q_a2 + q_b) * vdd / 8'
+.meas tran edp param='t_add8 * e_edge'
+
+.tran 10p 15n 0 10p
+
+.control
+set num_threads=1
+set rndseed=1
+.endc
+
+.end

@@ -1,0 +1,286 @@
+# Magic procedures shared by every apsis cell script. Coordinates are given
+# in um and must lie on the 5 nm grid (magscale 1 2, one internal unit).
+
+namespace eval row {
+    variable spec {}
+    variable cell {}
+    variable width 0
+    variable pins {}
+    variable order {}
+    variable rules {}
+}
+
+proc row::grid {value} {
+    set units [expr {round($value * 200.0)}]
+    if {abs($units - $value * 200.0) > 1e-6} {
+        error "coordinate $value um is off the 5 nm grid"
+    }
+    return [expr {int($units)}]
+}
+
+proc row::rect {layer x0 y0 x1 y1} {
+    if {$x1 <= $x0 || $y1 <= $y0} {
+        error "empty $layer rectangle $x0 $y0 $x1 $y1"
+    }
+    box values [grid $x0] [grid $y0] [grid $x1] [grid $y1]
+    paint $layer
+}
+
+proc row::spec {args} {
+    variable spec
+    if {![dict exists $spec {*}$args]} {
+        error "row template has no key '$args'"
+    }
+    return [dict get $spec {*}$args]
+}
+
+proc row::rule {name} {
+    variable rules
+    if {![dict exists $rules $name]} {
+        error "kit rule deck has no value '$name'"
+    }
+    return [dict get $rules $name]
+}
+
+proc row::load_rules {path} {
+    variable rules
+    package require json
+    set handle [open $path]
+    set deck [json::json2dict [read $handle]]
+    close $handle
+    if {[dict exists $deck drc_rules]} {
+        set deck [dict get $deck drc_rules]
+    }
+    set rules $deck
+}
+
+proc row::load_spec {path} {
+    variable spec
+    set handle [open $path]
+    set spec [read $handle]
+    close $handle
+    foreach line [split $spec \n] {
+        if {[string match "#*" [string trim $line]]} {
+            set spec [string map [list $line ""] $spec]
+        }
+    }
+}
+
+# outline, rails, ties and wells
+
+proc row::begin {name sites} {
+    variable cell $name
+    variable width
+    variable pins {}
+    units internal
+    snap internal
+    load $name -silent
+    set pitch [spec site width]
+    set width [expr {$sites * $pitch}]
+    set height [spec site height]
+    property FIXED_BBOX "0 0 [grid $width] [grid $height]"
+    property LEFsite [spec site name]
+    property LEFclass CORE
+    property LEFsymmetry "X Y"
+    rails
+    ties
+    wells
+}
+
+proc row::rails {} {
+    variable width
+    foreach {net key use} {VSS vss_rail ground VDD vdd_rail power} {
+        set y0 [spec $key y0]
+        set y1 [spec $key y1]
+        rect metal1 0 $y0 $width $y1
+        pin $net 0 $y0 $width $y1 inout $use
+    }
+}
+
+proc row::ties {} {
+    variable width
+    set size [spec sub_tie cont_size]
+    set pitch [spec sub_tie cont_pitch]
+    set first [spec sub_tie cont_x0]
+    foreach {key diff contact} {sub_tie psd psc well_tie nsd nsc} {
+        rect $diff 0 [spec $key activ_y0] $width [spec $key activ_y1]
+        set yc [spec $key cont_y]
+        for {set x $first} {$x + $size <= $width} {set x [expr {$x + $pitch}]} {
+            rect $contact $x [expr {$yc - $size / 2.0}] [expr {$x + $size}] [expr {$yc + $size / 2.0}]
+        }
+    }
+}
+
+# Magic grows pSD from the drawn diffusion and stops short of the cell side,
+# which breaks pSD.b at every join. The template's pSD is therefore written as
+# mask hints, in internal units and as separate arguments.
+proc row::wells {} {
+    variable width
+    set over [spec nwell overhang]
+    rect nwell [expr {-$over}] [spec nwell y0] [expr {$width + $over}] [spec nwell y1]
+    set hints {}
+    foreach key {psd sub_tie} {
+        if {$key eq "psd"} {
+            set y0 [spec psd y0]
+            set y1 [spec psd y1]
+            set over [spec psd overhang]
+        } else {
+            set y0 [spec sub_tie psd_y0]
+            set y1 [spec sub_tie psd_y1]
+            set over [spec sub_tie psd_overhang]
+        }
+        lappend hints [grid [expr {-$over}]] [grid $y0] [grid [expr {$width + $over}]] [grid $y1]
+    }
+    property MASKHINTS_PSD {*}$hints
+}
+
+# devices
+
+# NMOS rows hang from n_top, PMOS rows stand on p_bottom
+proc row::rows {n_top p_bottom} {
+    variable rows [list $n_top $p_bottom]
+}
+
+proc row::n_span {width} {
+    variable rows
+    set top [lindex $rows 0]
+    return [list [expr {$top - $width}] $top]
+}
+
+proc row::p_span {width} {
+    variable rows
+    set bottom [lindex $rows 1]
+    return [list $bottom [expr {$bottom + $width}]]
+}
+
+proc row::diffusion {kind x0 x1 y0 y1} {
+    rect [dict get {n ndiff p pdiff} $kind] $x0 $y0 $x1 $y1
+}
+
+proc row::gate {x y0 y1} {
+    set half [expr {[rule Gat_a] / 2.0}]
+    rect poly [expr {$x - $half}] $y0 [expr {$x + $half}] $y1
+}
+
+# contact on a gate: the poly pad is centred on (x, y), the metal takes its
+# end caps along the given direction
+proc row::gate_contact {x y {caps horizontal}} {
+    set size [rule Cnt_a]
+    set pad [expr {$size / 2.0 + [rule Cnt_d]}]
+    rect poly [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
+    set half [expr {$size / 2.0}]
+    rect pc [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    set cap [rule M1_c1]
+    if {$caps eq "horizontal"} {
+        rect metal1 [expr {$x - $half - $cap}] [expr {$y - $half}] [expr {$x + $half + $cap}] [expr {$y + $half}]
+    } else {
+        rect metal1 [expr {$x - $half}] [expr {$y - $half - $cap}] [expr {$x + $half}] [expr {$y + $half + $cap}]
+    }
+}
+
+# contacts in a column of diffusion between y0 and y1 (the diffusion edges),
+# as many as fit, with a Metal1 strap over them from ys0 to ys1
+proc row::diff_contacts {kind x y0 y1 {ys0 {}} {ys1 {}}} {
+    set size [rule Cnt_a]
+    set space [rule Cnt_b]
+    set enclosure [rule Cnt_c]
+    set bottom [expr {$y0 + $enclosure}]
+    set top [expr {$y1 - $enclosure}]
+    set count [expr {int(floor(($top - $bottom + $space) / ($size + $space) + 1e-9))}]
+    if {$count < 1} {
+        error "diffusion at x $x from $y0 to $y1 takes no contact"
+    }
+    set used [expr {$count * $size + ($count - 1) * $space}]
+    set start [expr {$bottom + round(($top - $bottom - $used) / 2.0 * 200.0) / 200.0}]
+    set half [expr {$size / 2.0}]
+    set contact [dict get {n ndc p pdc} $kind]
+    for {set i 0} {$i < $count} {incr i} {
+        set cy [expr {$start + $i * ($size + $space)}]
+        rect $contact [expr {$x - $half}] $cy [expr {$x + $half}] [expr {$cy + $size}]
+    }
+    set last [expr {$start + $used}]
+    if {$ys0 eq ""} {set ys0 $start}
+    if {$ys1 eq ""} {set ys1 $last}
+    set ys0 [expr {min($ys0, $start)}]
+    set ys1 [expr {max($ys1, $last)}]
+    set strap [expr {$half + [rule M1_c1]}]
+    if {2 * $strap * ($ys1 - $ys0) < [rule M1_d]} {
+        set ys1 [expr {max($ys1, $y1 - $enclosure)}]
+    }
+    if {2 * $strap * ($ys1 - $ys0) < [rule M1_d]} {
+        set ys0 [expr {min($ys0, $y0 + $enclosure)}]
+    }
+    rect metal1 [expr {$x - $strap}] $ys0 [expr {$x + $strap}] $ys1
+    return [list $start $last]
+}
+
+# wiring
+
+proc row::metal1 {x0 y0 x1 y1} {
+    rect metal1 $x0 $y0 $x1 $y1
+}
+
+proc row::track {y x0 x1 {width 0.21}} {
+    set half [expr {$width / 2.0}]
+    rect metal1 $x0 [expr {$y - $half}] $x1 [expr {$y + $half}]
+}
+
+proc row::metal2 {x0 y0 x1 y1} {
+    rect metal2 $x0 $y0 $x1 $y1
+}
+
+# Via1 with the kit's landings: 0.29 along the given direction, 0.21 across
+# on Metal1, 0.20 across on Metal2
+proc row::via {x y {long horizontal}} {
+    # Magic cuts one Via1 from a drawn via1 of the cut size plus its 5 nm border
+    set half [expr {[rule V1_a] / 2.0 + 0.005}]
+    rect via1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    set along 0.145
+    if {$long eq "horizontal"} {
+        rect metal1 [expr {$x - $along}] [expr {$y - 0.105}] [expr {$x + $along}] [expr {$y + 0.105}]
+        rect metal2 [expr {$x - $along}] [expr {$y - 0.1}] [expr {$x + $along}] [expr {$y + 0.1}]
+    } else {
+        rect metal1 [expr {$x - 0.105}] [expr {$y - $along}] [expr {$x + 0.105}] [expr {$y + $along}]
+        rect metal2 [expr {$x - 0.1}] [expr {$y - $along}] [expr {$x + 0.1}] [expr {$y + $along}]
+    }
+}
+
+# Metal2 jumper between two vias, vertical or horizontal
+proc row::jumper {x0 y0 x1 y1} {
+    if {$x0 == $x1} {
+        via $x0 $y0 vertical
+        via $x1 $y1 vertical
+        rect metal2 [expr {$x0 - 0.1}] [expr {min($y0, $y1) - 0.145}] [expr {$x0 + 0.1}] [expr {max($y0, $y1) + 0.145}]
+    } elseif {$y0 == $y1} {
+        via $x0 $y0 horizontal
+        via $x1 $y1 horizontal
+        rect metal2 [expr {min($x0, $x1) - 0.145}] [expr {$y0 - 0.1}] [expr {max($x0, $x1) + 0.145}] [expr {$y0 + 0.1}]
+    } else {
+        error "jumper from $x0 $y0 to $x1 $y1 is neither vertical nor horizontal"
+    }
+}
+
+# pins
+
+proc row::pin {name x0 y0 x1 y1 {direction input} {use signal}} {
+    variable pins
+    variable order
+    set index [lsearch -exact $order $name]
+    if {$index < 0} {
+        error "pin $name is not a port of the schematic ($order)"
+    }
+    if {$name in $pins} {
+        error "pin $name is labelled twice"
+    }
+    box values [grid $x0] [grid $y0] [grid $x1] [grid $y1]
+    label $name c metal1
+    port make [expr {$index + 1}]
+    port class [dict get {input input output output inout bidirectional} $direction]
+    port use $use
+    lappend pins $name
+}
+
+proc row::labelled {} {
+    variable pins
+    return $pins
+}
