@@ -1,24 +1,24 @@
 # mirror adder, Digital Integrated Circuits, Section 7.3.2 (Fig. 7.7), with
-# output inverters of two fingers each
+# its output inverters
 #
 # floorplan, left to right (NMOS row; the PMOS row mirrors it on VDD):
-#   VSS |CON| CO |CON| VSS   break
+#   CO |CON| VSS   break
 #   n2 |A| VSS |B| n2 |CI| CON |B| n1 |A| VSS          carry gate
 #      |A| m1 |B| VSS |CI| m1 |CON| SN |CI| m2 |A| m3 |B| VSS   sum gate
-#      |SN| S |SN| VSS
+#      |SN| S
 # tracks between the rows: T1 carries CON (left) and SN (right), T2 A,
 # T3 B, T4 CI. CON and SN cross to the PMOS row on Metal2, as do the
 # n2, m1 pairs that a VSS or VDD node splits.
 
-row::begin apsis_famir_1 20
+row::begin apsis_famir_1 18
 
 # device widths (um), from the schematic
-set carry_n 0.52
+set carry_n 0.42
 set carry_p 0.69
 set sum_n 0.30
-set sum_p 0.40
-set inverter_n 0.52
-set inverter_p 0.69
+set sum_p 0.30
+set inverter_n 0.42
+set inverter_p 0.62
 
 # rows and tracks
 set n_top 1.00
@@ -32,14 +32,12 @@ set n_via 0.70
 set p_via 2.95
 
 # columns
-set left 0.265
-set co_strip_end [expr {$left + 1.37}]
-set main_start [expr {$co_strip_end + 0.21}]
-set g14a [expr {$left + 0.405}]
-set g14b [expr {$g14a + 0.56}]
-set co_node [expr {$g14a + 0.28}]
-set vss_a [expr {$left + 0.15}]
-set vss_b [expr {$g14b + 0.255}]
+set left 0.295
+set g14 [expr {$left + 0.455}]
+set co_node [expr {$g14 - 0.305}]
+set vss_co [expr {$g14 + 0.255}]
+set co_strip_end [expr {$g14 + 0.405}]
+set main_start [expr {$co_strip_end + [row::rule Act_b]}]
 set c(1) [expr {$main_start + 0.405}]
 for {set i 2} {$i <= 12} {incr i} {
     set c($i) [expr {$c(1) + ($i - 1) * 0.51}]
@@ -48,11 +46,9 @@ for {set i 1} {$i <= 12} {incr i} {
     set node($i) [expr {$c($i) + 0.255}]
 }
 set node(0) [expr {$main_start + 0.15}]
-set g13a [expr {$c(12) + 0.51}]
-set s_node [expr {$g13a + 0.28}]
-set g13b [expr {$g13a + 0.56}]
-set node(14) [expr {$g13b + 0.255}]
-set main_end [expr {$g13b + 0.405}]
+set g13 [expr {$c(12) + 0.51}]
+set s_node [expr {$g13 + 0.305}]
+set main_end [expr {$g13 + 0.455}]
 
 # diffusion
 lassign [row::n_span $inverter_n] y0 y1
@@ -61,7 +57,7 @@ lassign [row::p_span $inverter_p] y0 y1
 row::diffusion p $left $co_strip_end $y0 $y1
 # width steps keep Act.c on the wider side
 set carry_step [expr {$c(5) + 0.065 + [row::rule Act_c]}]
-set inverter_step [expr {$g13a - 0.065 - [row::rule Act_c]}]
+set inverter_step [expr {$g13 - 0.065 - [row::rule Act_c]}]
 foreach {x0 x1 wn wp} [list \
         $main_start $carry_step $carry_n $carry_p \
         $carry_step $inverter_step $sum_n $sum_p \
@@ -74,8 +70,7 @@ foreach {x0 x1 wn wp} [list \
 
 # gates
 set overhang 0.18
-foreach {x wn wp} [list $g14a $inverter_n $inverter_p $g14b $inverter_n $inverter_p \
-        $g13a $inverter_n $inverter_p $g13b $inverter_n $inverter_p] {
+foreach {x wn wp} [list $g14 $inverter_n $inverter_p $g13 $inverter_n $inverter_p] {
     row::gate $x [expr {$n_top - $wn - $overhang}] [expr {$p_bottom + $wp + $overhang}]
 }
 for {set i 1} {$i <= 12} {incr i} {
@@ -94,10 +89,8 @@ foreach {i track} {1 2 2 3 3 4 4 3 5 2 6 2 7 3 8 4 10 4 11 2 12 3} {
     row::gate_contact $c($i) [set t$track]
 }
 row::gate_contact [expr {$c(9) - 0.115}] $t1
-row::gate_contact [expr {$g13a - 0.115}] $t1
-row::gate_contact [expr {$g14b + 0.115}] $t1
-row::rect poly [expr {$g13a - 0.065}] [expr {$t1 - 0.065}] [expr {$g13b + 0.065}] [expr {$t1 + 0.065}]
-row::rect poly [expr {$g14a - 0.065}] [expr {$t1 - 0.065}] [expr {$g14b + 0.065}] [expr {$t1 + 0.065}]
+row::gate_contact [expr {$g13 - 0.115}] $t1
+row::gate_contact [expr {$g14 + 0.115}] $t1
 
 # input tracks
 row::track $t2 [expr {$c(1) - 0.13}] [expr {$c(11) + 0.13}]
@@ -110,9 +103,9 @@ row::pin CI [expr {$c(3) - 0.13}] [expr {$t4 - 0.105}] [expr {$c(10) + 0.13}] [e
 # supply nodes
 set vss_rail_top [row::spec vss_rail y1]
 set vdd_rail_bottom [row::spec vdd_rail y0]
-foreach {x wn wp} [list $vss_a $inverter_n $inverter_p $vss_b $inverter_n $inverter_p \
+foreach {x wn wp} [list $vss_co $inverter_n $inverter_p \
         $node(1) $carry_n $carry_p $node(5) $sum_n $sum_p $node(7) $sum_n $sum_p \
-        $node(12) $sum_n $sum_p $node(14) $inverter_n $inverter_p] {
+        $node(12) $sum_n $sum_p] {
     row::diff_contacts n $x {*}[row::n_span $wn] 0 {}
     row::diff_contacts p $x {*}[row::p_span $wp] {} 3.78
 }
@@ -133,7 +126,7 @@ row::diff_contacts p $node(3) {*}[row::p_span $carry_p] {} [expr {$p_via + 0.145
 row::via $node(3) $t1 horizontal
 row::via $node(3) $p_via vertical
 row::metal2 [expr {$node(3) - 0.1}] [expr {$t1 - 0.145}] [expr {$node(3) + 0.1}] [expr {$p_via + 0.145}]
-row::track $t1 [expr {$g14b + 0.115}] [expr {$c(9) - 0.115}] 0.16
+row::track $t1 [expr {$g14 + 0.115}] [expr {$c(9) - 0.115}] 0.16
 
 # SN: the same, narrowed and moved clear of the CON gate contact
 set sn_via [expr {$node(9) + 0.10}]
@@ -143,7 +136,7 @@ row::diff_contacts p $node(9) {*}[row::p_span $sum_p] {} [expr {$p_via + 0.145}]
 row::via $sn_via $t1 horizontal
 row::via $sn_via $p_via vertical
 row::metal2 [expr {$sn_via - 0.1}] [expr {$t1 - 0.145}] [expr {$sn_via + 0.1}] [expr {$p_via + 0.145}]
-row::track $t1 [expr {$node(9) - 0.03}] [expr {$g13a - 0.115}] 0.16
+row::track $t1 [expr {$node(9) - 0.03}] [expr {$g13 - 0.115}] 0.16
 
 # outputs, narrowed between the rows away from the inverter's gate contact
 foreach {name x shift} [list CO $co_node -0.025 S $s_node 0.025] {

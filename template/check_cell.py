@@ -164,7 +164,7 @@ class Cell:
             self.reasons.append("no prBoundary")
             return
         if not boundary.merged().is_box() or outline.left != 0 or outline.bottom != 0 or outline.top != height:
-            self.reasons.append(f"prBoundary {outline} is not the outline 0 0 W {self.um(height)}")
+            self.reasons.append(f"prBoundary {outline.to_dtype(self.layout.dbu)} is not the outline 0 0 W {self.um(height)}")
         width = outline.right
         if width <= 0 or width % site_width:
             self.reasons.append(f"width {self.um(width)} is not a whole number of {self.um(site_width)} sites")

@@ -25,6 +25,10 @@ def um(value, dbu):
     return format(value * dbu, ".6g")
 
 
+def shown(values, dbu):
+    return " ".join(um(item, dbu) if isinstance(item, int) else item for item in values)
+
+
 def read_layers(lyp_path):
     sources = {}
     for properties in ElementTree.parse(lyp_path).getroot().iter("properties"):
@@ -98,27 +102,28 @@ def full_width_bands(region, x0, x1, y0, y1):
     return bands
 
 
-def band_at(region, x0, x1, y, margin, what):
+def band_at(region, x0, x1, y, margin, what, dbu):
     bands = full_width_bands(region, x0, x1, y - margin, y + margin)
     found = [band for band in bands if band[0] <= y <= band[1]]
     if not found:
-        raise KitError(f"no {what} across the cell at y = {y}")
+        raise KitError(f"no {what} across the cell at y = {um(y, dbu)}")
     bottom, top = found[0]
     if bottom == y - margin or top == y + margin:
         raise KitError(f"{what} reaches the search limit")
     return bottom, top
 
 
-def overhang(region, width, bottom, top, what):
+def overhang(region, width, bottom, top, what, dbu):
     extent = (region & db.Region(db.Box(-width, bottom, 2 * width, top))).bbox()
     if not (db.Region(db.Box(extent.left, bottom, extent.right, top)) - region).is_empty():
-        raise KitError(f"{what} is not one band from x = {extent.left} to {extent.right}")
+        raise KitError(f"{what} is not one band from x = {um(extent.left, dbu)} to {um(extent.right, dbu)}")
     if -extent.left != extent.right - width:
-        raise KitError(f"{what} overhangs {-extent.left} on the left and {extent.right - width} on the right")
+        raise KitError(f"{what} overhangs {um(-extent.left, dbu)} on the left "
+                       f"and {um(extent.right - width, dbu)} on the right")
     return -extent.left
 
 
-def contact_row(contacts, width, bottom, top, what):
+def contact_row(contacts, width, bottom, top, what, dbu):
     row = contacts & db.Region(db.Box(0, bottom, width, top))
     boxes = sorted((polygon.bbox() for polygon in row.each_merged()), key=lambda box: box.left)
     if not boxes:
@@ -127,14 +132,14 @@ def contact_row(contacts, width, bottom, top, what):
     centre = boxes[0].center().y
     for box in boxes:
         if not box.width() == box.height() == size or box.center().y != centre:
-            raise KitError(f"{what} contact {box} differs from {boxes[0]}")
+            raise KitError(f"{what} contact {box.to_dtype(dbu)} differs from {boxes[0].to_dtype(dbu)}")
     if len(boxes) < 2:
         raise KitError(f"{what} has one contact, no pitch")
     pitch = boxes[1].left - boxes[0].left
     left = boxes[0].left
     for index, box in enumerate(boxes):
         if box.left != left + index * pitch:
-            raise KitError(f"{what} contact {box} is off the {pitch} pitch")
+            raise KitError(f"{what} contact {box.to_dtype(dbu)} is off the {um(pitch, dbu)} pitch")
     if boxes[-1].left + pitch + size <= width:
         raise KitError(f"{what} stops short of the cell side")
     return size, pitch, left, centre
@@ -165,7 +170,8 @@ def read_cell(layout, layers, macro, site_width, site_height):
     features = {}
     boundary = region("prBoundary")
     if boundary.merged().count() != 1 or boundary.bbox() != db.Box(0, 0, width, height) or not boundary.is_box():
-        raise KitError(f"{name} boundary: {boundary.bbox()} is not the outline 0 0 {width} {height}")
+        raise KitError(f"{name} boundary: {boundary.bbox().to_dtype(dbu)} is not the outline "
+                       f"0 0 {um(width, dbu)} {um(height, dbu)}")
 
     # rails
     metal1 = region("Metal1")
@@ -174,7 +180,7 @@ def read_cell(layout, layers, macro, site_width, site_height):
         if len(rects) != 1:
             raise KitError(f"{name} {pin} rail: {len(rects)} full-width LEF rects")
         lef_layer, _, lef_bottom, _, lef_top = rects[0]
-        bottom, top = band_at(metal1, 0, width, y, height // 2, f"{name} {pin} rail")
+        bottom, top = band_at(metal1, 0, width, y, height // 2, f"{name} {pin} rail", dbu)
         if lef_layer != "Metal1" or (bottom, top) != (to_dbu(lef_bottom), to_dbu(lef_top)):
             raise KitError(f"{name} {pin} rail: LEF {lef_layer} {lef_bottom}..{lef_top}, GDS Metal1 {um(bottom, dbu)}..{um(top, dbu)}")
         features[f"{pin.lower()}_rail"] = ("Metal1", bottom, top)
@@ -184,20 +190,20 @@ def read_cell(layout, layers, macro, site_width, site_height):
     contacts = region("Cont")
     psd = region("pSD")
     for tie, y in (("sub_tie", 0), ("well_tie", height)):
-        bottom, top = band_at(activ, 0, width, y, height // 4, f"{name} {tie} Activ")
-        features[tie] = (bottom, top) + contact_row(contacts, width, bottom, top, f"{name} {tie} Cont")
-    psd_bottom, psd_top = band_at(psd, 0, width, 0, height // 4, f"{name} sub_tie pSD")
-    features["sub_tie_psd"] = (psd_bottom, psd_top, overhang(psd, width, psd_bottom, psd_top, f"{name} sub_tie pSD"))
+        bottom, top = band_at(activ, 0, width, y, height // 4, f"{name} {tie} Activ", dbu)
+        features[tie] = (bottom, top) + contact_row(contacts, width, bottom, top, f"{name} {tie} Cont", dbu)
+    psd_bottom, psd_top = band_at(psd, 0, width, 0, height // 4, f"{name} sub_tie pSD", dbu)
+    features["sub_tie_psd"] = (psd_bottom, psd_top, overhang(psd, width, psd_bottom, psd_top, f"{name} sub_tie pSD", dbu))
 
     # wells and implants
     nwell = region("NWell")
-    nwell_bottom, nwell_top = band_at(nwell, 0, width, height, height, f"{name} NWell")
-    features["nwell"] = (nwell_bottom, nwell_top, overhang(nwell, width, nwell_bottom, nwell_top, f"{name} NWell"))
+    nwell_bottom, nwell_top = band_at(nwell, 0, width, height, height, f"{name} NWell", dbu)
+    features["nwell"] = (nwell_bottom, nwell_top, overhang(nwell, width, nwell_bottom, nwell_top, f"{name} NWell", dbu))
     psd_bands = [band for band in full_width_bands(psd, 0, width, 0, height) if band[0] > psd_top]
     if len(psd_bands) != 1:
         raise KitError(f"{name} pSD: {len(psd_bands)} bands over the PMOS area")
     pmos_bottom, pmos_top = psd_bands[0]
-    features["psd"] = (pmos_bottom, pmos_top, overhang(psd, width, pmos_bottom, pmos_top, f"{name} pSD"))
+    features["psd"] = (pmos_bottom, pmos_top, overhang(psd, width, pmos_bottom, pmos_top, f"{name} pSD", dbu))
     return features
 
 
@@ -270,7 +276,8 @@ def main():
             continue
         for feature, value in features.items():
             if value != reference[feature]:
-                raise KitError(f"{name} {feature}: {value} differs from {SAMPLE_CELLS[0]} {reference[feature]} (dbu)")
+                raise KitError(f"{name} {feature}: {shown(value, layout.dbu)} differs from "
+                               f"{SAMPLE_CELLS[0]} {shown(reference[feature], layout.dbu)}")
 
     write_spec(arguments.output, layout.dbu, "CoreSite", site_width, site_height, layers, reference)
 
@@ -278,6 +285,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except KitError as error:
+    except (KitError, RuntimeError, ElementTree.ParseError) as error:
         print(f"read_kit: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,0 +1,47 @@
+# apsis-carry
+
+apsis-carry is a cell library for IHP SG13G2 that sets rival full-adder and carry-chain cells side by side, after extraction, on delay and supply noise. Every cell is drawn by a Magic Tcl script on the kit's own Magic technology, abuts sg13g2_stdcell in its 3.78 um row, and is judged by the sign-off command `signoff`. The design is described in the project's architecture document, and the review of it in doc/design_review.rst.
+
+## Commands
+
+| command | does |
+|---|---|
+| `make` | builds every cell from source (Magic layout, GDS, LEF), extracts it and runs `signoff run signoff/apsis_carry.toml` |
+| `make test` | builds the cells and runs the project's tests (tests/*.test in tclsh) |
+
+`make template` regenerates template/sg13g2_row.tcl from the kit, and `make views` copies the rebuilt LEF into lef/. CI runs `.ci/run`, which checks the tools, runs `make test` and then `make`, prints the time of each stage and then signoff/pending.
+
+Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending with its reason. The library is not released while that list holds a row.
+
+## Tools
+
+The flow needs `signoff` (the sign-off command installed on this machine, which judges DRC, abutment, LVS, extraction, LEF, originality, logic, Liberty, arcs, the specification's rows, rebuilt views and faults) and the tools below, at the versions found on this machine. The kit is ihp-sg13g2 under $PDK_ROOT (default /opt/pdk).
+
+| tool | version |
+|---|---|
+| signoff | 1.6c |
+| Magic | 8.3.629 |
+| Netgen | 1.5.321 |
+| ngspice | 45 |
+| KLayout | 0.30.8 (and its Python module in $PYTHON_EXE, Python 3.11.7) |
+| OpenROAD | 26Q2 |
+| OpenSTA | 3.1.0 |
+| Yosys | 0.69 |
+| Icarus Verilog | 13.0 |
+| tclsh | 8.6.16 with tcllib's json |
+| GNU Make | 4.4.1 |
+
+## Layout
+
+| folder | holds |
+|---|---|
+| template/ | read_kit.py, which reads the kit's row into sg13g2_row.tcl, and check_cell.py, which holds a built GDS to it |
+| layout/ | row.tcl (Magic procedures), build.tcl (writes build/mag, build/gds and build/lef) and one script per cell |
+| cdl/ | hand-written schematics |
+| lef/ | committed LEF, written by Magic's `lef write` |
+| verilog/ | function models |
+| bench/ | ngspice benches, such as the sizing sweep of the mirror adder |
+| signoff/ | the sign-off configuration, the specification's locked limits and the pending list |
+| tests/ | tcltest suites, with the project's own inputs in tests/cases and files taken from elsewhere in tests/fixtures |
+
+GDS, .mag files, extraction output and waveforms are build products under build/ and are never committed.
