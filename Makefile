@@ -41,6 +41,7 @@ views: cells
 
 test: cells
 	tclsh tests/template.test
+	tclsh tests/layout.test
 
 signoff: cells
 	signoff run $(CONFIG)

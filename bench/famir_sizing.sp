@@ -3,10 +3,10 @@ apsis_famir_1 sizing, two-stage ripple on the schematic
 .lib cornerMOSlv.lib mos_tt
 .temp 25
 .param vdd=1.2
-.param wcn=0.62u wcp=0.74u wsn=0.30u wsp=0.30u win=0.62u wip=0.90u
+.param wcn=0.42u wcp=0.69u wsn=0.30u wsp=0.30u win=0.42u wip=0.62u
 .param period=1.5n slew=0.1n
 
-.subckt famir A B CI S CO VDD VSS wcn=0.62u wcp=0.74u wsn=0.30u wsp=0.30u win=0.62u wip=0.90u
+.subckt famir A B CI S CO VDD VSS wcn=0.42u wcp=0.69u wsn=0.30u wsp=0.30u win=0.42u wip=0.62u
 
 * carry gate
 XMN1 n2 A VSS VSS sg13_lv_nmos w={wcn} l=0.13u ng=1
@@ -25,15 +25,15 @@ XMN6 m1 A VSS VSS sg13_lv_nmos w={wsn} l=0.13u ng=1
 XMN7 m1 B VSS VSS sg13_lv_nmos w={wsn} l=0.13u ng=1
 XMN8 m1 CI VSS VSS sg13_lv_nmos w={wsn} l=0.13u ng=1
 XMN9 SN CON m1 VSS sg13_lv_nmos w={wsn} l=0.13u ng=1
-XMN10 m3 A VSS VSS sg13_lv_nmos w={wsn} l=0.13u ng=1
-XMN11 m2 B m3 VSS sg13_lv_nmos w={wsn} l=0.13u ng=1
+XMN10 m3 B VSS VSS sg13_lv_nmos w={wsn} l=0.13u ng=1
+XMN11 m2 A m3 VSS sg13_lv_nmos w={wsn} l=0.13u ng=1
 XMN12 SN CI m2 VSS sg13_lv_nmos w={wsn} l=0.13u ng=1
 XMP6 q1 A VDD VDD sg13_lv_pmos w={wsp} l=0.13u ng=1
 XMP7 q1 B VDD VDD sg13_lv_pmos w={wsp} l=0.13u ng=1
 XMP8 q1 CI VDD VDD sg13_lv_pmos w={wsp} l=0.13u ng=1
 XMP9 SN CON q1 VDD sg13_lv_pmos w={wsp} l=0.13u ng=1
-XMP10 q3 A VDD VDD sg13_lv_pmos w={wsp} l=0.13u ng=1
-XMP11 q2 B q3 VDD sg13_lv_pmos w={wsp} l=0.13u ng=1
+XMP10 q3 B VDD VDD sg13_lv_pmos w={wsp} l=0.13u ng=1
+XMP11 q2 A q3 VDD sg13_lv_pmos w={wsp} l=0.13u ng=1
 XMP12 SN CI q2 VDD sg13_lv_pmos w={wsp} l=0.13u ng=1
 
 * output inverters

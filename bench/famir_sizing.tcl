@@ -21,14 +21,16 @@ set corners {
 
 # drawn row limits in um, min and max per device group
 set limits {
-    wcn {0.15 0.62} wcp {0.15 0.74}
+    wcn {0.15 0.62} wcp {0.15 0.69}
     wsn {0.30 0.62} wsp {0.30 0.74}
     win {0.15 0.90} wip {0.15 1.20}
 }
 
 set carry_n {0.30 0.42 0.52 0.62}
-set carry_p {0.42 0.58 0.74}
+set carry_p {0.42 0.58 0.69}
 set sum_sizes {{0.30 0.30} {0.30 0.52} {0.42 0.74}}
+# the smallest inverter pair, 0.42/0.62 um, keeps a drive-1 output above half the
+# drive of sg13g2_inv_1 (0.74/1.12 um); the 5 fF load of this bench alone would not ask for it
 set inverter_sizes {{0.42 0.62} {0.62 0.90} {0.90 1.20}}
 
 proc check_widths {point} {
@@ -116,7 +118,8 @@ foreach wcn $carry_n {
     }
 }
 
-# best products at tt, then the same points at ss
+# the six best products at tt are rerun at ss, and the best of them at ss is taken
+# because the block is timed at the slow corner
 set ranked [lsort -real -index 0 $rows]
 puts "\nlowest add8 x e_edge at tt"
 puts $heading
@@ -124,11 +127,14 @@ foreach entry [lrange $ranked 0 5] { puts [row [lindex $entry 1] [lindex $entry 
 
 puts "\nthe same points at ss, 1.08 V, 125 C"
 puts $heading
+set slow {}
 foreach entry [lrange $ranked 0 5] {
     set point [lindex $entry 1]
-    puts [row $point [simulate ss $point]]
+    set result [simulate ss $point]
+    lappend slow [list [dict get $result edp] $point]
+    puts [row $point $result]
 }
 
-set chosen [lindex $ranked 0 1]
+set chosen [lindex [lsort -real -index 0 $slow] 0 1]
 puts "\nchosen: [join [lmap {name width} $chosen {format "%s=%.2fu" $name $width}] " "]"
-puts "[expr {[llength $rows] + 6}] transients in [format %.1f [expr {([clock milliseconds] - $start) / 1000.0}]] s"
+puts "[expr {[llength $rows] + [llength $slow]}] transients in [format %.1f [expr {([clock milliseconds] - $start) / 1000.0}]] s"

@@ -1,0 +1,77 @@
+package require Tcl 8.6
+package require tcltest 2.5
+namespace import ::tcltest::test
+
+# layout/build.tcl on cell scripts that must fail: each runs in a scratch copy
+# of the layout sources, with an earlier output in place that must go
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases layout]
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] layout.test.[pid]]
+
+proc magicrc {} {
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    set path [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+    if {![file exists $path]} {
+        error "$path not found"
+    }
+    return $path
+}
+
+# build one case cell in a fresh scratch tree; returns exit code, output and
+# the views left in build/
+proc build_case {cell} {
+    set tree [file join $::scratch $cell]
+    file delete -force $tree
+    foreach folder {layout cdl template build/gds build/mag build/lef} {
+        file mkdir [file join $tree $folder]
+    }
+    foreach path {layout/row.tcl layout/build.tcl template/sg13g2_row.tcl} {
+        file copy [file join $::root $path] [file join $tree $path]
+    }
+    file copy [file join $::cases $cell.tcl] [file join $tree layout $cell.tcl]
+    file copy [file join $::cases $cell.cdl] [file join $tree cdl $cell.cdl]
+    foreach {folder suffix} {gds gds mag mag lef lef} {
+        set stale [open [file join $tree build $folder $cell.$suffix] w]
+        puts $stale "output of an earlier build"
+        close $stale
+    }
+    set rc [magicrc]
+    set here [pwd]
+    cd $tree
+    set code [catch {exec env CELL=$cell magic -dnull -noconsole -rcfile $rc layout/build.tcl </dev/null 2>@1} output options]
+    cd $here
+    if {$code} {
+        set status [dict get $options -errorcode]
+        if {[lindex $status 0] ne "CHILDSTATUS"} {
+            error "magic did not run: $output"
+        }
+        set code [lindex $status 2]
+    }
+    set left {}
+    foreach {folder suffix} {gds gds mag mag lef lef} {
+        if {[file exists [file join $tree build $folder $cell.$suffix]]} {
+            lappend left $folder
+        }
+    }
+    return [list $code $output $left]
+}
+
+test layout-case-noproc {a cell script calling a missing procedure fails, naming the cell} -body {
+    lassign [build_case apsis_case_noproc] code output left
+    list [expr {$code != 0}] \
+        [regexp {layout apsis_case_noproc: invalid command name "row::no_such_procedure"} $output] $left
+} -result {1 1 {}}
+
+test layout-case-nopin {a cell script leaving a port unlabelled fails, naming the cell and pin} -body {
+    lassign [build_case apsis_case_nopin] code output left
+    list [expr {$code != 0}] [regexp -line {layout apsis_case_nopin: pins not labelled: Y$} $output] $left
+} -result {1 1 {}}
+
+file delete -force $scratch
+set passed $::tcltest::numTests(Passed)
+set failed $::tcltest::numTests(Failed)
+puts "layout.test: $passed passed, $failed failed"
+exit [expr {$failed > 0}]

@@ -40,8 +40,9 @@ The flow needs `signoff` (the sign-off command installed on this machine, which 
 | cdl/ | hand-written schematics |
 | lef/ | committed LEF, written by Magic's `lef write` |
 | verilog/ | function models |
-| bench/ | ngspice benches, such as the sizing sweep of the mirror adder |
+| bench/ | ngspice benches: the sizing sweep and the truth table of the mirror adder |
 | signoff/ | the sign-off configuration, the specification's locked limits and the pending list |
-| tests/ | tcltest suites, with the project's own inputs in tests/cases and files taken from elsewhere in tests/fixtures |
+| doc/ | the project's review table of the architecture |
+| tests/ | tcltest suites (template.test for the row template, layout.test for failing cell scripts), with the project's own inputs in tests/cases and files taken from elsewhere in tests/fixtures |
 
 GDS, .mag files, extraction output and waveforms are build products under build/ and are never committed.
