@@ -34,7 +34,7 @@ First review
      - The contacted gate pitch is 0.51 um, not the 0.48 um site, so a 28-transistor adder cannot meet a 16-site binding row.
      - high
      - Gates at 0.51 um on the 5 nm grid and cell widths in whole sites. The binding area rows hold each cell to the kit composition it replaces, and the 60% targets are stretch rows.
-     - Built. layout/row.tcl places columns at 0.51 um, tests/template.test holds every built cell to a whole number of sites, and the sign-off run passes area_apsis_famir_1 (18 sites, 8.64 um by 3.78 um, 32.66 um2 as the lvs figure, 40.04 um2 at the bounding box that the spec check measures, against 50.80 um2). The stretch row dense_apsis_famir_1 (30.48 um2) is missed.
+     - Built. layout/row.tcl places columns at 0.51 um, tests/template.test holds every built cell to a whole number of sites, and ``signoff run signoff/apsis_carry.toml`` (signoff 1.6c, run of 2026-12-22 on commit 20ae109) passes area_apsis_famir_1 (18 sites, 8.64 um by 3.78 um, 32.66 um2 as the lvs figure, 40.04 um2 at the bounding box that the spec check measures, against 50.80 um2). The stretch row dense_apsis_famir_1 (30.48 um2) is missed.
    * - 5
      - A set_data_check from CLK falling cannot hold on the upper section's CI, and OpenSTA paired its edges a cycle apart.
      - high
