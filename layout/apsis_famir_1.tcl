@@ -35,18 +35,19 @@ set p_via 2.95
 set left 0.295
 set g14 [expr {$left + 0.455}]
 set co_node [expr {$g14 - 0.305}]
-set vss_co [expr {$g14 + 0.255}]
+set half_pitch [expr {[row::pitch] / 2.0}]
+set vss_co [expr {$g14 + $half_pitch}]
 set co_strip_end [expr {$g14 + 0.405}]
 set main_start [expr {$co_strip_end + [row::rule Act_b]}]
-set c(1) [expr {$main_start + 0.405}]
-for {set i 2} {$i <= 12} {incr i} {
-    set c($i) [expr {$c(1) + ($i - 1) * 0.51}]
+set i 0
+foreach x [row::columns [expr {$main_start + 0.405}] 13] {
+    set c([incr i]) $x
 }
 for {set i 1} {$i <= 12} {incr i} {
-    set node($i) [expr {$c($i) + 0.255}]
+    set node($i) [expr {$c($i) + $half_pitch}]
 }
 set node(0) [expr {$main_start + 0.15}]
-set g13 [expr {$c(12) + 0.51}]
+set g13 $c(13)
 set s_node [expr {$g13 + 0.305}]
 set main_end [expr {$g13 + 0.455}]
 

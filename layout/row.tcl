@@ -57,12 +57,14 @@ proc row::load_rules {path} {
 proc row::load_spec {path} {
     variable spec
     set handle [open $path]
-    set spec [read $handle]
+    set lines [split [read $handle] \n]
     close $handle
-    foreach line [split $spec \n] {
-        if {[string match "#*" [string trim $line]]} {
-            set spec [string map [list $line ""] $spec]
-        }
+    set spec [join [lmap line $lines {
+        if {[string match "#*" [string trim $line]]} continue
+        set line
+    }] \n]
+    if {[catch {dict size $spec}]} {
+        error "$path is not a Tcl dict"
     }
 }
 
@@ -151,6 +153,21 @@ proc row::p_span {width} {
     variable rows
     set bottom [lindex $rows 1]
     return [list $bottom [expr {$bottom + $width}]]
+}
+
+# contacted gate pitch: gate, contact spacing to gate on both sides, contact
+proc row::pitch {} {
+    return [expr {[rule Gat_a] + 2 * [rule Cnt_f] + [rule Cnt_a]}]
+}
+
+# gate centres of a column run with shared contacts, from the first at x
+proc row::columns {x count} {
+    set pitch [pitch]
+    set centres {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend centres [expr {round(($x + $i * $pitch) * 200.0) / 200.0}]
+    }
+    return $centres
 }
 
 proc row::diffusion {kind x0 x1 y0 y1} {
