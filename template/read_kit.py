@@ -260,16 +260,21 @@ def main():
 
     layers = read_layers(lyp_path)
     sites, macros = read_lef(lef_path)
-    if "CoreSite" not in sites:
-        raise KitError(f"{lef_path}: no SITE CoreSite")
-    site_width, site_height = sites["CoreSite"]
+    for name in SAMPLE_CELLS:
+        if name not in macros:
+            raise KitError(f"{name}: not in the LEF")
+    site_names = {macros[name].get("site") for name in SAMPLE_CELLS}
+    if len(site_names) != 1 or None in site_names:
+        raise KitError(f"{lef_path}: the sample cells stand on sites {sorted(map(str, site_names))}, not on one")
+    site = site_names.pop()
+    if site not in sites:
+        raise KitError(f"{lef_path}: no SITE {site}")
+    site_width, site_height = sites[site]
     layout = db.Layout()
     layout.read(gds_path)
 
     reference = None
     for name in SAMPLE_CELLS:
-        if name not in macros:
-            raise KitError(f"{name}: not in the LEF")
         features = read_cell(layout, layers, macros[name], site_width, site_height)
         if reference is None:
             reference = features
@@ -279,7 +284,7 @@ def main():
                 raise KitError(f"{name} {feature}: {shown(value, layout.dbu)} differs from "
                                f"{SAMPLE_CELLS[0]} {shown(reference[feature], layout.dbu)}")
 
-    write_spec(arguments.output, layout.dbu, "CoreSite", site_width, site_height, layers, reference)
+    write_spec(arguments.output, layout.dbu, site, site_width, site_height, layers, reference)
 
 
 if __name__ == "__main__":
