@@ -7,12 +7,17 @@ CONFIG := signoff/apsis_carry.toml
 CELLS := apsis_famir_1
 
 GDS := $(CELLS:%=build/gds/%.gds)
+LEF := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+CHARACTERISED := $(shell tclsh char/characterise.tcl list $(CELLS))
+TYP_LIB := build/liberty/apsis_carry_typ_1p20V_25C.lib
+SLOW_LIB := build/liberty/apsis_carry_slow_1p08V_125C.lib
+VERILOG := $(CELLS:%=build/verilog/%.v)
 
-.PHONY: all template cells extract views test signoff
+.PHONY: all template cells extract liberty views test signoff
 .DELETE_ON_ERROR:
 
-all: cells extract signoff
+all: cells extract liberty signoff
 
 template: template/sg13g2_row.tcl
 
@@ -26,6 +31,8 @@ build/gds/%.gds: layout/%.tcl layout/row.tcl layout/build.tcl template/sg13g2_ro
 		|| { tail -n 20 build/layout_$*.log; exit 1; }
 	@grep "^layout $*" build/layout_$*.log
 
+$(LEF): build/lef/%.lef: build/gds/%.gds ;
+
 $(GDS): | build
 
 build:
@@ -36,12 +43,31 @@ extract: $(EXTRACTED)
 build/extracted/%.spice: build/gds/%.gds cdl/%.cdl $(CONFIG)
 	signoff extract $(CONFIG) $*
 
-views: cells
-	cp $(CELLS:%=build/lef/%.lef) lef/
+liberty: $(TYP_LIB) $(SLOW_LIB) $(VERILOG)
 
-test: cells
+# one ngspice run per cell, corner and timing group
+build/char/%.res: char/characterise.tcl cells.tcl $(EXTRACTED)
+	tclsh char/characterise.tcl run $*
+
+$(TYP_LIB): $(filter build/char/tt/%,$(CHARACTERISED)) char/liberty.tcl $(LEF)
+	tclsh char/liberty.tcl tt $(CELLS)
+
+$(SLOW_LIB): $(filter build/char/ss/%,$(CHARACTERISED)) char/liberty.tcl $(LEF)
+	tclsh char/liberty.tcl ss $(CELLS)
+
+build/verilog/%.v: $(TYP_LIB) char/verilog.tcl cells.tcl
+	tclsh char/verilog.tcl $*
+
+views: cells liberty
+	cp $(LEF) lef/
+	cp $(TYP_LIB) $(SLOW_LIB) liberty/
+	cp $(VERILOG) verilog/
+
+test: cells extract
 	tclsh tests/template.test
 	tclsh tests/layout.test
+	tclsh tests/characterise.test
+	tclsh tests/adders.test
 
-signoff: cells
+signoff: cells extract liberty
 	signoff run $(CONFIG)

@@ -19,12 +19,12 @@ First review
      - The characterisation budget assumed 30 to 60 ms per transient, and kit compositions took 0.11 to 0.51 s, so CI would run more than an hour.
      - high
      - 5x5 grids from the kit's index, side states searched at three grid points, ``alter`` on the load and the PWL source, scaled stop time and step held to 1% or 1 ps of a ten times finer run, one thread per ngspice process.
-     - The cost measured on the extracted apsis_famir_1 in doc/characterisation.rst and tests/characterise.test, both with the characteriser (``unbuilt:study:characterisation_cost``, ``unbuilt:test:characterise``).
+     - Built. char/characterise.tcl follows the fix, tests/characterise.test holds the scaled steps to 1% or 1 ps of a ten times finer step at the four grid corners, and doc/characterisation.rst gives the cost measured on the extracted apsis_famir_1 and the CI budget that follows from it.
    * - 2
      - The Manchester data arcs have no falling edge, because nothing recharges a node while CLK is low.
      - high
      - P, G and CI to CO are combinational_rise from a freshly precharged node, CO falls only through the CLK arc, and cells.tcl marks the single-edge groups.
-     - signoff's liberty and arcs checks on apsis_mcc4_1 (``unbuilt:cell:apsis_mcc4_1``, ``unbuilt:view:liberty``).
+     - signoff's liberty and arcs checks on apsis_mcc4_1 (``unbuilt:cell:apsis_mcc4_1``). cells.tcl has the ``edges`` key for single-edge groups and char/liberty.tcl writes them as combinational_rise with rise tables only, but no cell uses it yet.
    * - 3
      - adder_kit with sg13g2_dfrbp_1 arrives at 2.11 to 2.62 ns at the slow corner, against a 2.0 ns period.
      - high
@@ -64,7 +64,7 @@ First review
      - Two Liberty files at the kit's format come to about 1.2 MB.
      - low
      - The budget states about 1 MB with 5x5 tables, still small enough to commit.
-     - The size of the committed Liberty files (``unbuilt:view:liberty``).
+     - The committed Liberty holds one cell in 34.6 kB per corner, so eleven cells of this size come to about 0.76 MB for both corners (doc/characterisation.rst).
    * - 11
      - Input drivers fed from sources on global ground return their current through both rail inductors, and both rails ring by about 120 mV at the ripple step.
      - high

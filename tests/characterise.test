@@ -1,0 +1,340 @@
+package require Tcl 8.6
+package require tcltest 2.5
+namespace import ::tcltest::test
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases char]
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] characterise.test.[pid]]
+if {![info exists env(PDK_ROOT)]} {
+    set env(PDK_ROOT) /opt/pdk
+}
+
+source [file join $root char characterise.tcl]
+source [file join $root char liberty.tcl]
+source [file join $root char verilog.tcl]
+
+proc read_text {path} {
+    set fd [open $path]
+    set text [read $fd]
+    close $fd
+    return $text
+}
+
+proc write_text {path text} {
+    file mkdir [file dirname $path]
+    set fd [open $path w]
+    puts -nonewline $fd $text
+    close $fd
+}
+
+set states {{B 0 CI 0} {B 1 CI 1}}
+set output [read_text [file join $cases A_S_pos_tt.out]]
+set cells [char::read_cells]
+set famir [char::cell $cells apsis_famir_1]
+
+# ngspice output
+
+test output-whole {a whole run parses, both states slowest somewhere} -body {
+    set parsed [char::parse_group $output "case" $states]
+    list [dict get $parsed slowest] [dict size [dict get $parsed results]]
+} -result {{0 1} 50}
+
+test output-garbled {a garbled measurement line fails, naming the point} -body {
+    set garbled [regsub -line {^(R 1 2 2 \S+ \S+) \S+} $output {\1 1.2E-1x}]
+    char::parse_group $garbled "case" $states
+} -returnCodes error -match glob -result {*state B 1 CI 1 at slew 0.3294 ns, load 0.0648 pF: garbled measurement line*}
+
+test output-short-line {a measurement line with a value missing fails} -body {
+    set short [regsub -line {^(R 0 4 4( \S+){10}) \S+$} $output {\1}]
+    char::parse_group $short "case" $states
+} -returnCodes error -match glob -result {*garbled measurement line*}
+
+test output-truncated {output that ends before DONE fails as stopped early} -body {
+    set cut [string first "P 1 3 1" $output]
+    char::parse_group [string range $output 0 $cut-1] "case" $states
+} -returnCodes error -match glob -result {*ngspice stopped early, state B 1 CI 1 at slew 1.263 ns, load 0.001 pF}
+
+test output-error-line {an ngspice error line fails, naming the point} -body {
+    set broken [string map [list "P 0 2 2\n" "P 0 2 2\nError: measure  d1  trig(TARG) : out of interval\n"] $output]
+    char::parse_group $broken "case" $states
+} -returnCodes error -match glob -result {*state B 0 CI 0 at slew 0.3294 ns, load 0.0648 pF: ngspice: Error*}
+
+test output-missing-grid {a flagged state without its whole grid fails} -body {
+    set missing [regsub -line {^R 0 3 1 .*$} $output {}]
+    char::parse_group $missing "case" $states
+} -returnCodes error -match glob -result {*no measurement of state B 0 CI 0 at slew 1.263 ns, load 0.0234 pF*}
+
+test output-wrong-flag {a flag that the search results do not give fails} -body {
+    set wrong [string map {"F 1 1" "F 1 0"} $output]
+    char::parse_group $wrong "case" $states
+} -returnCodes error -match glob -result {*flagged state B 1 CI 1 as 0*}
+
+# worst side state
+
+proc two_states {first second} {
+    dict create "0 0 0" [dict create d1 $first d2 1e-10] "1 0 0" [dict create d1 $second d2 1e-10]
+}
+
+test worst-second {the second state is picked when it is slower} -body {
+    char::worst_state [two_states 1.0e-10 1.5e-10] 2 {0 0} d1
+} -result 1
+
+test worst-first {the first state is picked when it is slower} -body {
+    char::worst_state [two_states 1.5e-10 1.0e-10] 2 {0 0} d1
+} -result 0
+
+test worst-none {no measured state fails} -body {
+    char::worst_state {} 2 {0 0} d1
+} -returnCodes error -match glob -result {no state was measured*}
+
+test slowest-both-orders {a state slowest at only one search point is kept, in both orders} -body {
+    set results {}
+    foreach {point a b} {{0 0} 1e-10 2e-10 {2 2} 3e-10 2e-10 {4 4} 5e-10 4e-10} {
+        dict set results "0 $point" [dict create d1 $a d2 $a]
+        dict set results "1 $point" [dict create d1 $b d2 $b]
+    }
+    set forward [char::slowest_states $results 2]
+    set results {}
+    foreach {point a b} {{0 0} 2e-10 1e-10 {2 2} 2e-10 3e-10 {4 4} 4e-10 5e-10} {
+        dict set results "0 $point" [dict create d1 $a d2 $a]
+        dict set results "1 $point" [dict create d1 $b d2 $b]
+    }
+    list $forward [char::slowest_states $results 2]
+} -result {{0 1} {0 1}}
+
+test slowest-one {a state never slowest is dropped} -body {
+    set results {}
+    foreach point {{0 0} {2 2} {4 4}} {
+        dict set results "0 $point" [dict create d1 1e-10 d2 1e-10]
+        dict set results "1 $point" [dict create d1 2e-10 d2 2e-10]
+    }
+    char::slowest_states $results 2
+} -result 1
+
+test tables-pick {each entry takes the slower state, per edge} -body {
+    set parsed [char::parse_group $output "case" $states]
+    set tables [char::group_tables tt [dict get $famir groups A_S_pos] $parsed "case"]
+    set results [dict get $parsed results]
+    set expected [expr {max([dict get $results "0 1 1" d1], [dict get $results "1 1 1" d1]) * 1e9}]
+    expr {abs([lindex [dict get $tables tables cell_rise] 1 1] - $expected) < 1e-12}
+} -result 1
+
+# settling and step bound, just inside and just past
+
+proc settled_case {level} {
+    set parsed [char::parse_group $::output "case" $::states]
+    set results [dict get $parsed results]
+    dict for {key entry} $results {
+        dict set results $key v1 $level
+    }
+    dict set parsed results $results
+    char::group_tables tt [dict get $::famir groups A_S_pos] $parsed "case"
+}
+
+test settle-inside {an output at 98.1% of the rail counts as settled} -body {
+    settled_case [expr {0.981 * 1.2}]
+    return ok
+} -result ok
+
+test settle-past {an output at 97.9% of the rail at the end of its window fails} -body {
+    settled_case [expr {0.979 * 1.2}]
+} -returnCodes error -match glob -result {*output not settled*rise window*}
+
+test step-bound-inside {0.99% off a 500 ps delay is within the bound} -body {
+    set fine [dict create {0 0} [dict create d1 5e-10 s1 5e-10 d2 5e-10 s2 5e-10]]
+    set coarse [dict create {0 0} [dict create d1 5.0495e-10 s1 5e-10 d2 5e-10 s2 5e-10]]
+    expr {[lindex [char::step_error $coarse $fine] 0] <= 1}
+} -result 1
+
+test step-bound-past {1.01% off a 500 ps delay is past the bound} -body {
+    set fine [dict create {0 0} [dict create d1 5e-10 s1 5e-10 d2 5e-10 s2 5e-10]]
+    set coarse [dict create {0 0} [dict create d1 5e-10 s1 5e-10 d2 5e-10 s2 5.0505e-10]]
+    expr {[lindex [char::step_error $coarse $fine] 0] > 1}
+} -result 1
+
+test step-bound-picoseconds {1.1 ps off a 30 ps slew is past the bound, 0.9 ps is not} -body {
+    set fine [dict create {0 0} [dict create d1 3e-11 s1 3e-11 d2 3e-11 s2 3e-11]]
+    set past [dict create {0 0} [dict create d1 3.11e-11 s1 3e-11 d2 3e-11 s2 3e-11]]
+    set inside [dict create {0 0} [dict create d1 3.09e-11 s1 3e-11 d2 3e-11 s2 3e-11]]
+    list [expr {[lindex [char::step_error $past $fine] 0] > 1}] [expr {[lindex [char::step_error $inside $fine] 0] <= 1}]
+} -result {1 1}
+
+# grid against the template
+
+proc result_case {slews loads} {
+    set rows {}
+    foreach slew $slews {
+        set row {}
+        foreach load $loads {
+            lappend row 0.1
+        }
+        lappend rows $row
+    }
+    dict create cell apsis_famir_1 corner tt group A_CO slews $slews loads $loads \
+        tables [dict create cell_rise $rows rise_transition $rows cell_fall $rows fall_transition $rows rise_power $rows fall_power $rows]
+}
+
+test grid-template {the template's grid is accepted} -body {
+    liberty::check_grid [result_case $char::slews $char::loads] case
+    return ok
+} -result ok
+
+test grid-extra-point {a grid with one slew more than the template fails} -body {
+    liberty::check_grid [result_case [concat $char::slews 3.0] $char::loads] case
+} -returnCodes error -match glob -result {*has 6 slews, the template has 5*}
+
+test grid-extra-load {a grid with one load more than the template fails} -body {
+    liberty::check_grid [result_case $char::slews [concat $char::loads 0.5]] case
+} -returnCodes error -match glob -result {*has 6 loads, the template has 5*}
+
+test grid-garbled-table {a table entry that is not a number fails} -body {
+    set result [result_case $char::slews $char::loads]
+    dict set result tables cell_rise [lreplace [dict get $result tables cell_rise] 2 2 {0.1 0.1 x 0.1 0.1}]
+    liberty::check_grid $result case
+} -returnCodes error -match glob -result {*table cell_rise holds 'x'*}
+
+# whole runs in a scratch tree
+
+proc scratch_tree {name} {
+    set tree [file join $::scratch $name]
+    file delete -force $tree
+    file mkdir $tree
+    file copy [file join $::root cells.tcl] $tree
+    return $tree
+}
+
+test run-missing-netlist {a cell without its extracted netlist fails, naming cell, corner and group} -setup {
+    set saved $char::root
+    set char::root [scratch_tree missing]
+} -body {
+    char::run tt apsis_famir_1 A_S_pos
+} -cleanup {
+    set char::root $saved
+} -returnCodes error -match glob -result {characterise apsis_famir_1 tt A_S_pos: missing netlist*}
+
+test run-missing-table {a missing cell table fails} -setup {
+    set saved $char::root
+    set char::root [file join $scratch none]
+} -body {
+    char::read_cells
+} -cleanup {
+    set char::root $saved
+} -returnCodes error -match glob -result {*cell table*not found*}
+
+test run-stops-early {an ngspice run that quits after its first transient fails} -body {
+    set netlist [file join $root build extracted apsis_famir_1.spice]
+    set deck [char::group_deck apsis_famir_1 $famir tt A_S_pos $netlist]
+    set text [dict get $deck text]
+    set cut [string first "echo \"P 1 0 0\"" $text]
+    set text "[string range $text 0 $cut-1]quit\n.endc\n.end\n"
+    set log [char::run_spice [file join $scratch early] $text]
+    char::parse_group $log "case" [dict get $deck states]
+} -returnCodes error -match glob -result {*ngspice stopped early*}
+
+test liberty-nothing-half {a bad result leaves no Liberty file behind} -setup {
+    set saved $char::root
+    set char::root [scratch_tree liberty]
+    file mkdir [file join $char::root build lef]
+    file copy [file join $root lef apsis_famir_1.lef] [file join $char::root build lef]
+    set pins [dict create cell apsis_famir_1 corner tt group pins slews $char::slews loads $char::loads \
+        capacitance [dict create A {rise {0.007} fall {0.007}} B {rise {0.007} fall {0.007}} CI {rise {0.005} fall {0.005}}] \
+        leakage {{{A 0} 100}}]
+    char::write_result [char::result_path tt apsis_famir_1 pins] $pins
+    foreach group [dict keys [dict get $famir groups]] {
+        set result [result_case $char::slews $char::loads]
+        dict set result group $group
+        char::write_result [char::result_path tt apsis_famir_1 $group] $result
+    }
+    set result [result_case [concat $char::slews 3.0] $char::loads]
+    dict set result group CI_CO
+    char::write_result [char::result_path tt apsis_famir_1 CI_CO] $result
+} -body {
+    set code [catch {liberty::write tt apsis_famir_1} message]
+    list $code [string match "*CI_CO.res has 6 slews*" $message] \
+        [file exists [file join $char::root build liberty apsis_carry_typ_1p20V_25C.lib]]
+} -cleanup {
+    set char::root $saved
+} -result {1 1 0}
+
+# functions
+
+test function-precedence {XOR binds tighter than AND, as in Liberty} -body {
+    list [char::evaluate {A^B&C} {A 1 B 0 C 0}] [verilog::expression {A^B&C}]
+} -result {0 {(A ^ B) & C}}
+
+test function-unknown-pin {a function naming a pin without a value fails} -body {
+    char::evaluate {A&D} {A 1}
+} -returnCodes error -match glob -result {*names D*}
+
+test function-garbled {a function with a stray character fails} -body {
+    verilog::expression {A & B $ C}
+} -returnCodes error -match glob -result {*cannot read*}
+
+test side-states-carry {A to CO is sensitised only where B and CI differ} -body {
+    char::side_states $famir [dict get $famir groups A_CO]
+} -result {{B 0 CI 1} {B 1 CI 0}}
+
+# committed views
+
+test verilog-specify-entries {each specify delay is the typical table entry at 0.0966 ns and 0.0234 pF} -body {
+    set library [verilog::read_liberty [file join $root liberty apsis_carry_typ_1p20V_25C.lib]]
+    set text [read_text [file join $root verilog apsis_famir_1.v]]
+    set cell [lindex [verilog::children $library cell] 0]
+    set wrong {}
+    set count 0
+    foreach pin [verilog::children $cell pin] {
+        foreach timing [verilog::children $pin timing] {
+            set related [verilog::attribute $timing related_pin]
+            set when [verilog::attribute $timing when]
+            set rise [format %.3f [verilog::entry [lindex [verilog::children $timing cell_rise] 0] 0.0966 0.0234]]
+            set fall [format %.3f [verilog::entry [lindex [verilog::children $timing cell_fall] 0] 0.0966 0.0234]]
+            set line "($related => [lindex $pin 1]) = ($rise, $fall);"
+            if {$when ne ""} {
+                set line "if ([verilog::expression $when]) $line"
+            }
+            if {[string first $line $text] < 0} {
+                lappend wrong $line
+            }
+            incr count
+        }
+    }
+    list $count $wrong
+} -result {9 {}}
+
+test liberty-cut {a Liberty file cut short fails to read} -body {
+    set text [read_text [file join $root liberty apsis_carry_typ_1p20V_25C.lib]]
+    set path [file join $scratch cut.lib]
+    write_text $path [string range $text 0 [expr {[string length $text] / 2}]]
+    verilog::read_liberty $path
+} -returnCodes error -match regexp -result {not closed|has no '\)'}
+
+test liberty-missing {a missing Liberty file fails} -body {
+    verilog::read_liberty [file join $scratch none.lib]
+} -returnCodes error -match glob -result {*not found*}
+
+# step settings against a ten times finer step at the four grid corners
+
+foreach corner {tt ss} {
+    foreach group {A_S_pos CI_CO} {
+        test step-$corner-$group "scaled steps of $group at $corner stay within 1% or 1 ps of a ten times finer step" -body {
+            set netlist [file join $root build extracted apsis_famir_1.spice]
+            set runs {}
+            foreach fineness {1 10} {
+                set deck [char::points_deck apsis_famir_1 $famir $corner $group $netlist {{0 0} {0 4} {4 0} {4 4}} $fineness]
+                set log [char::run_spice [file join $scratch step $corner $group x$fineness] $deck]
+                dict set runs $fineness [dict get [char::parse_points $log "$corner $group"] results]
+            }
+            lassign [char::step_error [dict get $runs 1] [dict get $runs 10]] worst where
+            if {$worst > 1} {
+                error "[format %.2f $worst] of the bound at $where"
+            }
+            return ok
+        } -result ok
+    }
+}
+
+file delete -force $scratch
+set passed $::tcltest::numTests(Passed)
+set failed $::tcltest::numTests(Failed)
+puts "characterise.test: $passed passed, $failed failed"
+exit [expr {$failed > 0}]

@@ -6,10 +6,10 @@ apsis-carry is a cell library for IHP SG13G2 that sets rival full-adder and carr
 
 | command | does |
 |---|---|
-| `make` | builds every cell from source (Magic layout, GDS, LEF), extracts it and runs `signoff run signoff/apsis_carry.toml` |
-| `make test` | builds the cells and runs the project's tests (tests/*.test in tclsh) |
+| `make` | builds every cell from source (Magic layout, GDS, LEF), extracts it, characterises it at tt and ss, and runs `signoff run signoff/apsis_carry.toml` |
+| `make test` | builds and extracts the cells and runs the project's tests (tests/*.test in tclsh, and tests/adders_tb.v in Icarus through tests/adders.test) |
 
-`make template` regenerates template/sg13g2_row.tcl from the kit, and `make views` copies the rebuilt LEF into lef/. CI runs `.ci/run`, which checks the tools, runs `make test` and then `make`, prints the time of each stage and then signoff/pending.
+`make template` regenerates template/sg13g2_row.tcl from the kit. `make liberty` runs the characteriser alone, one ngspice process per cell, corner and timing group, so `make -j N liberty` spreads it over N cores. `make views` copies the rebuilt LEF, Liberty and Verilog into lef/, liberty/ and verilog/. CI runs `.ci/run`, which checks the tools, runs `make test` and then `make` in stages, prints the time of each stage and the transient count of the characterisation, and then prints signoff/pending.
 
 Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending with its reason. The library is not released while that list holds a row.
 
@@ -30,6 +30,7 @@ The flow needs `signoff` (the sign-off command installed on this machine, which 
 | Icarus Verilog | 13.0 |
 | tclsh | 8.6.16 with tcllib's json |
 | GNU Make | 4.4.1 |
+| GNU patch | applies the deliberate test bugs of tests/cases to copies |
 
 ## Layout
 
@@ -38,11 +39,14 @@ The flow needs `signoff` (the sign-off command installed on this machine, which 
 | template/ | read_kit.py, which reads the kit's row into sg13g2_row.tcl, and check_cell.py, which holds a built GDS to it |
 | layout/ | row.tcl (Magic procedures), build.tcl (writes build/mag, build/gds and build/lef) and one script per cell |
 | cdl/ | hand-written schematics |
+| cells.tcl | the cell table: pins, Liberty functions and timing groups of every cell |
+| char/ | the characteriser (characterise.tcl), the Liberty and Verilog writers (liberty.tcl, verilog.tcl) and the step study (step_study.tcl) |
 | lef/ | committed LEF, written by Magic's `lef write` |
-| verilog/ | function models |
+| liberty/ | committed Liberty at tt (1.20 V, 25 C) and ss (1.08 V, 125 C), written by char/liberty.tcl |
+| verilog/ | models with specify delays, written by char/verilog.tcl |
 | bench/ | ngspice benches: the sizing sweep and the truth table of the mirror adder |
 | signoff/ | the sign-off configuration, the specification's locked limits and the pending list |
-| doc/ | the project's review table of the architecture |
-| tests/ | tcltest suites (template.test for the row template, layout.test for failing cell scripts), with the project's own inputs in tests/cases and files taken from elsewhere in tests/fixtures |
+| doc/ | the review table of the architecture and the characterisation manual |
+| tests/ | tcltest suites (template.test, layout.test, characterise.test, adders.test) and the Icarus testbench adders_tb.v, with the project's own inputs in tests/cases and files taken from elsewhere in tests/fixtures |
 
 GDS, .mag files, extraction output and waveforms are build products under build/ and are never committed.
