@@ -1,0 +1,210 @@
+Characterisation
+================
+
+The timing and power views of every cell come from the library's own ngspice 45 runs on the netlist that ``signoff extract`` writes (build/extracted/CELL.spice), with the kit's PSP models from cornerMOSlv.lib. char/characterise.tcl reads the cell table cells.tcl and runs one ngspice process per cell, corner and timing group, plus one for the pin capacitance and leakage of each cell and corner. char/liberty.tcl collects the results into build/liberty, and char/verilog.tcl writes build/verilog/CELL.v from cells.tcl and the typical Liberty. ``make views`` copies both into liberty/ and verilog/, and signoff's rebuilt check compares the committed files with a fresh build.
+
+Corners and tables
+------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - models
+     - supply
+     - temperature
+     - Liberty
+   * - tt
+     - mos_tt
+     - 1.20 V
+     - 25 C
+     - apsis_carry_typ_1p20V_25C.lib
+   * - ss
+     - mos_ss
+     - 1.08 V
+     - 125 C
+     - apsis_carry_slow_1p08V_125C.lib
+
+Every table is 5x5 on the kit's index values, input slew 0.0186, 0.0966, 0.3294, 1.263 and 2.5074 ns by load 0.001, 0.0234, 0.0648, 0.18 and 0.3 pF. Delays are taken at 50% of the supply on input and output, and slews between 20% and 80%, as in the kit's Liberty. The driver is an ideal straight ramp whose 20% to 80% time is the index slew, so the full ramp lasts the slew over 0.6.
+
+Timing groups
+-------------
+
+Each group of cells.tcl names its related pin, output, sense and ``when``. The side states of a group are the states of the other inputs that its ``when`` allows and in which the output follows the pin with the group's sense. One ngspice process runs each state at the smallest, middle and largest grid points. A state that is slowest in either output edge at any of these three points is then run over the whole grid, and each table entry is the slowest of those states, with the slew and energy of the same state. Each transient moves the input up and then down, so it measures both output edges. A group marked ``edges {rise}`` keeps its rise tables only and is written as combinational_rise in a cell with a precharge pin.
+
+The load and the input waveform are changed between transients with ``alter``, so the models are loaded once per process. Each edge has a window of the ramp, a margin (0.5 ns at tt, 0.8 ns at ss) and the load times 25 kOhm at tt or 40 kOhm at ss. The output must lie within 2% of its rail at the end of each window, or the run fails.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - definition
+   * - energy of an arc
+     - charge from the VDD source over the edge's window times the supply, less the static power before the first edge over the window, and less the load's C V\ :sup:`2` on a rising output
+   * - pin capacitance
+     - charge from the pin's source over a ramp of 0.0966 ns, over the swing, in every state of the other inputs with no output load; the mean of all is ``capacitance``, and the rise and fall means and ranges are given apart
+   * - leakage
+     - static power from every source, the inputs' gate leakage included, in each input state; ``cell_leakage_power`` is the mean of the states
+
+A missing netlist, an ngspice error or warning line, a measurement that fails, a line that cannot be read, a run that ends before its last line and a flag that disagrees with the search results each fail the run, naming the cell, corner, group and grid point. A result file is written only when its run is whole, and the Liberty writer refuses a result whose grid differs from the template.
+
+Time step
+---------
+
+ngspice's largest step is the smaller of the window over 100 and the expected output edge over 10, where the expected edge is 0.05 ns plus the load times the corner's resistance above. char/step_study.tcl compares candidate settings with a run whose step is ten times finer, at the four corners of the grid, on the delays and slews of both edges. The bound is 1% or 1 ps, whichever is larger, and the table gives the largest difference as a share of it.
+
+.. list-table:: Step study on build/extracted/apsis_famir_1.spice, commit 3d870b5, 2026-12-22 (char/step_study.tcl, groups A_S_pos and CI_CO)
+   :header-rows: 1
+
+   * - steps per window, per edge
+     - A_S_pos tt
+     - A_S_pos ss
+     - CI_CO tt
+     - CI_CO ss
+   * - 25, 3
+     - 6.29
+     - 6.06
+     - 5.97
+     - 7.83
+   * - 50, 5
+     - 1.44
+     - 1.91
+     - 1.51
+     - 2.40
+   * - 75, 8
+     - 0.88
+     - 1.03
+     - 0.72
+     - 0.89
+   * - 100, 10 (used)
+     - 0.48
+     - 0.78
+     - 0.34
+     - 0.52
+   * - 200, 20
+     - 0.10
+     - 0.20
+     - 0.08
+     - 0.15
+
+The worst point of every setting is the fastest one (0.0186 ns into 1 fF), where the 1 ps part of the bound applies. 100 and 10 is the coarsest setting within the bound at both corners, and tests/characterise.test holds it there at the four grid corners of A_S_pos and CI_CO at tt and ss.
+
+Cost and CI budget
+------------------
+
+The cost run was made on commit 3d870b5 on 2026-12-22, in a clean clone on this machine, with one thread per ngspice process. Each transient below is one two-edge transient of A_S_pos, repeated five times in one process at each point, and the figure is ngspice's analysis time.
+
+.. list-table:: Cost of one two-edge transient (median of five)
+   :header-rows: 1
+
+   * - grid point
+     - tt
+     - ss
+   * - 0.0186 ns, 0.001 pF
+     - 0.072 s
+     - 0.137 s
+   * - 0.3294 ns, 0.0648 pF
+     - 0.071 s
+     - 0.142 s
+   * - 2.5074 ns, 0.3 pF
+     - 0.070 s
+     - 0.136 s
+
+Because the step follows the window, the cost hardly changes across the grid. The whole characterisation of apsis_famir_1 (``make -j2 liberty`` on the same commit) ran 924 transients, 450 per corner in the nine timing groups and 12 for the pins, in 102.5 s of ngspice processes and 52.7 s of wall time on 2 cores, which is 0.111 s per transient with the model loading and measurements included. Every group of apsis_famir_1 had both of its side states slowest at one of the search points at least, so each ran its whole grid twice.
+
+.. list-table:: Transients of the library at two corners, from the measured counts
+   :header-rows: 1
+
+   * - cells
+     - per cell and corner
+     - transients
+   * - seven full adders (9 groups of 2 states, 12 pin transients)
+     - 462 at most
+     - 6,468
+   * - apsis_xor2tg_1, apsis_xnor2tg_1 (4 groups of 1 state, 4 pin transients)
+     - 104
+     - 416
+   * - apsis_ha_1 (6 groups of 1 state, 4 pin transients)
+     - 154
+     - 308
+   * - apsis_mcc4_1 (the architecture's estimate)
+     - 800
+     - 1,600
+   * - total
+     -
+     - 8,792
+
+At 0.111 s each the library needs 976 core-seconds, which is 8.1 minutes on 2 cores and within the 10 minutes of the characterisation stage. The count is higher than the architecture's 5,800, because a full adder's groups keep both side states. Nothing was cut. CI prints the stage time and the transient count of each run, and the stage estimate is checked against them as cells are added.
+
+The Liberty of one cell takes 34.6 kB per corner, so eleven cells of this size come to about 0.76 MB for both corners.
+
+Results for apsis_famir_1
+-------------------------
+
+The table gives the Liberty delays at the point that the Verilog specify block uses (0.0966 ns, 0.0234 pF), in ps, for the committed Liberty of commit 3d870b5.
+
+.. list-table::
+   :header-rows: 1
+
+   * - arc
+     - when
+     - tt rise
+     - tt fall
+     - ss rise
+     - ss fall
+   * - A to S, positive
+     - (!B&!CI)|(B&CI)
+     - 286
+     - 395
+     - 451
+     - 635
+   * - A to S, negative
+     - (B&!CI)|(!B&CI)
+     - 365
+     - 404
+     - 572
+     - 651
+   * - B to S, positive
+     - (!A&!CI)|(A&CI)
+     - 286
+     - 393
+     - 453
+     - 633
+   * - B to S, negative
+     - (A&!CI)|(!A&CI)
+     - 356
+     - 384
+     - 552
+     - 616
+   * - CI to S, positive
+     - (!A&!B)|(A&B)
+     - 281
+     - 391
+     - 442
+     - 627
+   * - CI to S, negative
+     - (A&!B)|(!A&B)
+     - 345
+     - 388
+     - 535
+     - 621
+   * - A to CO
+     -
+     - 275
+     - 276
+     - 430
+     - 434
+   * - B to CO
+     -
+     - 268
+     - 269
+     - 414
+     - 416
+   * - CI to CO
+     -
+     - 260
+     - 263
+     - 399
+     - 408
+
+``signoff run signoff/apsis_carry.toml`` (signoff 1.6c, on commit 3d870b5) passed the logic, liberty, arcs and rebuilt items of apsis_famir_1 at both corners. Of its 96 delay and slew comparisons, the largest difference was on B to S, negative, rising, at 1.263 ns and 64.8 fF at tt, where the table gives 815.3 ps and the slowest state in ngspice 797.7 ps (2.2%). The largest differences of the other figures were 9.3% on the energy of S at tt (10.61 fJ against 9.70 fJ), 3.8% on the capacitance of A at tt (7.495 fF against 7.794 fF), and none on leakage.
