@@ -207,4 +207,4 @@ The table gives the Liberty delays at the point that the Verilog specify block u
      - 399
      - 408
 
-``signoff run signoff/apsis_carry.toml`` (signoff 1.6c, on commit 3d870b5) passed the logic, liberty, arcs and rebuilt items of apsis_famir_1 at both corners. Of its 96 delay and slew comparisons, the largest difference was on B to S, negative, rising, at 1.263 ns and 64.8 fF at tt, where the table gives 815.3 ps and the slowest state in ngspice 797.7 ps (2.2%). The largest differences of the other figures were 9.3% on the energy of S at tt (10.61 fJ against 9.70 fJ), 3.8% on the capacitance of A at tt (7.495 fF against 7.794 fF), and none on leakage.
+``signoff run signoff/apsis_carry.toml`` (signoff 1.6c, in the CI run of commit db18299 on a clean clone, 2026-12-22) passed the logic, liberty, arcs and rebuilt items of apsis_famir_1 at both corners. Of its 96 delay and slew comparisons, the largest difference was on B to S, negative, rising, at 1.263 ns and 64.8 fF at tt, where the table gives 815.3 ps and the slowest state in ngspice 797.7 ps (2.2%). The largest differences of the other figures were 9.3% on the energy of S at tt (10.61 fJ against 9.70 fJ), 3.8% on the capacitance of A at tt (7.495 fF against 7.794 fF), and none on leakage.

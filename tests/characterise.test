@@ -27,6 +27,14 @@ proc write_text {path text} {
     close $fd
 }
 
+proc scratch_tree {name} {
+    set tree [file join $::scratch $name]
+    file delete -force $tree
+    file mkdir $tree
+    file copy [file join $::root cells.tcl] $tree
+    return $tree
+}
+
 set states {{B 0 CI 0} {B 1 CI 1}}
 set output [read_text [file join $cases A_S_pos_tt.out]]
 set cells [char::read_cells]
@@ -68,6 +76,26 @@ test output-wrong-flag {a flag that the search results do not give fails} -body 
     set wrong [string map {"F 1 1" "F 1 0"} $output]
     char::parse_group $wrong "case" $states
 } -returnCodes error -match glob -result {*flagged state B 1 CI 1 as 0*}
+
+test output-count {the transient count is two states at three search points and 22 more grid points each} -body {
+    char::count_transients $output
+} -result 50
+
+test result-garbled {a result file that is not a dict fails} -body {
+    set path [file join $scratch garbled.res]
+    write_text $path "cell apsis_famir_1 corner\n"
+    char::read_result $path
+} -returnCodes error -match glob -result {*garbled*}
+
+test lef-without-size {a LEF without a SIZE statement fails the Liberty area} -setup {
+    set saved $char::root
+    set char::root [scratch_tree lef]
+    write_text [file join $char::root build lef apsis_famir_1.lef] "MACRO apsis_famir_1\n  CLASS CORE ;\nEND apsis_famir_1\n"
+} -body {
+    liberty::area apsis_famir_1
+} -cleanup {
+    set char::root $saved
+} -returnCodes error -match glob -result {*no readable SIZE*}
 
 # worst side state
 
@@ -194,14 +222,6 @@ test grid-garbled-table {a table entry that is not a number fails} -body {
 } -returnCodes error -match glob -result {*table cell_rise holds 'x'*}
 
 # whole runs in a scratch tree
-
-proc scratch_tree {name} {
-    set tree [file join $::scratch $name]
-    file delete -force $tree
-    file mkdir $tree
-    file copy [file join $::root cells.tcl] $tree
-    return $tree
-}
 
 test run-missing-netlist {a cell without its extracted netlist fails, naming cell, corner and group} -setup {
     set saved $char::root
