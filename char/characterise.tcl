@@ -269,9 +269,9 @@ proc char::group_deck {cellname cell corner groupname netlist} {
     set count [llength $states]
     foreach point $search_points {
         for {set k 0} {$k < $count} {incr k} {
-            set i [lindex $point 0]
+            set at [join $point _]
             lappend lines {*}[transient_lines $corner $group [lindex $states $k] $point $k 1 \
-                [list "set d_${k}_${i}_1 = \$&d1" "set d_${k}_${i}_2 = \$&d2"]]
+                [list "set d_${k}_${at}_1 = \$&d1" "set d_${k}_${at}_2 = \$&d2"]]
         }
     }
 
@@ -279,12 +279,12 @@ proc char::group_deck {cellname cell corner groupname netlist} {
     for {set k 0} {$k < $count} {incr k} {
         lappend lines "set f_$k = 0"
         foreach point $search_points {
-            set i [lindex $point 0]
+            set at [join $point _]
             foreach edge {1 2} {
                 set depth 0
                 for {set other 0} {$other < $count} {incr other} {
                     if {$other == $k} continue
-                    lappend lines "if \$d_${k}_${i}_$edge >= \$d_${other}_${i}_$edge"
+                    lappend lines "if \$d_${k}_${at}_$edge >= \$d_${other}_${at}_$edge"
                     incr depth
                 }
                 lappend lines "set f_$k = 1"
@@ -734,7 +734,7 @@ proc char::run_spice {folder deck} {
     set fd [open [file join $folder ngspice.log] w]
     puts $fd $output
     close $fd
-    if {$status && ![string match "*DONE*" $output]} {
+    if {$status} {
         set last [lindex [split [string trim $output] \n] end]
         return -code error "ngspice failed: $last"
     }
