@@ -90,7 +90,7 @@ proc char::evaluate {function values} {
     return $value
 }
 
-# every assignment of the pins in a list, the first pin slowest
+# every assignment of the pins in a list, the first pin changing least often
 proc char::assignments {pins} {
     set result {{}}
     foreach pin $pins {
