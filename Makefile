@@ -63,11 +63,11 @@ views: cells liberty
 	cp $(TYP_LIB) $(SLOW_LIB) liberty/
 	cp $(VERILOG) verilog/
 
+TESTS := tests/template.test tests/layout.test tests/characterise.test tests/adders.test
+
+# every suite runs, so that one failing suite does not hide the others
 test: cells extract
-	tclsh tests/template.test
-	tclsh tests/layout.test
-	tclsh tests/characterise.test
-	tclsh tests/adders.test
+	@status=0; for suite in $(TESTS); do echo "tclsh $$suite"; tclsh $$suite || status=1; done; exit $$status
 
 signoff: cells extract liberty
 	signoff run $(CONFIG)

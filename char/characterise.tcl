@@ -486,6 +486,24 @@ proc char::fields {line count numbers where point} {
     return $fields
 }
 
+# the current step settings against a ten times finer step at the four
+# corners of the grid: worst share of the bound, where, and the analysis time
+# of the coarse run
+proc char::step_check {cellname cell corner groupname netlist folder} {
+    set corners {{0 0} {0 4} {4 0} {4 4}}
+    set runs {}
+    set elapsed {}
+    foreach fineness {1 10} {
+        set deck [points_deck $cellname $cell $corner $groupname $netlist $corners $fineness 1]
+        set output [run_spice [file join $folder x$fineness] $deck]
+        set parsed [parse_points $output "$cellname $corner $groupname"]
+        dict set runs $fineness [dict get $parsed results]
+        dict set elapsed $fineness [lindex [dict get $parsed times] end]
+    }
+    lassign [step_error [dict get $runs 1] [dict get $runs 10]] worst where
+    return [dict create worst $worst where $where seconds [dict get $elapsed 1]]
+}
+
 proc char::is_number {text} {
     return [string is double -strict $text]
 }

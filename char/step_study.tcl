@@ -21,7 +21,6 @@ if {$folder eq ""} {
 set cell [char::cell [char::read_cells] $cellname]
 set netlist [file join $char::root build extracted $cellname.spice]
 set diagonal {{0 0} {2 2} {4 4}}
-set corners {{0 0} {0 4} {4 0} {4 4}}
 
 # candidate settings, coarsest first: steps per window, steps per edge
 set settings {{25 3} {50 5} {75 8} {100 10} {200 20}}
@@ -52,17 +51,9 @@ foreach corner {tt ss} {
 
     foreach setting $settings {
         lassign $setting char::steps_per_window char::steps_per_edge
-        set runs {}
-        set elapsed {}
-        foreach fineness {1 10} {
-            set deck [char::points_deck $cellname $cell $corner $groupname $netlist $corners $fineness 1]
-            set output [char::run_spice [file join $folder $corner [join $setting _] x$fineness] $deck]
-            set parsed [char::parse_points $output "$cellname $corner $groupname"]
-            dict set runs $fineness [dict get $parsed results]
-            dict set elapsed $fineness [lindex [dict get $parsed times] end]
-        }
-        lassign [char::step_error [dict get $runs 1] [dict get $runs 10]] worst where
+        set check [char::step_check $cellname $cell $corner $groupname $netlist \
+            [file join $folder $corner [join $setting _]]]
         puts [format "steps %s %3d per window, %2d per edge: %.3f s for 4 points, worst %.2f of the bound (%s)" \
-            $corner {*}$setting [dict get $elapsed 1] $worst $where]
+            $corner {*}$setting [dict get $check seconds] [dict get $check worst] [dict get $check where]]
     }
 }

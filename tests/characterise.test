@@ -338,15 +338,9 @@ foreach corner {tt ss} {
     foreach group {A_S_pos CI_CO} {
         test step-$corner-$group "scaled steps of $group at $corner stay within 1% or 1 ps of a ten times finer step" -body {
             set netlist [file join $root build extracted apsis_famir_1.spice]
-            set runs {}
-            foreach fineness {1 10} {
-                set deck [char::points_deck apsis_famir_1 $famir $corner $group $netlist {{0 0} {0 4} {4 0} {4 4}} $fineness]
-                set log [char::run_spice [file join $scratch step $corner $group x$fineness] $deck]
-                dict set runs $fineness [dict get [char::parse_points $log "$corner $group"] results]
-            }
-            lassign [char::step_error [dict get $runs 1] [dict get $runs 10]] worst where
-            if {$worst > 1} {
-                error "[format %.2f $worst] of the bound at $where"
+            set check [char::step_check apsis_famir_1 $famir $corner $group $netlist [file join $scratch step $corner $group]]
+            if {[dict get $check worst] > 1} {
+                error "[format %.2f [dict get $check worst]] of the bound at [dict get $check where]"
             }
             return ok
         } -result ok
