@@ -14,10 +14,15 @@ TYP_LIB := build/liberty/apsis_carry_typ_1p20V_25C.lib
 SLOW_LIB := build/liberty/apsis_carry_slow_1p08V_125C.lib
 VERILOG := $(CELLS:%=build/verilog/%.v)
 
-.PHONY: all template cells extract liberty views test signoff
+BLOCK := build/block
+BLOCK_RESULTS := $(BLOCK)/results/ihp-sg13g2/apsis_adders/base
+BLOCK_SOURCES := block/apsis_adders.v block/config.mk block/constraint.sdc block/dont_touch.tcl
+FLOW_CORES ?= $(shell env -u OMP_NUM_THREADS nproc)
+
+.PHONY: all template cells extract liberty block views test signoff
 .DELETE_ON_ERROR:
 
-all: cells extract liberty signoff
+all: cells extract liberty block signoff
 
 template: template/sg13g2_row.tcl
 
@@ -58,16 +63,38 @@ $(SLOW_LIB): $(filter build/char/ss/%,$(CHARACTERISED)) char/liberty.tcl $(LEF)
 build/verilog/%.v: $(TYP_LIB) char/verilog.tcl cells.tcl
 	tclsh char/verilog.tcl $*
 
+# the flow starts from an empty folder; its own make must not see this one's flags
+block: $(BLOCK)/netlist.txt $(BLOCK)/timing_ss.txt $(BLOCK)/timing_tt.txt
+
+$(BLOCK_RESULTS)/6_final.gds: $(BLOCK_SOURCES) $(GDS) $(LEF) $(TYP_LIB) $(SLOW_LIB)
+	rm -rf $(BLOCK)
+	mkdir -p $(BLOCK)
+	env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL $(MAKE) -f $(FLOW_HOME)/Makefile \
+		DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(CURDIR)/$(BLOCK) \
+		NUM_CORES=$(FLOW_CORES) > $(BLOCK)/flow.log 2>&1 || { tail -n 30 $(BLOCK)/flow.log; exit 1; }
+
+$(BLOCK)/netlist.txt: $(BLOCK_RESULTS)/6_final.gds block/netlist_check.tcl
+	tclsh block/netlist_check.tcl block/apsis_adders.v $(BLOCK_RESULTS)/6_final.v > $@.part \
+		|| { cat $@.part; exit 1; }
+	@mv $@.part $@
+	@cat $@
+
+$(BLOCK)/timing_%.txt: $(BLOCK_RESULTS)/6_final.gds block/timing.tcl
+	CORNER=$* openroad -exit -no_init -no_splash block/timing.tcl > $@.part 2>&1 \
+		|| { tail -n 30 $@.part; exit 1; }
+	@mv $@.part $@
+	@grep -E "^(die|slack)" $@
+
 views: cells liberty
 	cp $(LEF) lef/
 	cp $(TYP_LIB) $(SLOW_LIB) liberty/
 	cp $(VERILOG) verilog/
 
-TESTS := tests/template.test tests/layout.test tests/characterise.test tests/adders.test
+TESTS := tests/template.test tests/layout.test tests/characterise.test tests/adders.test tests/block.test
 
 # every suite runs, so that one failing suite does not hide the others
-test: cells extract
+test: cells extract block
 	@status=0; for suite in $(TESTS); do echo "tclsh $$suite"; tclsh $$suite || status=1; done; exit $$status
 
-signoff: cells extract liberty
+signoff: cells extract liberty block
 	signoff run $(CONFIG)

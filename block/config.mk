@@ -1,0 +1,36 @@
+export DESIGN_NAME     = apsis_adders
+export DESIGN_NICKNAME = apsis_adders
+export PLATFORM        = ihp-sg13g2
+
+PROJECT_HOME := $(abspath $(dir $(DESIGN_CONFIG))..)
+APSIS_CELLS   = apsis_famir_1
+
+export VERILOG_FILES = $(PROJECT_HOME)/block/apsis_adders.v
+export SDC_FILE      = $(PROJECT_HOME)/block/constraint.sdc
+
+export ADDITIONAL_LEFS = $(foreach cell,$(APSIS_CELLS),$(PROJECT_HOME)/build/lef/$(cell).lef)
+export ADDITIONAL_GDS  = $(foreach cell,$(APSIS_CELLS),$(PROJECT_HOME)/build/gds/$(cell).gds)
+
+# the platform reads neither ADDITIONAL_LIBS nor a fast apsis corner, so the
+# typical apsis Liberty stands in for the fast one
+export ADDITIONAL_TYP_LIBS  = $(PROJECT_HOME)/build/liberty/apsis_carry_typ_1p20V_25C.lib
+export ADDITIONAL_SLOW_LIBS = $(PROJECT_HOME)/build/liberty/apsis_carry_slow_1p08V_125C.lib
+export ADDITIONAL_FAST_LIBS = $(PROJECT_HOME)/build/liberty/apsis_carry_typ_1p20V_25C.lib
+
+# synthesis, timing and repair at the slow corner
+export LIB_FILES = $(SLOW_LIB_FILES)
+
+# adder_synth is what Yosys and ABC make of A + B + CI from kit cells alone
+export DONT_USE_CELLS += $(APSIS_CELLS)
+
+# structural adders keep their cells and nets from synthesis on
+export POST_SYNTH_TCL = $(PROJECT_HOME)/block/dont_touch.tcl
+
+export DIE_AREA  = 0 0 160 160
+export CORE_AREA = 20 20 140 140
+export PLACE_DENSITY = 0.60
+
+# decap cells break rule M1.b in the kit's deck
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+
+export OR_SEED = 1
