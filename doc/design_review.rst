@@ -29,7 +29,7 @@ First review
      - adder_kit with sg13g2_dfrbp_1 arrives at 2.11 to 2.62 ns at the slow corner, against a 2.0 ns period.
      - high
      - 3.0 ns period at the slow corner with the slow Liberty in the flow, 2.0 ns reported at the typical corner, noise benches stepped every 6.0 ns.
-     - Setup and hold of the routed block at ss (``apsis_carry:routed:run``, ``unbuilt:adder:adder_kit``, ``unbuilt:study:ripple``).
+     - Built for the first three adders. block/constraint.sdc sets the 3.0 ns clock, the flow runs with the slow Liberty, and block/timing.tcl fails ``make block`` when setup or hold at ss is negative. On commit 167bdc2 the routed block met setup by 0.174 ns and hold by 0.238 ns at ss, and adder_kit's own path met setup by 0.538 ns. At tt with 2.0 ns the setup slack was 0.258 ns (doc/block.rst). The ripple comparison stays open (``unbuilt:study:ripple``).
    * - 4
      - The contacted gate pitch is 0.51 um, not the 0.48 um site, so a 28-transistor adder cannot meet a 16-site binding row.
      - high
@@ -74,7 +74,7 @@ First review
 Second review
 -------------
 
-The six cases were found by reading the plan, and each holds for it. None concerns a part built so far, so none could be simulated yet. Each rule below is the description that the part is built to, and each case is a row of signoff/pending until its part exists and shows it.
+The six cases were found by reading the plan, and each holds for it. Each rule below is the description that the part is built to, and each case is a row of signoff/pending until its part exists and shows it. Case 4 is built with the routed block. The others concern parts not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -83,7 +83,7 @@ The six cases were found by reading the plan, and each holds for it. None concer
    * - case
      - failing case
      - rule for the part
-     - pending row
+     - pending row, or what shows the rule
    * - 1
      - With P1 = G1 = 1 in apsis_mcc4_1, G1 discharges node 1 and the P1 pass transistor then discharges node 0, so CO0 rises although G0 | P0 & CI is 0.
      - Each pass transistor is driven by P_k and not G_k inside the cell, so the stated function holds for every input, and a logic case with P1 = G1 = 1 shows CO0 low.
@@ -99,7 +99,7 @@ The six cases were found by reading the plan, and each holds for it. None concer
    * - 4
      - The full adders share pins and function, so the flow's repair can swap one topology for another in a structural adder, which still passes DRC, LVS and timing.
      - dont_touch on the cells and carry nets of every structural adder through placement, CTS and routing, and the build fails when a routed adder's cell types differ from its source.
-     - ``unbuilt:case:repair_swaps_topology``
+     - Built. block/dont_touch.tcl marks the cells and nets of adder_famir and adder_kit after synthesis, and block/netlist_check.tcl fails ``make block`` when the final netlist differs. tests/block.test shows that a full adder swapped for apsis_fa28_1, a buffer on a carry net and a resized kit gate each fail (doc/block.rst).
    * - 5
      - A G3 falling at the setup_falling limit can lift the lower CO3 to about half the supply and discharge the upper section's node 0 for good, although the section's own result is right.
      - The limit is the latest fall for which every CO that should stay low remains below 10% of the supply throughout evaluation, and bench/mcc_setup.sp uses the same criterion.

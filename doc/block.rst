@@ -1,0 +1,259 @@
+Routed block
+============
+
+apsis_adders is the block in which the library's adders are placed and routed side by side. Each adder is 8 bits wide, has its own sg13g2_dfrbp_1 registers on A[7:0], B[7:0] and CI and on S[7:0] and CO, and takes its inputs from the block's shared ports. The block is built by OpenROAD-flow-scripts on the ihp-sg13g2 platform with the apsis LEF, Liberty and Magic GDS, and signoff's routed check runs the kit's DRC and LVS on its final GDS.
+
+Adders
+------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 16 66
+
+   * - adder
+     - instance
+     - cells
+   * - adder_famir
+     - u_famir
+     - eight apsis_famir_1 in a ripple chain
+   * - adder_kit
+     - u_kit
+     - per bit two sg13g2_xor2_1 (P = A ^ B, S = P ^ CI) and three sg13g2_nand2_1 (CO = !(!(A & B) & !(P & CI))), written as module kit_fa
+   * - adder_synth
+     - u_synth
+     - ``A + B + CI`` in RTL, mapped by Yosys and ABC to kit cells with every apsis cell marked dont_use
+
+adder_kit and adder_synth are references measured in the same run. adder_synth is what a designer gets from the kit alone.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 68
+
+   * - port
+     - direction
+     - function
+   * - clk
+     - input
+     - clock of every register
+   * - rst_n
+     - input
+     - asynchronous reset, active low, of every register
+   * - a[7:0], b[7:0], ci
+     - input
+     - operands and carry, registered once per adder
+   * - s_famir[7:0], co_famir
+     - output
+     - registered sum and carry of adder_famir
+   * - s_kit[7:0], co_kit
+     - output
+     - registered sum and carry of adder_kit
+   * - s_synth[7:0], co_synth
+     - output
+     - registered sum and carry of adder_synth
+
+Flow
+----
+
+``make block`` empties build/block and runs ``make -f $FLOW_HOME/Makefile DESIGN_CONFIG=block/config.mk`` with WORK_HOME=build/block. The flow reads the rebuilt views from build/lef, build/liberty and build/gds, so the block always holds the cells as they are now drawn and characterised.
+
+The platform reads the apsis Liberty only through ADDITIONAL_TYP_LIBS, ADDITIONAL_SLOW_LIBS and ADDITIONAL_FAST_LIBS. The library has no fast corner, so the typical apsis file is given as the fast one. The flow never reads it, because LIB_FILES is set to the slow files and synthesis, timing repair and the final report all run at the slow corner.
+
+block/constraint.sdc sets a 3.0 ns clock that is high for the first 1.2 ns, and input and output delays of 20% of the period. The die is 160 um square with a 120 um core, as the platform's power ring needs about 20 um between core and die. FILL_CELLS holds sg13g2_fill_1 and sg13g2_fill_2 only, because the kit's decap cells break rule M1.b. OR_SEED is fixed.
+
+Structural adders kept as drawn
+-------------------------------
+
+The full adders share pins and function, so the flow's repair could swap one topology for another or buffer a carry net, and the block would still pass DRC, LVS and timing. block/dont_touch.tcl runs after synthesis (POST_SYNTH_TCL) and marks every cell and net whose name starts with u_famir. or u_kit. as dont_touch. The flag is kept in the database through floorplan, placement, clock tree and routing.
+
+global_connect skips dont_touch instances, so the same script connects the VDD and VSS pins of every instance before it sets the flag. Without that, the marked cells had no supply pins in the database and the block's LVS failed on them.
+
+After the flow, block/netlist_check.tcl reads block/apsis_adders.v and the final netlist 6_final.v. Every instance of a module named adder_* that is written from instances alone is a structural adder. Its leaf cells are flattened with Yosys's names (u_kit.fa3.nc), and the check fails, naming the adder and the instance, when any leaf cell is missing, has another type or has an open pin, when a cell not in the source carries the adder's prefix, or when an inner net (every carry, and P, G and T inside kit_fa) does not join exactly the pins that the source joins. RTL adders are named and skipped. The nets between an adder and its registers are not compared, so that the flow can still buffer them.
+
+tests/block.test runs the check on the final netlist and on patched copies of it. The three planted bugs in tests/cases/block each fail the check: bit 3 of adder_famir turned into apsis_fa28_1, a buffer on the carry from bit 3 to bit 4 of adder_famir, and the carry gate of bit 2 of adder_kit resized to sg13g2_nand2_2. A missing, empty, truncated or stray-character netlist fails, and so does a source whose adder pin takes a concatenation.
+
+Timing
+------
+
+block/timing.tcl loads 6_final.odb, 6_final.sdc and the SPEF that the flow's final stage extracts with the platform's RC rules, with the kit's and the library's Liberty of one corner. ``make block`` runs it once per corner into build/block/timing_ss.txt and timing_tt.txt. At tt the clock is set to 2.0 ns, high for 0.8 ns, with port delays of 0.4 ns. The same SPEF is read at both corners, because the platform has RC rules for one corner only. The run fails when setup or hold at ss is negative. The tt figures are reported and not required.
+
+The figures below are from ``make block`` on commit 167bdc2 (OpenROAD 26Q2, 8 cores).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - figure
+     - value
+   * - die
+     - 160.00 um by 160.00 um
+   * - core
+     - 119.52 um by 117.18 um (the rows inside the 120 um core area)
+   * - cell area
+     - 6269 um2, 45% of the core
+   * - instances
+     - 2451, of which 2183 are fill cells
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14
+
+   * - corner
+     - period (ns)
+     - setup slack (ns)
+     - hold slack (ns)
+     - verdict
+   * - ss, 1.08 V, 125 C
+     - 3.0
+     - 0.174
+     - 0.238
+     - met
+   * - tt, 1.20 V, 25 C
+     - 2.0
+     - 0.258
+     - 0.163
+     - reported
+
+The worst setup path at both corners is adder_famir's.
+
+Cells by type
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 60
+
+   * - cell
+     - count
+     - placed by
+   * - apsis_famir_1
+     - 8
+     - adder_famir
+   * - sg13g2_dfrbp_1
+     - 78
+     - the registers, 26 per adder
+   * - sg13g2_xor2_1
+     - 18
+     - adder_kit (16) and adder_synth
+   * - sg13g2_nand2_1
+     - 33
+     - adder_kit (24) and adder_synth
+   * - sg13g2_xnor2_1
+     - 14
+     - adder_synth
+   * - other kit logic (a21o, a21oi, a221oi, a22oi, and2, and3, inv, nand2b, nand3, nor2, nor3, o21ai, or3, or4)
+     - 42
+     - adder_synth and the flow's repair
+   * - sg13g2_buf_1, sg13g2_buf_4, sg13g2_buf_8
+     - 58, 1, 16
+     - clock tree, reset tree and repair
+   * - sg13g2_fill_1, sg13g2_fill_2
+     - 102, 2081
+     - fill
+
+Paths from bit 0 to bit 7
+-------------------------
+
+Each path is the register-to-register path that STA reports through the bit-0 cell's A pin and the bit-7 cell's sum output. For adder_synth, which has no bit cells, it runs from the Q pin of the A[0] register to the D pin of the S[7] register. The delay in the table is the arrival at the bit-7 output less the arrival at the bit-0 input.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 34 12 12 13 13
+
+   * - adder
+     - from, to
+     - A0 to S7, ss (ns)
+     - A0 to S7, tt (ns)
+     - path slack, ss (ns)
+     - path slack, tt (ns)
+   * - adder_famir
+     - u_famir.fa0/A, u_famir.fa7/S
+     - 2.306
+     - 1.422
+     - 0.174
+     - 0.258
+   * - adder_kit
+     - u_kit.fa0.xp/A, u_kit.fa7.xs/X
+     - 1.953
+     - 1.210
+     - 0.538
+     - 0.473
+   * - adder_synth
+     - u_synth_in.flop[0].ff/Q, u_synth_out.flop[7].ff/D
+     - 1.091
+     - 0.691
+     - 1.362
+     - 0.969
+
+The stages of adder_famir at ss, with each output's load and slew:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 12 12 12
+
+   * - stage
+     - edges
+     - load (pF)
+     - slew (ns)
+     - delay (ns)
+   * - u_famir_in.flop[0].ff CLK to Q
+     - rise, fall
+     - 0.009
+     - 0.059
+     - 0.316
+   * - u_famir.fa0 A to CO
+     - fall, fall
+     - 0.006
+     - 0.095
+     - 0.278
+   * - u_famir.fa1 CI to CO
+     - fall, fall
+     - 0.007
+     - 0.095
+     - 0.263
+   * - u_famir.fa2 CI to CO
+     - fall, fall
+     - 0.007
+     - 0.103
+     - 0.270
+   * - u_famir.fa3 CI to CO
+     - fall, fall
+     - 0.008
+     - 0.105
+     - 0.275
+   * - u_famir.fa4 CI to CO
+     - fall, fall
+     - 0.006
+     - 0.089
+     - 0.261
+   * - u_famir.fa5 CI to CO
+     - fall, fall
+     - 0.008
+     - 0.106
+     - 0.271
+   * - u_famir.fa6 CI to CO
+     - fall, fall
+     - 0.007
+     - 0.096
+     - 0.268
+   * - u_famir.fa7 CI to S
+     - fall, fall
+     - 0.002
+     - 0.090
+     - 0.415
+
+The wire delays between stages are 0 to 1 ps. The kit composition's carry takes two sg13g2_nand2_1 per bit, 0.22 to 0.24 ns at ss, against 0.26 to 0.28 ns for apsis_famir_1's CI to CO, so adder_kit's ripple is shorter in this block. adder_synth is not a ripple chain. ABC maps the sum to a carry network of six gates from the A[0] register to the S[7] register.
+
+The whole reports, with every stage of all three paths at both corners, are in build/block/timing_ss.txt and timing_tt.txt after ``make block``. STA's figures are computed from the same Liberty tables that the characteriser wrote, so they are not a measurement of the routed adders. The ripple delay measured in ngspice on the routed adders is a separate study.
+
+Figures held by a second calculation
+------------------------------------
+
+tests/block.test holds the report's figures against a second count and a hand calculation on every run:
+
+- the count of every logic cell type equals a count of the final netlist's instances;
+- the design area equals the sum of the LEF areas of the logic cells within 1 um2, and the utilisation equals that sum over the core area, rounded to a whole percent;
+- the delays of u_kit.fa3.nc (B to Y, rise in, fall out) and of u_famir.fa7 (CI to S, fall in, fall out) at ss equal a bilinear interpolation of the slow Liberty table, at the stage's input slew and load, within 5%. On commit 167bdc2 these were 131 ps against 130.3 ps and 415 ps against 415.3 ps. The other edge's table gives 94.3 ps and 250.0 ps, so a swapped edge would fail;
+- the slack of adder_famir's path at each corner equals the capture edge (3.000 ns and 2.000 ns), plus the clock latency and pessimism, less setup time and arrival, within 2 ps.

@@ -6,10 +6,10 @@ apsis-carry is a cell library for IHP SG13G2 that sets rival full-adder and carr
 
 | command | does |
 |---|---|
-| `make` | builds every cell from source (Magic layout, GDS, LEF), extracts it, characterises it at tt and ss, and runs `signoff run signoff/apsis_carry.toml` |
-| `make test` | builds and extracts the cells and runs the project's tests (tests/*.test in tclsh, and tests/adders_tb.v in Icarus through tests/adders.test) |
+| `make` | builds every cell from source (Magic layout, GDS, LEF), extracts it, characterises it at tt and ss, places and routes the block apsis_adders, and runs `signoff run signoff/apsis_carry.toml` |
+| `make test` | builds the cells and the block and runs the project's tests (tests/*.test in tclsh, and tests/adders_tb.v in Icarus through tests/adders.test) |
 
-`make template` regenerates template/sg13g2_row.tcl from the kit. `make liberty` runs the characteriser alone, one ngspice process per cell, corner and timing group, so `make -j N liberty` spreads it over N cores. `make views` copies the rebuilt LEF, Liberty and Verilog into lef/, liberty/ and verilog/. CI runs `.ci/run`, which checks the tools, runs `make test` and then `make` in stages, prints the time of each stage and the transient count of the characterisation, and then prints signoff/pending.
+`make template` regenerates template/sg13g2_row.tcl from the kit. `make liberty` runs the characteriser alone, one ngspice process per cell, corner and timing group, so `make -j N liberty` spreads it over N cores. `make block` empties build/block, runs OpenROAD-flow-scripts on block/config.mk, checks that every structural adder of the final netlist is as written (block/netlist_check.tcl) and reports the slack and the bit-0 to bit-7 paths at ss and tt (block/timing.tcl, doc/block.rst). `make views` copies the rebuilt LEF, Liberty and Verilog into lef/, liberty/ and verilog/. CI runs `.ci/run`, which checks the tools, builds the cells, the Liberty and the block, runs `make test` and then `make`, prints the time of each stage and the transient count of the characterisation, and then prints signoff/pending.
 
 Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending with its reason. The library is not released while that list holds a row.
 
@@ -28,6 +28,7 @@ The flow needs `signoff` (the sign-off command installed on this machine, which 
 | OpenSTA | 3.1.0 |
 | Yosys | 0.69 |
 | Icarus Verilog | 13.0 |
+| OpenROAD-flow-scripts | the one in $FLOW_HOME (default /opt/orfs/flow), with its ihp-sg13g2 platform |
 | tclsh | 8.6.16 with tcllib's json |
 | GNU Make | 4.4.1 |
 | GNU patch | applies the deliberate test bugs of tests/cases to copies |
@@ -45,8 +46,9 @@ The flow needs `signoff` (the sign-off command installed on this machine, which 
 | liberty/ | committed Liberty at tt (1.20 V, 25 C) and ss (1.08 V, 125 C), written by char/liberty.tcl |
 | verilog/ | models with specify delays, written by char/verilog.tcl |
 | bench/ | ngspice benches: the sizing sweep and the truth table of the mirror adder |
+| block/ | the routed block: apsis_adders.v, the flow's config.mk and constraint.sdc, dont_touch.tcl, netlist_check.tcl, timing.tcl and slack.tcl |
 | signoff/ | the sign-off configuration, the specification's locked limits and the pending list |
-| doc/ | the review table of the architecture and the characterisation manual |
-| tests/ | tcltest suites (template.test, layout.test, characterise.test, adders.test) and the Icarus testbench adders_tb.v, with the project's own inputs in tests/cases and files taken from elsewhere in tests/fixtures |
+| doc/ | the review table of the architecture, the characterisation manual and the routed block |
+| tests/ | tcltest suites (template.test, layout.test, characterise.test, adders.test, block.test) and the Icarus testbench adders_tb.v, with the project's own inputs in tests/cases and files taken from elsewhere in tests/fixtures |
 
-GDS, .mag files, extraction output and waveforms are build products under build/ and are never committed.
+GDS, .mag files, extraction output, waveforms and the routed block are build products under build/ and are never committed.
