@@ -484,12 +484,10 @@ proc netcheck::compare {adder path leaves cells pins_on ports} {
     return [list $faults [llength $leaves] [dict size $inner]]
 }
 
-proc netcheck::run {source final_path} {
+# the top module, the one that no other module instantiates, and its adders as
+# {type instance structural}
+proc netcheck::adders {source_modules} {
     variable structural_adder
-    set source_modules [modules [read_text $source]]
-    set final_modules [modules [read_text $final_path]]
-
-    # the top module is the one that no other module instantiates
     set used {}
     dict for {module statements} $source_modules {
         foreach statement [lrange $statements 1 end] {
@@ -500,20 +498,35 @@ proc netcheck::run {source final_path} {
         expr {[lsearch -exact $used $module] < 0 ? $module : [continue]}
     }]
     if {[llength $tops] != 1} {
-        error "netlist: $source has [llength $tops] top modules ([join $tops {, }])"
+        error "netlist: the source has [llength $tops] top modules ([join $tops {, }])"
     }
     set top [lindex $tops 0]
+    set found {}
+    foreach instance [dict get [module_body $source_modules $top] instances] {
+        lassign $instance type path pins
+        if {[regexp $structural_adder $type]} {
+            lappend found [list $type $path [expr {![rtl $source_modules $type]}]]
+        }
+    }
+    if {[lsearch -index 2 -exact $found 1] < 0} {
+        error "netlist: the source has no structural adder"
+    }
+    return [list $top $found]
+}
+
+proc netcheck::run {source final_path} {
+    set source_modules [modules [read_text $source]]
+    set final_modules [modules [read_text $final_path]]
+    lassign [adders $source_modules] top found_adders
     if {![dict exists $final_modules $top]} {
         error "netlist: $final_path has no module $top"
     }
     lassign [final $final_modules $top] cells pins_on ports
 
     set faults {}
-    set checked 0
-    foreach instance [dict get [module_body $source_modules $top] instances] {
-        lassign $instance type path pins
-        if {![regexp $structural_adder $type]} continue
-        if {[rtl $source_modules $type]} {
+    foreach adder $found_adders {
+        lassign $adder type path structural
+        if {!$structural} {
             puts "netlist: $type ($path) is RTL and not compared"
             continue
         }
@@ -532,13 +545,9 @@ proc netcheck::run {source final_path} {
         set leaves [elaborate $source_modules $type $path $binding]
         lassign [compare $type $path $leaves $cells $pins_on $ports] found count nets
         lappend faults {*}$found
-        incr checked
         if {[llength $found] == 0} {
             puts "netlist: $type ($path) has its $count cells and $nets inner nets as written"
         }
-    }
-    if {$checked == 0} {
-        error "netlist: $source has no structural adder"
     }
     return $faults
 }

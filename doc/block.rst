@@ -66,11 +66,11 @@ block/constraint.sdc sets a 3.0 ns clock that is high for the first 1.2 ns, and 
 Structural adders kept as drawn
 -------------------------------
 
-The full adders share pins and function, so the flow's repair could swap one topology for another or buffer a carry net, and the block would still pass DRC, LVS and timing. block/dont_touch.tcl runs after synthesis (POST_SYNTH_TCL) and marks every cell and net whose name starts with u_famir. or u_kit. as dont_touch. The flag is kept in the database through floorplan, placement, clock tree and routing.
+The full adders share pins and function, so the flow's repair could swap one topology for another or buffer a carry net, and the block would still pass DRC, LVS and timing. block/dont_touch.tcl runs after synthesis (POST_SYNTH_TCL). It finds the structural adders of block/apsis_adders.v with the netlist check's own reader and marks every cell and net under their instance names (u_famir., u_kit.) as dont_touch. The flag is kept in the database through floorplan, placement, clock tree and routing.
 
 global_connect skips dont_touch instances, so the same script connects the VDD and VSS pins of every instance before it sets the flag. Without that, the marked cells had no supply pins in the database and the block's LVS failed on them.
 
-After the flow, block/netlist_check.tcl reads block/apsis_adders.v and the final netlist 6_final.v. Every instance of a module named adder_* that is written from instances alone is a structural adder. Its leaf cells are flattened with Yosys's names (u_kit.fa3.nc), and the check fails, naming the adder and the instance, when any leaf cell is missing, has another type or has an open pin, when a cell not in the source carries the adder's prefix, or when an inner net (every carry, and P, G and T inside kit_fa) does not join exactly the pins that the source joins. RTL adders are named and skipped. The nets between an adder and its registers are not compared, so that the flow can still buffer them.
+After the flow, block/netlist_check.tcl reads block/apsis_adders.v and the final netlist 6_final.v. Every instance of a module named adder_* that is written from instances alone is a structural adder. Its leaf cells are flattened with Yosys's names (u_kit.fa3.nc), and the check fails, naming the adder and the instance, when any leaf cell is missing, has another type or has an open pin, when a cell not in the source carries the adder's prefix, or when an inner net (every carry, and P, G and T inside kit_fa) does not join exactly the pins that the source joins. RTL adders are named and skipped. The nets between an adder and its registers are not compared. Note that Yosys names some of them after kit_fa's ports (u_kit.fa0.A), so in adder_kit they are dont_touch as well, and 55 nets of u_kit are marked against 31 inner nets compared.
 
 tests/block.test runs the check on the final netlist and on patched copies of it. The three planted bugs in tests/cases/block each fail the check: bit 3 of adder_famir turned into apsis_fa28_1, a buffer on the carry from bit 3 to bit 4 of adder_famir, and the carry gate of bit 2 of adder_kit resized to sg13g2_nand2_2. A missing, empty, truncated or stray-character netlist fails, and so does a source whose adder pin takes a concatenation.
 
@@ -79,7 +79,7 @@ Timing
 
 block/timing.tcl loads 6_final.odb, 6_final.sdc and the SPEF that the flow's final stage extracts with the platform's RC rules, with the kit's and the library's Liberty of one corner. ``make block`` runs it once per corner into build/block/timing_ss.txt and timing_tt.txt. At tt the clock is set to 2.0 ns, high for 0.8 ns, with port delays of 0.4 ns. The same SPEF is read at both corners, because the platform has RC rules for one corner only. The run fails when setup or hold at ss is negative. The tt figures are reported and not required.
 
-The figures below are from ``make block`` on commit 167bdc2 (OpenROAD 26Q2, 8 cores).
+The figures below are from ``make block`` on commit 167bdc2 (OpenROAD 26Q2). The stage took 72 s in .ci/run on 8 cores. Held to two cores (``taskset -c 0,1`` and NUM_CORES=2) on the same commit it took 134 s and gave the same figures.
 
 .. list-table::
    :header-rows: 1

@@ -90,6 +90,10 @@ test source-concatenation {a structural adder whose pin takes a concatenation fa
     check [patched $source [file join $cases source_concatenation.patch]] $final
 } -match glob -result {1 {*u_famir.fa5 pin CI has a connection that is not a net*}}
 
+test source-rtl-only {a source without a structural adder fails} -body {
+    check [file join $cases rtl_only.v] $final
+} -match glob -result {1 {netlist: the source has no structural adder*}}
+
 test source-missing {a missing source fails} -body {
     check [file join $scratch none.v] $final
 } -match glob -result {1 {netlist: * is missing*}}
