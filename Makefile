@@ -63,9 +63,9 @@ $(SLOW_LIB): $(filter build/char/ss/%,$(CHARACTERISED)) char/liberty.tcl $(LEF)
 build/verilog/%.v: $(TYP_LIB) char/verilog.tcl cells.tcl
 	tclsh char/verilog.tcl $*
 
-# the flow starts from an empty folder; its own make must not see this one's flags
 block: $(BLOCK)/netlist.txt $(BLOCK)/timing_ss.txt $(BLOCK)/timing_tt.txt
 
+# the flow starts from an empty folder; its own make must not see this one's flags
 $(BLOCK_RESULTS)/6_final.gds: $(BLOCK_SOURCES) $(GDS) $(LEF) $(TYP_LIB) $(SLOW_LIB)
 	rm -rf $(BLOCK)
 	mkdir -p $(BLOCK)

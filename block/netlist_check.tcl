@@ -32,27 +32,27 @@ proc netcheck::tokens {text} {
     set position 0
     set length [string length $text]
     while {$position < $length} {
-        set rest [string range $text $position end]
-        if {[regexp {^\s+} $rest space]} {
+        set first [string index $text $position]
+        if {[regexp -start $position {\A\s+} $text space]} {
             incr position [string length $space]
-        } elseif {[regexp {^\\(\S+)} $rest all name]} {
+        } elseif {[regexp -start $position {\A\\(\S+)} $text all name]} {
             lappend result [list id $name]
             incr position [string length $all]
-        } elseif {[regexp {^[A-Za-z_][A-Za-z0-9_$]*} $rest name]} {
+        } elseif {[regexp -start $position {\A[A-Za-z_][A-Za-z0-9_$]*} $text name]} {
             lappend result [list id $name]
             incr position [string length $name]
-        } elseif {[regexp {^[0-9]*'[sS]?[bBoOdDhH][0-9a-fA-FxXzZ_]+} $rest constant]} {
+        } elseif {[regexp -start $position {\A[0-9]*'[sS]?[bBoOdDhH][0-9a-fA-FxXzZ_]+} $text constant]} {
             lappend result [list const $constant]
             incr position [string length $constant]
-        } elseif {[regexp {^[0-9]+} $rest number]} {
+        } elseif {[regexp -start $position {\A[0-9]+} $text number]} {
             lappend result [list num $number]
             incr position [string length $number]
-        } elseif {[string first [string index $rest 0] "()\[\]{},;.:#=+-*/<>!~&|^?%@"] >= 0} {
-            lappend result [list punct [string index $rest 0]]
+        } elseif {[string first $first "()\[\]{},;.:#=+-*/<>!~&|^?%@"] >= 0} {
+            lappend result [list punct $first]
             incr position
         } else {
             set line [expr {[regexp -all {\n} [string range $text 0 $position]] + 1}]
-            error "netlist: unexpected character '[string index $rest 0]' near line $line"
+            error "netlist: unexpected character '$first' near line $line"
         }
     }
     return $result

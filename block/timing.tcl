@@ -36,12 +36,14 @@ read_db $results/6_final.odb
 read_sdc $results/6_final.sdc
 read_spef $results/6_final.spef
 
-# the high phase and the port delays scale with the period, as in constraint.sdc
+# another period keeps the high phase and the port delays in proportion, as in constraint.sdc
 set period [dict get $setting period]
-create_clock -name core_clock -period $period -waveform [list 0 [expr {0.4 * $period}]] [get_ports clk]
-set_propagated_clock [get_clocks core_clock]
-set_input_delay [expr {0.2 * $period}] -clock core_clock [all_inputs -no_clocks]
-set_output_delay [expr {0.2 * $period}] -clock core_clock [all_outputs]
+if {abs([get_property [get_clocks core_clock] period] - $period) > 1e-6} {
+    create_clock -name core_clock -period $period -waveform [list 0 [expr {0.4 * $period}]] [get_ports clk]
+    set_propagated_clock [get_clocks core_clock]
+    set_input_delay [expr {0.2 * $period}] -clock core_clock [all_inputs -no_clocks]
+    set_output_delay [expr {0.2 * $period}] -clock core_clock [all_outputs]
+}
 
 # block
 set block [ord::get_db_block]

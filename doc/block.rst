@@ -77,7 +77,7 @@ tests/block.test runs the check on the final netlist and on patched copies of it
 Timing
 ------
 
-block/timing.tcl loads 6_final.odb, 6_final.sdc and the SPEF that the flow's final stage extracts with the platform's RC rules, with the kit's and the library's Liberty of one corner. ``make block`` runs it once per corner into build/block/timing_ss.txt and timing_tt.txt. At tt the clock is set to 2.0 ns, high for 0.8 ns, with port delays of 0.4 ns. The same SPEF is read at both corners, because the platform has RC rules for one corner only. The run fails when setup or hold at ss is negative. The tt figures are reported and not required.
+block/timing.tcl loads 6_final.odb, 6_final.sdc and the SPEF that the flow's final stage extracts with the platform's RC rules, with the kit's and the library's Liberty of one corner. ``make block`` runs it once per corner into build/block/timing_ss.txt and timing_tt.txt. At ss it reads the flow's final constraints unchanged. At tt it sets the clock to 2.0 ns, high for 0.8 ns, with port delays of 0.4 ns. The same SPEF is read at both corners, because the platform has RC rules for one corner only. The run fails when setup or hold at ss is negative. The tt figures are reported and not required.
 
 The figures below are from ``make block`` on commit 167bdc2 (OpenROAD 26Q2). The stage took 72 s in .ci/run on 8 cores. Held to two cores (``taskset -c 0,1`` and NUM_CORES=2) on the same commit it took 134 s and gave the same figures.
 
