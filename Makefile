@@ -4,7 +4,7 @@ KIT := $(PDK_ROOT)/ihp-sg13g2
 MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIG := signoff/apsis_carry.toml
 
-CELLS := apsis_famir_1
+include cells.mk
 
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
@@ -16,7 +16,7 @@ VERILOG := $(CELLS:%=build/verilog/%.v)
 
 BLOCK := build/block
 BLOCK_RESULTS := $(BLOCK)/results/ihp-sg13g2/apsis_adders/base
-BLOCK_SOURCES := block/apsis_adders.v block/config.mk block/constraint.sdc block/dont_touch.tcl
+BLOCK_SOURCES := cells.mk block/apsis_adders.v block/config.mk block/constraint.sdc block/dont_touch.tcl
 FLOW_CORES ?= $(shell env -u OMP_NUM_THREADS nproc)
 
 .PHONY: all template cells extract liberty block views test signoff

@@ -3,13 +3,13 @@ export DESIGN_NICKNAME = apsis_adders
 export PLATFORM        = ihp-sg13g2
 
 PROJECT_HOME := $(abspath $(dir $(DESIGN_CONFIG))..)
-APSIS_CELLS   = apsis_famir_1
+include $(PROJECT_HOME)/cells.mk
 
 export VERILOG_FILES = $(PROJECT_HOME)/block/apsis_adders.v
 export SDC_FILE      = $(PROJECT_HOME)/block/constraint.sdc
 
-export ADDITIONAL_LEFS = $(foreach cell,$(APSIS_CELLS),$(PROJECT_HOME)/build/lef/$(cell).lef)
-export ADDITIONAL_GDS  = $(foreach cell,$(APSIS_CELLS),$(PROJECT_HOME)/build/gds/$(cell).gds)
+export ADDITIONAL_LEFS = $(foreach cell,$(CELLS),$(PROJECT_HOME)/build/lef/$(cell).lef)
+export ADDITIONAL_GDS  = $(foreach cell,$(CELLS),$(PROJECT_HOME)/build/gds/$(cell).gds)
 
 # the platform reads neither ADDITIONAL_LIBS nor a fast apsis corner, so the
 # typical apsis Liberty stands in for the fast one
@@ -21,7 +21,7 @@ export ADDITIONAL_FAST_LIBS = $(PROJECT_HOME)/build/liberty/apsis_carry_typ_1p20
 export LIB_FILES = $(SLOW_LIB_FILES)
 
 # adder_synth is what Yosys and ABC make of A + B + CI from kit cells alone
-export DONT_USE_CELLS += $(APSIS_CELLS)
+export DONT_USE_CELLS += $(CELLS)
 
 # structural adders keep their cells and nets from synthesis on
 export POST_SYNTH_TCL = $(PROJECT_HOME)/block/dont_touch.tcl

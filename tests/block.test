@@ -172,8 +172,10 @@ proc table_delay {library cellname output input sense edge slew load} {
     foreach timing [verilog::children [verilog::child $cell pin $output] timing] {
         if {[verilog::attribute $timing related_pin] ne $input
             || [verilog::attribute $timing timing_sense] ne $sense} continue
-        set table [verilog::child $timing [expr {$edge eq "^" ? "cell_rise" : "cell_fall"}] \
-            [lindex [verilog::children $timing [expr {$edge eq "^" ? "cell_rise" : "cell_fall"}]] 0 1]]
+        set table [lindex [verilog::children $timing [expr {$edge eq "^" ? "cell_rise" : "cell_fall"}]] 0]
+        if {$table eq ""} {
+            error "no delay table for $input to $output in $cellname"
+        }
         lappend delays [interpolate $table $slew $load]
     }
     if {[llength $delays] == 0} {

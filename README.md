@@ -40,6 +40,7 @@ The flow needs `signoff` (the sign-off command installed on this machine, which 
 | template/ | read_kit.py, which reads the kit's row into sg13g2_row.tcl, and check_cell.py, which holds a built GDS to it |
 | layout/ | row.tcl (Magic procedures), build.tcl (writes build/mag, build/gds and build/lef) and one script per cell |
 | cdl/ | hand-written schematics |
+| cells.mk | the list of drawn cells, read by the Makefile and by block/config.mk |
 | cells.tcl | the cell table: pins, Liberty functions and timing groups of every cell |
 | char/ | the characteriser (characterise.tcl), the Liberty and Verilog writers (liberty.tcl, verilog.tcl) and the step study (step_study.tcl) |
 | lef/ | committed LEF, written by Magic's `lef write` |
