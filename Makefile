@@ -90,7 +90,7 @@ views: cells liberty
 	cp $(TYP_LIB) $(SLOW_LIB) liberty/
 	cp $(VERILOG) verilog/
 
-TESTS := tests/template.test tests/layout.test tests/characterise.test tests/adders.test tests/block.test
+TESTS := tests/template.test tests/layout.test tests/sizing.test tests/characterise.test tests/adders.test tests/block.test
 
 # every suite runs, so that one failing suite does not hide the others
 test: cells extract block

@@ -26,8 +26,8 @@ export DONT_USE_CELLS += $(CELLS)
 # structural adders keep their cells and nets from synthesis on
 export POST_SYNTH_TCL = $(PROJECT_HOME)/block/dont_touch.tcl
 
-export DIE_AREA  = 0 0 160 160
-export CORE_AREA = 20 20 140 140
+export DIE_AREA  = 0 0 180 180
+export CORE_AREA = 20 20 160 160
 export PLACE_DENSITY = 0.60
 
 # decap cells break rule M1.b in the kit's deck

@@ -1,6 +1,6 @@
 .SUBCKT apsis_famir_1 A B CI S CO VDD VSS
 *.PININFO A:I B:I CI:I S:O CO:O VDD:B VSS:B
-* Widths are the point of bench/famir_sizing.tcl with the lowest 8-bit ripple delay times energy at ss (1995 ps and 14.5 fJ per edge in the run of 2026-12-22), and at tt its CI to CO edges are 139 ps rising and 147 ps falling.
+* Widths are the point of bench/sizing.tcl for apsis_famir_1 with the lowest 8-bit ripple delay times energy at ss (1995 ps and 14.5 fJ per edge in the run of 2026-12-22), and at tt its CI to CO edges are 139 ps rising and 147 ps falling.
 * The carry PMOS stops at 0.69 um, the widest the PMOS row holds under the carry tracks, and the sum gate stays at the row minimum because only the carry gate sets the ripple delay (Digital Integrated Circuits, Section 7.3.2, Fig. 7.7).
 * carry gate
 MN0 n2 A VSS VSS sg13_lv_nmos w=420.00n l=130.00n ng=1

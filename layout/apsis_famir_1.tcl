@@ -70,10 +70,8 @@ foreach {x0 x1 wn wp} [list \
 }
 
 # gates
-set overhang 0.18
-foreach {x wn wp} [list $g14 $inverter_n $inverter_p $g13 $inverter_n $inverter_p] {
-    row::gate $x [expr {$n_top - $wn - $overhang}] [expr {$p_bottom + $wp + $overhang}]
-}
+row::column $g14 $inverter_n $inverter_p
+row::column $g13 $inverter_n $inverter_p
 for {set i 1} {$i <= 12} {incr i} {
     if {$i <= 5} {
         set wn $carry_n
@@ -82,7 +80,7 @@ for {set i 1} {$i <= 12} {incr i} {
         set wn $sum_n
         set wp $sum_p
     }
-    row::gate $c($i) [expr {$n_top - $wn - $overhang}] [expr {$p_bottom + $wp + $overhang}]
+    row::column $c($i) $wn $wp
 }
 
 # gate contacts; those on T1 sit beside their column, away from the drain
@@ -93,13 +91,10 @@ row::gate_contact [expr {$c(9) - 0.115}] $t1
 row::gate_contact [expr {$g13 - 0.115}] $t1
 row::gate_contact [expr {$g14 + 0.115}] $t1
 
-# input tracks
-row::track $t2 [expr {$c(1) - 0.13}] [expr {$c(11) + 0.13}]
-row::track $t3 [expr {$c(2) - 0.13}] [expr {$c(12) + 0.13}]
-row::track $t4 [expr {$c(3) - 0.13}] [expr {$c(10) + 0.13}]
-row::pin A [expr {$c(1) - 0.13}] [expr {$t2 - 0.105}] [expr {$c(11) + 0.13}] [expr {$t2 + 0.105}]
-row::pin B [expr {$c(2) - 0.13}] [expr {$t3 - 0.105}] [expr {$c(12) + 0.13}] [expr {$t3 + 0.105}]
-row::pin CI [expr {$c(3) - 0.13}] [expr {$t4 - 0.105}] [expr {$c(10) + 0.13}] [expr {$t4 + 0.105}]
+# input pins
+row::input A $t2 [expr {$c(1) - 0.13}] [expr {$c(11) + 0.13}]
+row::input B $t3 [expr {$c(2) - 0.13}] [expr {$c(12) + 0.13}]
+row::input CI $t4 [expr {$c(3) - 0.13}] [expr {$c(10) + 0.13}]
 
 # supply nodes
 set vss_rail_top [row::spec vss_rail y1]
@@ -124,9 +119,7 @@ foreach {a b wn wp} [list 0 2 $carry_n $carry_p 6 8 $sum_n $sum_p] {
 # CON: NMOS drain up to T1, PMOS drain down on Metal2
 row::diff_contacts n $node(3) {*}[row::n_span $carry_n] {} $t1
 row::diff_contacts p $node(3) {*}[row::p_span $carry_p] {} [expr {$p_via + 0.145}]
-row::via $node(3) $t1 horizontal
-row::via $node(3) $p_via vertical
-row::metal2 [expr {$node(3) - 0.1}] [expr {$t1 - 0.145}] [expr {$node(3) + 0.1}] [expr {$p_via + 0.145}]
+row::crossing $node(3) $t1 $p_via
 row::track $t1 [expr {$g14 + 0.115}] [expr {$c(9) - 0.115}] 0.16
 
 # SN: the same, narrowed and moved clear of the CON gate contact
@@ -134,17 +127,9 @@ set sn_via [expr {$node(9) + 0.10}]
 lassign [row::diff_contacts n $node(9) {*}[row::n_span $sum_n]] - top
 row::metal1 [expr {$node(9) - 0.03}] [expr {$top - 0.01}] [expr {$node(9) + 0.13}] $t1
 row::diff_contacts p $node(9) {*}[row::p_span $sum_p] {} [expr {$p_via + 0.145}]
-row::via $sn_via $t1 horizontal
-row::via $sn_via $p_via vertical
-row::metal2 [expr {$sn_via - 0.1}] [expr {$t1 - 0.145}] [expr {$sn_via + 0.1}] [expr {$p_via + 0.145}]
+row::crossing $sn_via $t1 $p_via
 row::track $t1 [expr {$node(9) - 0.03}] [expr {$g13 - 0.115}] 0.16
 
 # outputs, narrowed between the rows away from the inverter's gate contact
-foreach {name x shift} [list CO $co_node -0.025 S $s_node 0.025] {
-    lassign [row::diff_contacts n $x {*}[row::n_span $inverter_n]] bottom
-    lassign [row::diff_contacts p $x {*}[row::p_span $inverter_p]] - top
-    set x0 [expr {$x + $shift - 0.105}]
-    set x1 [expr {$x + $shift + 0.105}]
-    row::metal1 $x0 $bottom $x1 $top
-    row::pin $name $x0 $bottom $x1 $top output
-}
+row::output CO $co_node -0.025 $inverter_n $inverter_p
+row::output S $s_node 0.025 $inverter_n $inverter_p

@@ -170,6 +170,21 @@ proc row::columns {x count} {
     return $centres
 }
 
+# a gate across both rows at x, over NMOS of width wn and PMOS of width wp,
+# with the end caps of Gat.c; an end within Gat.d of a tie's diffusion fails
+proc row::column {x wn wp} {
+    set cap [rule Gat_c]
+    set bottom [expr {[lindex [n_span $wn] 0] - $cap}]
+    set top [expr {[lindex [p_span $wp] 1] + $cap}]
+    set low [expr {[spec sub_tie activ_y1] + [rule Gat_d]}]
+    set high [expr {[spec well_tie activ_y0] - [rule Gat_d]}]
+    if {$bottom < $low - 1e-6 || $top > $high + 1e-6} {
+        error [format "gate at x %g runs from %g to %g um, past %g to %g um (Gat.d to the ties)" \
+            $x $bottom $top $low $high]
+    }
+    gate $x $bottom $top
+}
+
 proc row::diffusion {kind x0 x1 y0 y1} {
     rect [dict get {n ndiff p pdiff} $kind] $x0 $y0 $x1 $y1
 }
@@ -277,7 +292,50 @@ proc row::jumper {x0 y0 x1 y1} {
     }
 }
 
+# Metal2 from a horizontal Via1 landing at (x, y0) on a track between the
+# rows up to a vertical one at (x, y1) in the PMOS row
+proc row::crossing {x y0 y1} {
+    if {$y1 - $y0 < 0.29} {
+        error [format "crossing at x %g from y %g to %g um does not rise by a Via1 landing (0.29 um)" $x $y0 $y1]
+    }
+    via $x $y0 horizontal
+    via $x $y1 vertical
+    rect metal2 [expr {$x - 0.1}] [expr {$y0 - 0.145}] [expr {$x + 0.1}] [expr {$y1 + 0.145}]
+}
+
 # pins
+
+# two Via1 landings side by side along a Metal1 shape
+proc row::landings {} {
+    return [expr {2 * [rule V1_a] + [rule V1_b] + 2 * [rule V1_c1]}]
+}
+
+# an output pin: the drains at x in both rows, joined by a vertical Metal1
+# strap of the landing's width, moved by shift, and labelled; it must hold
+# two Via1 landings
+proc row::output {name x shift wn wp} {
+    lassign [diff_contacts n $x {*}[n_span $wn]] bottom
+    lassign [diff_contacts p $x {*}[p_span $wp]] - top
+    if {$top - $bottom < [landings] - 1e-6} {
+        error [format "pin %s from y %g to %g um is shorter than two Via1 landings (%g um)" \
+            $name $bottom $top [landings]]
+    }
+    set x0 [expr {$x + $shift - 0.105}]
+    set x1 [expr {$x + $shift + 0.105}]
+    metal1 $x0 $bottom $x1 $top
+    pin $name $x0 $bottom $x1 $top output
+}
+
+# an input pin: a Metal1 track of the Via1 landing's width along y from x0
+# to x1, labelled; it must hold two Via1 landings side by side
+proc row::input {name y x0 x1} {
+    if {$x1 - $x0 < [landings] - 1e-6} {
+        error [format "pin %s from x %g to %g um is shorter than two Via1 landings (%g um)" \
+            $name $x0 $x1 [landings]]
+    }
+    track $y $x0 $x1 0.21
+    pin $name $x0 [expr {$y - 0.105}] $x1 [expr {$y + 0.105}]
+}
 
 proc row::pin {name x0 y0 x1 y1 {direction input} {use signal}} {
     variable pins

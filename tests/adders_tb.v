@@ -3,11 +3,13 @@
 module adders_tb;
 
 	reg a, b, ci;
+	wire fa28_s, fa28_co;
 	wire famir_s, famir_co;
 	integer code;
 	integer passed;
 	integer failed;
 
+	apsis_fa28_1 fa28 (.A(a), .B(b), .CI(ci), .S(fa28_s), .CO(fa28_co));
 	apsis_famir_1 famir (.A(a), .B(b), .CI(ci), .S(famir_s), .CO(famir_co));
 
 	task check(input [8*16-1:0] name, input s, input co);
@@ -30,6 +32,7 @@ module adders_tb;
 		for (code = 0; code < 8; code = code + 1) begin
 			{a, b, ci} = code[2:0];
 			#1;
+			check("apsis_fa28_1", fa28_s, fa28_co);
 			check("apsis_famir_1", famir_s, famir_co);
 		end
 		$display("adders_tb: %0d passed, %0d failed", passed, failed);

@@ -296,30 +296,31 @@ test side-states-carry {A to CO is sensitised only where B and CI differ} -body 
 
 # committed views
 
-test verilog-specify-entries {each specify delay is the typical table entry at 0.0966 ns and 0.0234 pF} -body {
+test verilog-specify-entries {each specify delay of every cell is the typical table entry at 0.0966 ns and 0.0234 pF} -body {
     set library [verilog::read_liberty [file join $root liberty apsis_carry_typ_1p20V_25C.lib]]
-    set text [read_text [file join $root verilog apsis_famir_1.v]]
-    set cell [lindex [verilog::children $library cell] 0]
     set wrong {}
     set count 0
-    foreach pin [verilog::children $cell pin] {
-        foreach timing [verilog::children $pin timing] {
-            set related [verilog::attribute $timing related_pin]
-            set when [verilog::attribute $timing when]
-            set rise [format %.3f [verilog::entry [lindex [verilog::children $timing cell_rise] 0] 0.0966 0.0234]]
-            set fall [format %.3f [verilog::entry [lindex [verilog::children $timing cell_fall] 0] 0.0966 0.0234]]
-            set line "($related => [lindex $pin 1]) = ($rise, $fall);"
-            if {$when ne ""} {
-                set line "if ([verilog::expression $when]) $line"
+    foreach cell [verilog::children $library cell] {
+        set text [read_text [file join $root verilog [lindex $cell 1].v]]
+        foreach pin [verilog::children $cell pin] {
+            foreach timing [verilog::children $pin timing] {
+                set related [verilog::attribute $timing related_pin]
+                set when [verilog::attribute $timing when]
+                set rise [format %.3f [verilog::entry [lindex [verilog::children $timing cell_rise] 0] 0.0966 0.0234]]
+                set fall [format %.3f [verilog::entry [lindex [verilog::children $timing cell_fall] 0] 0.0966 0.0234]]
+                set line "($related => [lindex $pin 1]) = ($rise, $fall);"
+                if {$when ne ""} {
+                    set line "if ([verilog::expression $when]) $line"
+                }
+                if {[string first $line $text] < 0} {
+                    lappend wrong "[lindex $cell 1]: $line"
+                }
+                incr count
             }
-            if {[string first $line $text] < 0} {
-                lappend wrong $line
-            }
-            incr count
         }
     }
     list $count $wrong
-} -result {9 {}}
+} -result {18 {}}
 
 test liberty-cut {a Liberty file cut short fails to read} -body {
     set text [read_text [file join $root liberty apsis_carry_typ_1p20V_25C.lib]]

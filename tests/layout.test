@@ -70,6 +70,38 @@ test layout-case-nopin {a cell script leaving a port unlabelled fails, naming th
     list [expr {$code != 0}] [regexp -line {layout apsis_case_nopin: pins not labelled: Y$} $output] $left
 } -result {1 1 {}}
 
+test layout-case-short-input {an input pin 5 nm short of two Via1 landings fails} -body {
+    lassign [build_case apsis_case_short_input] code output left
+    list [expr {$code != 0}] \
+        [regexp {layout apsis_case_short_input: pin A from x 0.3 to 0.995 um is shorter than two Via1 landings \(0.7 um\)} $output] $left
+} -result {1 1 {}}
+
+test layout-case-gate-low {a gate end 5 nm inside Gat.d of the substrate tie fails} -body {
+    lassign [build_case apsis_case_gate_low] code output left
+    list [expr {$code != 0}] [regexp {layout apsis_case_gate_low: gate at x 0.72 runs from 0.215 to} $output] $left
+} -result {1 1 {}}
+
+test layout-case-gate-high {a gate end 5 nm inside Gat.d of the well tie fails} -body {
+    lassign [build_case apsis_case_gate_high] code output left
+    list [expr {$code != 0}] [regexp {layout apsis_case_gate_high: gate at x 0.72 runs from [0-9.]+ to 3.565} $output] $left
+} -result {1 1 {}}
+
+test layout-case-short-output {an output pin shorter than two Via1 landings fails} -body {
+    lassign [build_case apsis_case_short_output] code output left
+    list [expr {$code != 0}] \
+        [regexp {layout apsis_case_short_output: pin Y from y 0.67 to 1.33 um is shorter than two Via1 landings \(0.7 um\)} $output] $left
+} -result {1 1 {}}
+
+test layout-case-low-crossing {a crossing 5 nm short of a Via1 landing fails} -body {
+    lassign [build_case apsis_case_low_crossing] code output left
+    list [expr {$code != 0}] [regexp {layout apsis_case_low_crossing: crossing at x 0.72 from y 1.22 to 1.505 um} $output] $left
+} -result {1 1 {}}
+
+test layout-case-at-limits {an input pin and a gate exactly at their limits build} -body {
+    lassign [build_case apsis_case_at_limits] code output left
+    list $code $left
+} -result {0 {gds mag lef}}
+
 file delete -force $scratch
 set passed $::tcltest::numTests(Passed)
 set failed $::tcltest::numTests(Failed)

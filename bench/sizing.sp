@@ -1,4 +1,4 @@
-apsis_famir_1 sizing, two-stage ripple on the schematic
+full-adder sizing, two-stage ripple on the schematic
 
 .lib cornerMOSlv.lib mos_tt
 .temp 25
@@ -6,48 +6,14 @@ apsis_famir_1 sizing, two-stage ripple on the schematic
 .param wcn=0.42u wcp=0.69u wsn=0.30u wsp=0.30u win=0.42u wip=0.62u
 .param period=1.5n slew=0.1n
 
-.subckt famir A B CI S CO VDD VSS wcn=0.42u wcp=0.69u wsn=0.30u wsp=0.30u win=0.42u wip=0.62u
-
-* carry gate
-XMN1 n2 A VSS VSS sg13_lv_nmos w={wcn} l=0.13u ng=1
-XMN2 n2 B VSS VSS sg13_lv_nmos w={wcn} l=0.13u ng=1
-XMN3 CON CI n2 VSS sg13_lv_nmos w={wcn} l=0.13u ng=1
-XMN4 n1 A VSS VSS sg13_lv_nmos w={wcn} l=0.13u ng=1
-XMN5 CON B n1 VSS sg13_lv_nmos w={wcn} l=0.13u ng=1
-XMP1 p2 A VDD VDD sg13_lv_pmos w={wcp} l=0.13u ng=1
-XMP2 p2 B VDD VDD sg13_lv_pmos w={wcp} l=0.13u ng=1
-XMP3 CON CI p2 VDD sg13_lv_pmos w={wcp} l=0.13u ng=1
-XMP4 p1 A VDD VDD sg13_lv_pmos w={wcp} l=0.13u ng=1
-XMP5 CON B p1 VDD sg13_lv_pmos w={wcp} l=0.13u ng=1
-
-* sum gate
-XMN6 m1 A VSS VSS sg13_lv_nmos w={wsn} l=0.13u ng=1
-XMN7 m1 B VSS VSS sg13_lv_nmos w={wsn} l=0.13u ng=1
-XMN8 m1 CI VSS VSS sg13_lv_nmos w={wsn} l=0.13u ng=1
-XMN9 SN CON m1 VSS sg13_lv_nmos w={wsn} l=0.13u ng=1
-XMN10 m3 B VSS VSS sg13_lv_nmos w={wsn} l=0.13u ng=1
-XMN11 m2 A m3 VSS sg13_lv_nmos w={wsn} l=0.13u ng=1
-XMN12 SN CI m2 VSS sg13_lv_nmos w={wsn} l=0.13u ng=1
-XMP6 q1 A VDD VDD sg13_lv_pmos w={wsp} l=0.13u ng=1
-XMP7 q1 B VDD VDD sg13_lv_pmos w={wsp} l=0.13u ng=1
-XMP8 q1 CI VDD VDD sg13_lv_pmos w={wsp} l=0.13u ng=1
-XMP9 SN CON q1 VDD sg13_lv_pmos w={wsp} l=0.13u ng=1
-XMP10 q3 B VDD VDD sg13_lv_pmos w={wsp} l=0.13u ng=1
-XMP11 q2 A q3 VDD sg13_lv_pmos w={wsp} l=0.13u ng=1
-XMP12 SN CI q2 VDD sg13_lv_pmos w={wsp} l=0.13u ng=1
-
-* output inverters
-XMN13 S SN VSS VSS sg13_lv_nmos w={win} l=0.13u ng=1
-XMP13 S SN VDD VDD sg13_lv_pmos w={wip} l=0.13u ng=1
-XMN14 CO CON VSS VSS sg13_lv_nmos w={win} l=0.13u ng=1
-XMP14 CO CON VDD VDD sg13_lv_pmos w={wip} l=0.13u ng=1
-.ends
+* the cell under sizing, written by bench/sizing.tcl from its schematic
+.include cell.sp
 
 * cell under test on its own supply, second copy as its carry load
 Vcell vcell 0 {vdd}
 Vnext vnext 0 {vdd}
-X1 a b ci s1 co1 vcell 0 famir wcn={wcn} wcp={wcp} wsn={wsn} wsp={wsp} win={win} wip={wip}
-X2 vnext 0 co1 s2 co2 vnext 0 famir wcn={wcn} wcp={wcp} wsn={wsn} wsp={wsp} win={win} wip={wip}
+X1 a b ci s1 co1 vcell 0 cell wcn={wcn} wcp={wcp} wsn={wsn} wsp={wsp} win={win} wip={wip}
+X2 vnext 0 co1 s2 co2 vnext 0 cell wcn={wcn} wcp={wcp} wsn={wsn} wsp={wsp} win={win} wip={wip}
 Cco1 co1 0 2f
 Cs1 s1 0 5f
 Cco2 co2 0 2f

@@ -1,0 +1,50 @@
+8-bit ripple of the cell under sizing, the second simulation of the sizing bench's t_add8
+
+* cell.sp is written by bench/sizing.tcl (sizing::prepare): the schematic with
+* its own widths as the defaults
+.lib cornerMOSlv.lib mos_tt
+.include cell.sp
+.temp 25
+.param vdd=1.2
+
+Vdd vdd 0 {vdd}
+
+* A = 11111111, B = 00000000, CI rises: the carry ripples from bit 0 into bit 7
+* and S7 falls; each sum carries 5 fF and each carry 2 fF, as in bench/sizing.sp
+X0 vdd 0 ci s0 c1 vdd 0 cell
+X1 vdd 0 c1 s1 c2 vdd 0 cell
+X2 vdd 0 c2 s2 c3 vdd 0 cell
+X3 vdd 0 c3 s3 c4 vdd 0 cell
+X4 vdd 0 c4 s4 c5 vdd 0 cell
+X5 vdd 0 c5 s5 c6 vdd 0 cell
+X6 vdd 0 c6 s6 c7 vdd 0 cell
+X7 vdd 0 c7 s7 c8 vdd 0 cell
+Cs0 s0 0 5f
+Cs1 s1 0 5f
+Cs2 s2 0 5f
+Cs3 s3 0 5f
+Cs4 s4 0 5f
+Cs5 s5 0 5f
+Cs6 s6 0 5f
+Cs7 s7 0 5f
+Cc1 c1 0 2f
+Cc2 c2 0 2f
+Cc3 c3 0 2f
+Cc4 c4 0 2f
+Cc5 c5 0 2f
+Cc6 c6 0 2f
+Cc7 c7 0 2f
+Cc8 c8 0 2f
+
+Vci ci 0 pwl(0 0 1n 0 1.1n {vdd})
+
+.meas tran ci_s7 trig v(ci) val={vdd/2} rise=1 targ v(s7) val={vdd/2} fall=1
+
+.tran 10p 5n 0 10p
+
+.control
+set num_threads=1
+set rndseed=1
+.endc
+
+.end

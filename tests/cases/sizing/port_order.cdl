@@ -1,0 +1,5 @@
+.SUBCKT apsis_case A B CI CO S VDD VSS
+*.PININFO A:I B:I CI:I CO:O S:O VDD:B VSS:B
+* carry gate
+MN0 n2 A VSS VSS sg13_lv_nmos w=420.00n l=130.00n ng=1
+.ENDS

@@ -46,10 +46,10 @@ The flow needs `signoff` (the sign-off command installed on this machine, which 
 | lef/ | committed LEF, written by Magic's `lef write` |
 | liberty/ | committed Liberty at tt (1.20 V, 25 C) and ss (1.08 V, 125 C), written by char/liberty.tcl |
 | verilog/ | models with specify delays, written by char/verilog.tcl |
-| bench/ | ngspice benches: the sizing sweep and the truth table of the mirror adder |
+| bench/ | ngspice benches: the sizing sweep of a full adder on its schematic (`tclsh bench/sizing.tcl CELL`, sizing.sp) and the truth table of the mirror adder |
 | block/ | the routed block: apsis_adders.v, the flow's config.mk and constraint.sdc, dont_touch.tcl, netlist_check.tcl, timing.tcl and slack.tcl |
 | signoff/ | the sign-off configuration, the specification's locked limits and the pending list |
 | doc/ | the review table of the architecture, the characterisation manual and the routed block |
-| tests/ | tcltest suites (template.test, layout.test, characterise.test, adders.test, block.test) and the Icarus testbench adders_tb.v, with the project's own inputs in tests/cases and files taken from elsewhere in tests/fixtures |
+| tests/ | tcltest suites (template.test, layout.test, sizing.test, characterise.test, adders.test, block.test) and the Icarus testbench adders_tb.v, with the project's own inputs in tests/cases and files taken from elsewhere in tests/fixtures |
 
 GDS, .mag files, extraction output, waveforms and the routed block are build products under build/ and are never committed.
