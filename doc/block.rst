@@ -16,6 +16,9 @@ Adders
    * - adder_famir
      - u_famir
      - eight apsis_famir_1 in a ripple chain
+   * - adder_fa28
+     - u_fa28
+     - eight apsis_fa28_1 in a ripple chain
    * - adder_kit
      - u_kit
      - per bit two sg13g2_xor2_1 (P = A ^ B, S = P ^ CI) and three sg13g2_nand2_1 (CO = !(!(A & B) & !(P & CI))), written as module kit_fa
@@ -47,6 +50,9 @@ Ports
    * - s_famir[7:0], co_famir
      - output
      - registered sum and carry of adder_famir
+   * - s_fa28[7:0], co_fa28
+     - output
+     - registered sum and carry of adder_fa28
    * - s_kit[7:0], co_kit
      - output
      - registered sum and carry of adder_kit
@@ -61,12 +67,12 @@ Flow
 
 The platform reads the apsis Liberty only through ADDITIONAL_TYP_LIBS, ADDITIONAL_SLOW_LIBS and ADDITIONAL_FAST_LIBS. The library has no fast corner, so the typical apsis file is given as the fast one. The flow never reads it, because LIB_FILES is set to the slow files and synthesis, timing repair and the final report all run at the slow corner.
 
-block/constraint.sdc sets a 3.0 ns clock that is high for the first 1.2 ns, and input and output delays of 20% of the period. The die is 160 um square with a 120 um core, as the platform's power ring needs about 20 um between core and die. FILL_CELLS holds sg13g2_fill_1 and sg13g2_fill_2 only, because the kit's decap cells break rule M1.b. OR_SEED is fixed.
+block/constraint.sdc sets a 3.0 ns clock that is high for the first 1.2 ns, and input and output delays of 20% of the period. The die is 180 um square with a 140 um core, as the platform's power ring needs about 20 um between core and die. With four adders the cell area is 8401 um2, 60% of the former 120 um core and above PLACE_DENSITY, so the die grew from 160 um when adder_fa28 came in. FILL_CELLS holds sg13g2_fill_1 and sg13g2_fill_2 only, because the kit's decap cells break rule M1.b. OR_SEED is fixed.
 
 Structural adders kept as drawn
 -------------------------------
 
-The full adders share pins and function, so the flow's repair could swap one topology for another or buffer a carry net, and the block would still pass DRC, LVS and timing. block/dont_touch.tcl runs after synthesis (POST_SYNTH_TCL). It finds the structural adders of block/apsis_adders.v with the netlist check's own reader and marks every cell and net under their instance names (u_famir., u_kit.) as dont_touch. The flag is kept in the database through floorplan, placement, clock tree and routing.
+The full adders share pins and function, so the flow's repair could swap one topology for another or buffer a carry net, and the block would still pass DRC, LVS and timing. block/dont_touch.tcl runs after synthesis (POST_SYNTH_TCL). It finds the structural adders of block/apsis_adders.v with the netlist check's own reader and marks every cell and net under their instance names (u_famir., u_fa28., u_kit.) as dont_touch. The flag is kept in the database through floorplan, placement, clock tree and routing.
 
 global_connect skips dont_touch instances, so the same script connects the VDD and VSS pins of every instance before it sets the flag. Without that, the marked cells had no supply pins in the database and the block's LVS failed on them.
 
@@ -79,7 +85,7 @@ Timing
 
 block/timing.tcl loads 6_final.odb, 6_final.sdc and the SPEF that the flow's final stage extracts with the platform's RC rules, with the kit's and the library's Liberty of one corner. ``make block`` runs it once per corner into build/block/timing_ss.txt and timing_tt.txt. At ss it reads the flow's final constraints unchanged. At tt it sets the clock to 2.0 ns, high for 0.8 ns, with port delays of 0.4 ns. The same SPEF is read at both corners, because the platform has RC rules for one corner only. The run fails when setup or hold at ss is negative. The tt figures are reported and not required.
 
-The figures below are from ``make block`` on commit 167bdc2 (OpenROAD 26Q2). The stage took 72 s in .ci/run on 8 cores. Held to two cores (``taskset -c 0,1`` and NUM_CORES=2) on the same commit it took 134 s and gave the same figures.
+The figures below are from ``make block`` on commit c9ad103 (OpenROAD 26Q2). The stage took 94 s in .ci/run on 8 cores. Held to two cores (``taskset -c 0,1`` and FLOW_CORES=2) in the same clone it took 168 s and gave the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -88,13 +94,13 @@ The figures below are from ``make block`` on commit 167bdc2 (OpenROAD 26Q2). The
    * - figure
      - value
    * - die
-     - 160.00 um by 160.00 um
+     - 180.00 um by 180.00 um
    * - core
-     - 119.52 um by 117.18 um (the rows inside the 120 um core area)
+     - 139.68 um by 136.08 um (the rows inside the 140 um core area)
    * - cell area
-     - 6269 um2, 45% of the core
+     - 8401 um2, 44% of the core
    * - instances
-     - 2451, of which 2183 are fill cells
+     - 3303, of which 2982 are fill cells
 
 .. list-table::
    :header-rows: 1
@@ -107,16 +113,16 @@ The figures below are from ``make block`` on commit 167bdc2 (OpenROAD 26Q2). The
      - verdict
    * - ss, 1.08 V, 125 C
      - 3.0
-     - 0.174
-     - 0.238
+     - 0.036
+     - 0.324
      - met
    * - tt, 1.20 V, 25 C
      - 2.0
-     - 0.258
-     - 0.163
+     - 0.174
+     - 0.214
      - reported
 
-The worst setup path at both corners is adder_famir's.
+The worst setup path at both corners is adder_fa28's, and adder_famir's is next (0.072 ns at ss, 0.197 ns at tt). The margin at ss is thin, and the next adders will need it watched.
 
 Cells by type
 -------------
@@ -128,29 +134,32 @@ Cells by type
    * - cell
      - count
      - placed by
+   * - apsis_fa28_1
+     - 8
+     - adder_fa28
    * - apsis_famir_1
      - 8
      - adder_famir
    * - sg13g2_dfrbp_1
-     - 78
+     - 104
      - the registers, 26 per adder
    * - sg13g2_xor2_1
      - 18
      - adder_kit (16) and adder_synth
    * - sg13g2_nand2_1
-     - 33
+     - 31
      - adder_kit (24) and adder_synth
    * - sg13g2_xnor2_1
-     - 14
+     - 13
      - adder_synth
-   * - other kit logic (a21o, a21oi, a221oi, a22oi, and2, and3, inv, nand2b, nand3, nor2, nor3, o21ai, or3, or4)
-     - 42
+   * - other kit logic (a21o, a21oi, a221oi, a22oi, and2, inv, nand2b, nand3, nand3b, nor2, nor4, o21ai, or2, or3)
+     - 49
      - adder_synth and the flow's repair
-   * - sg13g2_buf_1, sg13g2_buf_4, sg13g2_buf_8
-     - 58, 1, 16
+   * - sg13g2_buf_1, sg13g2_buf_2, sg13g2_buf_8, sg13g2_buf_16
+     - 71, 2, 1, 16
      - clock tree, reset tree and repair
    * - sg13g2_fill_1, sg13g2_fill_2
-     - 102, 2081
+     - 118, 2864
      - fill
 
 Paths from bit 0 to bit 7
@@ -170,24 +179,30 @@ Each path is the register-to-register path that STA reports through the bit-0 ce
      - path slack, tt (ns)
    * - adder_famir
      - u_famir.fa0/A, u_famir.fa7/S
-     - 2.306
-     - 1.422
+     - 2.406
+     - 1.480
+     - 0.072
+     - 0.197
+   * - adder_fa28
+     - u_fa28.fa0/A, u_fa28.fa7/S
+     - 2.439
+     - 1.500
+     - 0.036
      - 0.174
-     - 0.258
    * - adder_kit
      - u_kit.fa0.xp/A, u_kit.fa7.xs/X
-     - 1.953
-     - 1.210
-     - 0.538
-     - 0.473
+     - 2.053
+     - 1.273
+     - 0.433
+     - 0.407
    * - adder_synth
      - u_synth_in.flop[0].ff/Q, u_synth_out.flop[7].ff/D
-     - 1.091
-     - 0.691
-     - 1.362
-     - 0.969
+     - 1.472
+     - 0.942
+     - 0.948
+     - 0.698
 
-The stages of adder_famir at ss, with each output's load and slew:
+The stages of adder_famir and adder_fa28 at ss, with each output's load and slew:
 
 .. list-table::
    :header-rows: 1
@@ -200,53 +215,108 @@ The stages of adder_famir at ss, with each output's load and slew:
      - delay (ns)
    * - u_famir_in.flop[0].ff CLK to Q
      - rise, fall
-     - 0.009
-     - 0.059
-     - 0.316
-   * - u_famir.fa0 A to CO
-     - fall, fall
-     - 0.006
-     - 0.095
-     - 0.278
-   * - u_famir.fa1 CI to CO
-     - fall, fall
-     - 0.007
-     - 0.095
-     - 0.263
-   * - u_famir.fa2 CI to CO
-     - fall, fall
-     - 0.007
-     - 0.103
-     - 0.270
-   * - u_famir.fa3 CI to CO
-     - fall, fall
      - 0.008
-     - 0.105
-     - 0.275
-   * - u_famir.fa4 CI to CO
-     - fall, fall
-     - 0.006
-     - 0.089
-     - 0.261
-   * - u_famir.fa5 CI to CO
+     - 0.056
+     - 0.309
+   * - u_famir.fa0 A to CO
      - fall, fall
      - 0.008
      - 0.106
-     - 0.271
-   * - u_famir.fa6 CI to CO
+     - 0.288
+   * - u_famir.fa1 CI to CO
+     - fall, fall
+     - 0.006
+     - 0.089
+     - 0.262
+   * - u_famir.fa2 CI to CO
+     - fall, fall
+     - 0.008
+     - 0.110
+     - 0.275
+   * - u_famir.fa3 CI to CO
+     - fall, fall
+     - 0.008
+     - 0.109
+     - 0.282
+   * - u_famir.fa4 CI to CO
+     - fall, fall
+     - 0.010
+     - 0.127
+     - 0.298
+   * - u_famir.fa5 CI to CO
      - fall, fall
      - 0.007
      - 0.096
-     - 0.268
+     - 0.276
+   * - u_famir.fa6 CI to CO
+     - fall, fall
+     - 0.009
+     - 0.120
+     - 0.286
    * - u_famir.fa7 CI to S
      - fall, fall
+     - 0.003
+     - 0.099
+     - 0.435
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 12 12 12
+
+   * - stage
+     - edges
+     - load (pF)
+     - slew (ns)
+     - delay (ns)
+   * - u_fa28_in.flop[0].ff CLK to Q
+     - rise, fall
+     - 0.008
+     - 0.056
+     - 0.310
+   * - u_fa28.fa0 A to CO
+     - fall, fall
+     - 0.007
+     - 0.102
+     - 0.323
+   * - u_fa28.fa1 CI to CO
+     - fall, fall
+     - 0.007
+     - 0.108
+     - 0.268
+   * - u_fa28.fa2 CI to CO
+     - fall, fall
+     - 0.007
+     - 0.103
+     - 0.265
+   * - u_fa28.fa3 CI to CO
+     - fall, fall
+     - 0.008
+     - 0.114
+     - 0.273
+   * - u_fa28.fa4 CI to CO
+     - fall, fall
+     - 0.007
+     - 0.107
+     - 0.272
+   * - u_fa28.fa5 CI to CO
+     - fall, fall
+     - 0.007
+     - 0.109
+     - 0.271
+   * - u_fa28.fa6 CI to CO
+     - fall, fall
+     - 0.010
+     - 0.132
+     - 0.292
+   * - u_fa28.fa7 CI to S
+     - fall, fall
      - 0.002
-     - 0.090
-     - 0.415
+     - 0.098
+     - 0.470
 
-The wire delays between stages are 0 to 1 ps. The kit composition's carry takes two sg13g2_nand2_1 per bit, 0.22 to 0.24 ns at ss, against 0.26 to 0.28 ns for apsis_famir_1's CI to CO, so adder_kit's ripple is shorter in this block. adder_synth is not a ripple chain. ABC maps the sum to a carry network of six gates from the A[0] register to the S[7] register.
+The wire delays between stages are 0 to 1 ps. The kit composition's carry takes two sg13g2_nand2_1 per bit, 0.23 to 0.25 ns at ss, against 0.26 to 0.30 ns for apsis_famir_1's CI to CO and 0.26 to 0.29 ns for apsis_fa28_1's, so adder_kit's ripple is the shortest of the three chains in this block. apsis_fa28_1's slowest stages are its first, A to CO (0.323 ns), where the table's slowest side state (B low, CI high) raises CON through three series PMOS, and its last, CI to S (0.470 ns), where with A and B low SN rises through four. adder_synth is not a ripple chain. ABC maps the sum to a carry network of six gates from the A[0] register to the S[7] register.
 
-The whole reports, with every stage of all three paths at both corners, are in build/block/timing_ss.txt and timing_tt.txt after ``make block``. STA's figures are computed from the same Liberty tables that the characteriser wrote, so they are not a measurement of the routed adders. The ripple delay measured in ngspice on the routed adders is a separate study.
+The whole reports, with every stage of all four paths at both corners, are in build/block/timing_ss.txt and timing_tt.txt after ``make block``. STA's figures are computed from the same Liberty tables that the characteriser wrote, so they are not a measurement of the routed adders. The ripple delay measured in ngspice on the routed adders is a separate study.
 
 Figures held by a second calculation
 ------------------------------------
@@ -255,5 +325,5 @@ tests/block.test holds the report's figures against a second count and a hand ca
 
 - the count of every logic cell type equals a count of the final netlist's instances;
 - the design area equals the sum of the LEF areas of the logic cells within 1 um2, and the utilisation equals that sum over the core area, rounded to a whole percent;
-- the delays of u_kit.fa3.nc (B to Y, rise in, fall out) and of u_famir.fa7 (CI to S, fall in, fall out) at ss equal a bilinear interpolation of the slow Liberty table, at the stage's input slew and load, within 5%. On commit 167bdc2 these were 131 ps against 130.3 ps and 415 ps against 415.3 ps. The other edge's table gives 94.3 ps and 250.0 ps, so a swapped edge would fail;
+- the delays of u_kit.fa3.nc (B to Y, rise in, fall out) and of u_famir.fa7 (CI to S, fall in, fall out) at ss equal a bilinear interpolation of the slow Liberty table, at the stage's input slew and load, within 5%. On commit c9ad103 these were 132 ps against 133.9 ps and 435 ps against 433.3 ps. The other edge's table gives 98.2 ps and 267.8 ps, so a swapped edge would fail;
 - the slack of adder_famir's path at each corner equals the capture edge (3.000 ns and 2.000 ns), plus the clock latency and pessimism, less setup time and arrival, within 2 ps.

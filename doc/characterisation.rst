@@ -208,3 +208,74 @@ The table gives the Liberty delays at the point that the Verilog specify block u
      - 408
 
 ``signoff run signoff/apsis_carry.toml`` (signoff 1.6c, in the CI run of commit db18299 on a clean clone, 2026-12-22) passed the logic, liberty, arcs and rebuilt items of apsis_famir_1 at both corners. Of its 96 delay and slew comparisons, the largest difference was on B to S, negative, rising, at 1.263 ns and 64.8 fF at tt, where the table gives 815.3 ps and the slowest state in ngspice 797.7 ps (2.2%). The largest differences of the other figures were 9.3% on the energy of S at tt (10.61 fJ against 9.70 fJ), 3.8% on the capacitance of A at tt (7.495 fF against 7.794 fF), and none on leakage.
+
+Results for apsis_fa28_1
+------------------------
+
+The same point of the committed Liberty of commit c9ad103, in ps. At tt its carry is as fast as apsis_famir_1's (CI to CO 258 and 261 ps against 260 and 263 ps), and its sums are up to 31 ps slower on the falling edge, which its four series PMOS in the sum gate set.
+
+.. list-table::
+   :header-rows: 1
+
+   * - arc
+     - when
+     - tt rise
+     - tt fall
+     - ss rise
+     - ss fall
+   * - A to S, positive
+     - (!B&!CI)|(B&CI)
+     - 299
+     - 426
+     - 473
+     - 687
+   * - A to S, negative
+     - (B&!CI)|(!B&CI)
+     - 395
+     - 404
+     - 620
+     - 650
+   * - B to S, positive
+     - (!A&!CI)|(A&CI)
+     - 301
+     - 424
+     - 480
+     - 684
+   * - B to S, negative
+     - (A&!CI)|(!A&CI)
+     - 386
+     - 388
+     - 602
+     - 623
+   * - CI to S, positive
+     - (!A&!B)|(A&B)
+     - 294
+     - 422
+     - 464
+     - 679
+   * - CI to S, negative
+     - (A&!B)|(!A&B)
+     - 344
+     - 387
+     - 532
+     - 619
+   * - A to CO
+     -
+     - 280
+     - 310
+     - 438
+     - 487
+   * - B to CO
+     -
+     - 272
+     - 300
+     - 420
+     - 468
+   * - CI to CO
+     -
+     - 258
+     - 261
+     - 396
+     - 405
+
+In the CI run of commit c9ad103 on a clean clone (signoff 1.6c, 2026-12-22), ``signoff run signoff/apsis_carry.toml`` passed the logic, liberty, arcs and rebuilt items of apsis_fa28_1 at both corners. Of its 45 delay comparisons, the largest difference was on B to S, negative, falling, at 1.263 ns and 23.4 fF at tt, where the table gives 680 ps and the slowest state in ngspice 665.4 ps (2.2%). The largest differences of the other figures were 3.6% on the energy of S at tt (22.15 fJ against 21.38 fJ), 2.4% on the capacitance of CI at tt (4.859 fF against 4.73 to 4.746 fF), and none on leakage.

@@ -293,10 +293,13 @@ proc row::jumper {x0 y0 x1 y1} {
 }
 
 # Metal2 from a horizontal Via1 landing at (x, y0) on a track between the
-# rows up to a vertical one at (x, y1) in the PMOS row
+# rows up to a vertical one at (x, y1) in the PMOS row; the two cuts keep
+# the Via1 spacing (V1.b)
 proc row::crossing {x y0 y1} {
-    if {$y1 - $y0 < 0.29} {
-        error [format "crossing at x %g from y %g to %g um does not rise by a Via1 landing (0.29 um)" $x $y0 $y1]
+    set pitch [expr {[rule V1_a] + [rule V1_b]}]
+    if {$y1 - $y0 < $pitch - 1e-6} {
+        error [format "crossing at x %g from y %g to %g um puts its Via1 cuts closer than V1.b (%g um apart at least)" \
+            $x $y0 $y1 $pitch]
     }
     via $x $y0 horizontal
     via $x $y1 vertical

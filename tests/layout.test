@@ -92,9 +92,9 @@ test layout-case-short-output {an output pin shorter than two Via1 landings fail
         [regexp {layout apsis_case_short_output: pin Y from y 0.67 to 1.33 um is shorter than two Via1 landings \(0.7 um\)} $output] $left
 } -result {1 1 {}}
 
-test layout-case-low-crossing {a crossing 5 nm short of a Via1 landing fails} -body {
+test layout-case-low-crossing {a crossing whose Via1 cuts sit 5 nm inside V1.b fails} -body {
     lassign [build_case apsis_case_low_crossing] code output left
-    list [expr {$code != 0}] [regexp {layout apsis_case_low_crossing: crossing at x 0.72 from y 1.22 to 1.505 um} $output] $left
+    list [expr {$code != 0}] [regexp {layout apsis_case_low_crossing: crossing at x 0.72 from y 1.22 to 1.625 um puts its Via1 cuts closer than V1.b} $output] $left
 } -result {1 1 {}}
 
 test layout-case-at-limits {an input pin and a gate exactly at their limits build} -body {
