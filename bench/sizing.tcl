@@ -118,6 +118,8 @@ proc sizing::parametrise {name path} {
         set parameter w$group[dict get $models $model]
         if {![dict exists $defaults $parameter]} {
             dict set defaults $parameter $width
+        } elseif {[dict get $defaults $parameter] ne $width} {
+            error "$path line $number: M$device is $width wide, other devices of $parameter are [dict get $defaults $parameter]; one parameter cannot hold both"
         }
         lappend devices "XM$device $d $g $s $b $model w=\{$parameter\} l=$length ng=1"
     }
@@ -132,6 +134,18 @@ proc sizing::parametrise {name path} {
     set header ".subckt cell $ports"
     dict for {parameter width} $defaults { append header " $parameter=$width" }
     return [join [list "* $name from $path, widths as parameters" $header {*}$devices .ends] \n]
+}
+
+# the schematic's own widths as a point of the sweep (um)
+proc sizing::widths {name} {
+    variable root
+    set text [parametrise $name [file join $root cdl $name.cdl]]
+    regexp -line {^\.subckt cell .*$} $text header
+    set point {}
+    foreach {- parameter width} [regexp -all -inline {(w[csi][np])=(\S+)n} $header] {
+        dict set point $parameter [expr {$width / 1000.0}]
+    }
+    return $point
 }
 
 proc sizing::check_widths {limits point} {

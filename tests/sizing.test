@@ -40,11 +40,16 @@ foreach {name message} {
     garbled {line 4: not a device line}
     no_inverters {has no device for win}
     unended {has no complete .SUBCKT apsis_case}
+    unequal {line 5: MN1 is 300.00n wide, other devices of wcn are 420.00n}
 } {
     test schematic-$name "a schematic with $name fails" -body {
         sizing::parametrise apsis_case [file join $cases $name.cdl]
     } -returnCodes error -match regexp -result $message
 }
+
+test schematic-widths {the schematic's widths as a point of the sweep, in um} -body {
+    sizing::widths apsis_fa28_1
+} -result {wcn 0.42 wcp 0.69 wsn 0.3 wsp 0.3 win 0.42 wip 0.62}
 
 test schematic-missing {a missing schematic fails} -body {
     sizing::parametrise apsis_case [file join $cases nothing.cdl]
@@ -134,7 +139,7 @@ test measurements-garbled {a measurement that is not a number fails} -body {
 test ripple-second-simulation {t_add8 of apsis_fa28_1 against an 8-bit chain} -body {
     set run [file join $scratch apsis_fa28_1]
     sizing::prepare apsis_fa28_1 $run
-    set point [dict create wcn 0.42 wcp 0.69 wsn 0.30 wsp 0.30 win 0.42 wip 0.62]
+    set point [sizing::widths apsis_fa28_1]
     set estimate [dict get [sizing::simulate $run tt $point] t_add8]
     file copy -force [file join $cases chain8.sp] $run
     set log [exec sh -c "cd '$run' && ngspice -b chain8.sp 2>&1"]
