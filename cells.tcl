@@ -30,4 +30,5 @@ set full_adder {
 set cells [dict create \
     apsis_fa28_1 $full_adder \
     apsis_famir_1 $full_adder \
+    apsis_fatg_1 $full_adder \
 ]

@@ -1,18 +1,11 @@
 #!/usr/bin/env tclsh
 # usage: tclsh bench/sizing.tcl CELL [RUN]
-#
-# Sizing sweep of a full adder on its hand-written schematic cdl/CELL.cdl. Each
-# device takes the width parameter of its group (the CDL's comment line above
-# it) and type: wcn and wcp in the carry gate, wsn and wsp in the sum gate, win
-# and wip in the output inverters. bench/sizing.sp drives a two-cell ripple
-# and measures each point.
 
 namespace eval sizing {
     variable bench [file dirname [file normalize [info script]]]
     variable root [file dirname $bench]
     variable ports {A B CI S CO VDD VSS}
-    variable groups {{carry gate} c {sum gate} s {output inverters} i}
-    variable models {sg13_lv_nmos n sg13_lv_pmos p}
+    variable models {sg13_lv_nmos 0 sg13_lv_pmos 1}
 
     # corner: model section, temperature, supply
     variable corners {
@@ -20,38 +13,102 @@ namespace eval sizing {
         ss {mos_ss 125 1.08}
     }
 
-    # per cell: the bounds each width is checked against (um, least and
-    # greatest per group) and the grid of the sweep. The rows of apsis_fa28_1
-    # hold at most 0.60 um of NMOS and 0.77 um of PMOS, which keep the gate
-    # ends 0.07 um (Gat.d) from the tie diffusion. apsis_famir_1 keeps the
-    # bounds and grid of its first sweep, so that the run named in its
-    # schematic repeats; its grid holds points wider than its rows (0.62 um
-    # NMOS and the two wider inverters), and none of them was chosen. The
-    # smallest inverter pair, 0.42/0.62 um, keeps a drive-1 output above half
-    # the drive of sg13g2_inv_1 (0.74/1.12 um); the 5 fF load of this bench
-    # alone would not ask for it.
+    # swing samples: one at the end of each of the deck's thirteen 1.5 ns
+    # steps, each within 5% of the supply from a rail
+    variable steps 13
+    variable swing_limit 5.0
+
+    # per cell:
+    #   groups: the CDL comment line above a group's devices, then the width
+    #     parameters of its NMOS and its PMOS. A transmission-gate group names
+    #     one parameter twice, because its two devices are sized together.
+    #   limits: the least and greatest width of each parameter (um)
+    #   axes: the sweep, the first axis outermost; an axis names one or more
+    #     parameters and lists their values together
+    #   nodes: internal nodes of the cell under test sampled for swing
+    #   levels: nodes whose levels at the chosen point are printed
+    #   ripple: "first" ranks points by bit 0's A to CO, six carries and the
+    #     sum instead of seven carries and the sum
+    #
+    # The rows of apsis_fa28_1 hold at most 0.60 um of NMOS and 0.77 um of
+    # PMOS, which keep the gate ends 0.07 um (Gat.d) from the tie diffusion.
+    # apsis_famir_1 keeps the bounds and grid of its first sweep, so that the
+    # run named in its schematic repeats; its grid holds points wider than its
+    # rows (0.62 um NMOS and the two wider inverters), and none of them was
+    # chosen. The smallest inverter pair, 0.42/0.62 um, keeps a drive-1 output
+    # above half the drive of sg13g2_inv_1 (0.74/1.12 um); the 5 fF load of
+    # this bench alone would not ask for it. A transmission-gate parameter of
+    # apsis_fatg_1 sets an NMOS and a PMOS, so it takes the NMOS bounds. The
+    # rows of apsis_fatg_1 (NMOS top 0.98 um, PMOS bottom 2.65 um) hold at most
+    # 0.50 um of NMOS and 0.65 um of PMOS, which keep each gate 0.30 um (pSD.i,
+    # pSD.j) from the tie implants. Its A
+    # to CO passes the select chain (A to AN, P and PN) and takes about three
+    # times its CI to CO, so seven carries would hide the start of the routed
+    # adder's path; the input inverters are swept for the same reason.
     variable cells {
         apsis_famir_1 {
+            groups {
+                {carry gate} {wcn wcp}
+                {sum gate} {wsn wsp}
+                {output inverters} {win wip}
+            }
             limits {
                 wcn {0.15 0.62} wcp {0.15 0.69}
                 wsn {0.30 0.62} wsp {0.30 0.74}
                 win {0.15 0.90} wip {0.15 1.20}
             }
-            carry_n {0.30 0.42 0.52 0.62}
-            carry_p {0.42 0.58 0.69}
-            sum {{0.30 0.30} {0.30 0.52} {0.42 0.74}}
-            inverter {{0.42 0.62} {0.62 0.90} {0.90 1.20}}
+            axes {
+                wcn {0.30 0.42 0.52 0.62}
+                wcp {0.42 0.58 0.69}
+                {wsn wsp} {{0.30 0.30} {0.30 0.52} {0.42 0.74}}
+                {win wip} {{0.42 0.62} {0.62 0.90} {0.90 1.20}}
+            }
         }
         apsis_fa28_1 {
+            groups {
+                {carry gate} {wcn wcp}
+                {sum gate} {wsn wsp}
+                {output inverters} {win wip}
+            }
             limits {
                 wcn {0.15 0.60} wcp {0.15 0.77}
                 wsn {0.30 0.60} wsp {0.30 0.77}
                 win {0.15 0.60} wip {0.15 0.77}
             }
-            carry_n {0.30 0.42 0.52 0.60}
-            carry_p {0.58 0.69 0.77}
-            sum {{0.30 0.30} {0.30 0.52} {0.30 0.77}}
-            inverter {{0.42 0.62} {0.52 0.77}}
+            axes {
+                wcn {0.30 0.42 0.52 0.60}
+                wcp {0.58 0.69 0.77}
+                {wsn wsp} {{0.30 0.30} {0.30 0.52} {0.30 0.77}}
+                {win wip} {{0.42 0.62} {0.52 0.77}}
+            }
+        }
+        apsis_fatg_1 {
+            groups {
+                {select inverters} {wfn wfp}
+                {CIB inverter} {wbn wbp}
+                {carry inverter} {wcn wcp}
+                {transmission gates} {wtg wtg}
+                {carry transmission gates} {wtc wtc}
+                {output inverters} {win wip}
+            }
+            limits {
+                wfn {0.30 0.50} wfp {0.30 0.65}
+                wbn {0.30 0.50} wbp {0.30 0.65}
+                wcn {0.30 0.50} wcp {0.30 0.65}
+                wtg {0.30 0.50} wtc {0.30 0.50}
+                win {0.30 0.50} wip {0.30 0.65}
+            }
+            axes {
+                {wfn wfp} {{0.30 0.42} {0.42 0.62} {0.50 0.65}}
+                {wbn wbp} {{0.30 0.42}}
+                {wcn wcp} {{0.42 0.62} {0.50 0.65}}
+                wtg {0.30 0.42}
+                wtc {0.30 0.42 0.50}
+                {win wip} {{0.42 0.62} {0.50 0.65}}
+            }
+            nodes {AN AA BN CIN CIB P PN SN CON}
+            levels {P PN}
+            ripple first
         }
     }
 }
@@ -64,12 +121,42 @@ proc sizing::cell {name} {
     return [dict get $cells $name]
 }
 
+# a schematic without an entry, such as a test case, is read with the groups
+# of apsis_famir_1
+proc sizing::groups {name} {
+    variable cells
+    if {![dict exists $cells $name]} {
+        set name apsis_famir_1
+    }
+    return [dict get $cells $name groups]
+}
+
+proc sizing::parameters {groups} {
+    set names {}
+    foreach pair [dict values $groups] {
+        foreach parameter $pair {
+            if {$parameter ni $names} {
+                lappend names $parameter
+            }
+        }
+    }
+    return $names
+}
+
+proc sizing::nodes {name} {
+    variable cells
+    if {[dict exists $cells $name nodes]} {
+        return [dict get $cells $name nodes]
+    }
+    return {}
+}
+
 # the schematic as a subcircuit named cell, each width replaced by its
 # group's parameter, the schematic's widths as the defaults
 proc sizing::parametrise {name path} {
     variable ports
-    variable groups
     variable models
+    set groups [groups $name]
     if {[catch {open $path} handle]} {
         error "no schematic $path"
     }
@@ -115,7 +202,7 @@ proc sizing::parametrise {name path} {
         if {![dict exists $models $model]} {
             error "$path line $number: M$device is a $model, not one of [dict keys $models]"
         }
-        set parameter w$group[dict get $models $model]
+        set parameter [lindex $group [dict get $models $model]]
         if {![dict exists $defaults $parameter]} {
             dict set defaults $parameter $width
         } elseif {[dict get $defaults $parameter] ne $width} {
@@ -126,7 +213,7 @@ proc sizing::parametrise {name path} {
     if {$inside != 2} {
         error "$path has no complete .SUBCKT $name"
     }
-    foreach parameter {wcn wcp wsn wsp win wip} {
+    foreach parameter [parameters $groups] {
         if {![dict exists $defaults $parameter]} {
             error "$path: $name has no device for $parameter"
         }
@@ -142,7 +229,7 @@ proc sizing::widths {name} {
     set text [parametrise $name [file join $root cdl $name.cdl]]
     regexp -line {^\.subckt cell .*$} $text header
     set point {}
-    foreach {- parameter width} [regexp -all -inline {(w[csi][np])=(\S+)n} $header] {
+    foreach {- parameter width} [regexp -all -inline {(\w+)=(\S+)n} $header] {
         dict set point $parameter [expr {$width / 1000.0}]
     }
     return $point
@@ -150,6 +237,9 @@ proc sizing::widths {name} {
 
 proc sizing::check_widths {limits point} {
     dict for {name width} $point {
+        if {![dict exists $limits $name]} {
+            error "$name has no bounds"
+        }
         lassign [dict get $limits $name] low high
         set hundredths [expr {round($width * 100)}]
         if {abs($width * 100 - $hundredths) > 1e-6 || $width < $low - 1e-9 || $width > $high + 1e-9} {
@@ -158,9 +248,31 @@ proc sizing::check_widths {limits point} {
     }
 }
 
-proc sizing::substitute {text pattern replacement} {
-    if {[regsub -line -- $pattern $text $replacement text] != 1} {
-        error "sizing.sp has no line matching $pattern"
+# the points of the axes, the first axis outermost
+proc sizing::grid {axes} {
+    set points {{}}
+    foreach {names values} $axes {
+        set next {}
+        foreach point $points {
+            foreach value $values {
+                if {[llength $value] != [llength $names]} {
+                    error "axis $names has the value '$value'"
+                }
+                foreach parameter $names width $value {
+                    dict set point $parameter $width
+                }
+                lappend next $point
+            }
+        }
+        set points $next
+    }
+    return $points
+}
+
+proc sizing::substitute {text pattern replacement {count 1}} {
+    set found [regsub -all -line -- $pattern $text $replacement text]
+    if {$found != $count} {
+        error "sizing.sp has $found lines matching $pattern, not $count"
     }
     return $text
 }
@@ -184,6 +296,126 @@ proc sizing::measurements {log where} {
     return $result
 }
 
+# the ripple and product that rank a point: a cell with ripple "first" takes
+# those that start from bit 0's A to CO
+proc sizing::ripple {cell result where} {
+    if {![dict exists $cell ripple]} {
+        return $result
+    }
+    if {[dict get $cell ripple] ne "first"} {
+        error "ripple '[dict get $cell ripple]' is not first"
+    }
+    foreach {name from} {t_add8 t_add8_first edp edp_first} {
+        if {![dict exists $result $from]} {
+            error "$where: no $from in the ngspice output"
+        }
+        dict set result $name [dict get $result $from]
+    }
+    return $result
+}
+
+proc sizing::sample_name {node step} {
+    return swing_[string tolower $node]_$step
+}
+
+# swing samples of the cell under test, one per pattern step
+proc sizing::probes {name} {
+    variable steps
+    set nodes [nodes $name]
+    if {$nodes eq {}} {
+        return "* $name has no internal nodes to sample"
+    }
+    set lines [list "* $name, internal nodes at the end of each pattern step"]
+    foreach node $nodes {
+        for {set step 1} {$step <= $steps} {incr step} {
+            lappend lines ".meas tran [sample_name $node $step] find v(x1.$node) at=\{$step*period\}"
+        }
+    }
+    return [join $lines \n]
+}
+
+# each node's samples in step order (V); each must be there and a number
+proc sizing::samples {result nodes where} {
+    variable steps
+    set samples {}
+    foreach node $nodes {
+        set values {}
+        for {set step 1} {$step <= $steps} {incr step} {
+            set name [sample_name $node $step]
+            if {![dict exists $result $name]} {
+                error "$where: no $name in the ngspice output"
+            }
+            set value [dict get $result $name]
+            if {![string is double -strict $value]} {
+                error "$where: sample $name $value"
+            }
+            lappend values $value
+        }
+        dict set samples $node $values
+    }
+    return $samples
+}
+
+# the sample farthest from its nearer rail, as worst {percent node step} with
+# the distance in % of the supply, and the reasons the point misses the limit
+# (none when it keeps it); every node must also be seen at each rail
+proc sizing::swing {samples vdd limit} {
+    set worst {}
+    set misses {}
+    dict for {node values} $samples {
+        set low 0
+        set high 0
+        set step 0
+        foreach value $values {
+            incr step
+            if {![string is double -strict $value]} {
+                error "$node step $step: sample $value"
+            }
+            if {$value < $vdd / 2.0} {
+                set percent [expr {abs($value) / $vdd * 100.0}]
+                if {$percent <= $limit} { set low 1 }
+            } else {
+                set percent [expr {abs($vdd - $value) / $vdd * 100.0}]
+                if {$percent <= $limit} { set high 1 }
+            }
+            if {$worst eq {} || $percent > [lindex $worst 0]} {
+                set worst [list $percent $node $step]
+            }
+        }
+        if {!$low} {
+            lappend misses "$node never within $limit% of VSS"
+        }
+        if {!$high} {
+            lappend misses "$node never within $limit% of VDD"
+        }
+    }
+    if {$worst eq {}} {
+        error "no swing samples"
+    }
+    lassign $worst percent node step
+    if {$percent > $limit} {
+        set misses [linsert $misses 0 [format "%s at step %d is %.2f%% of the supply from a rail" $node $step $percent]]
+    }
+    return [dict create worst $worst misses $misses]
+}
+
+# the highest sample at the low rail and the lowest at the high rail (V)
+proc sizing::levels {values vdd} {
+    set lows {}
+    set highs {}
+    foreach value $values {
+        if {$value < $vdd / 2.0} {
+            lappend lows $value
+        } else {
+            lappend highs $value
+        }
+    }
+    if {$lows eq {} || $highs eq {}} {
+        error "samples $values are not at both rails"
+    }
+    return [list [tcl::mathfunc::max {*}$lows] [tcl::mathfunc::min {*}$highs]]
+}
+
 proc sizing::simulate {run corner point} {
     variable bench
     variable corners
@@ -196,8 +428,13 @@ proc sizing::simulate {run corner point} {
     set deck [substitute $deck {^\.temp .*$} ".temp $temp"]
     set deck [substitute $deck {^\.param vdd=.*$} ".param vdd=$vdd"]
     set widths {}
-    dict for {name width} $point { append widths " $name=${width}u" }
-    set deck [substitute $deck {^\.param wcn=.*$} ".param$widths"]
+    set overrides {}
+    dict for {name width} $point {
+        append widths " $name=${width}u"
+        append overrides " $name=\{$name\}"
+    }
+    set deck [substitute $deck {^\.param w\w*=.*$} ".param$widths"]
+    set deck [substitute $deck {^(X[12] .* cell)\M.*$} "\\1$overrides" 2]
 
     set path [file join $run point.sp]
     set handle [open $path w]
@@ -242,7 +479,8 @@ proc sizing::row {point result} {
         [expr {[dict get $result edp] * 1e24}]
 }
 
-# the run folder with the kit's ngspice set-up and the parametrised schematic
+# the run folder with the kit's ngspice set-up, the parametrised schematic and
+# its swing samples
 proc sizing::prepare {name run} {
     variable root
     global env
@@ -254,59 +492,101 @@ proc sizing::prepare {name run} {
     set handle [open [file join $run cell.sp] w]
     puts $handle [parametrise $name [file join $root cdl $name.cdl]]
     close $handle
+    set handle [open [file join $run swing.sp] w]
+    puts $handle [probes $name]
+    close $handle
 }
 
 proc sizing::sweep {name run} {
-    set grid [cell $name]
-    set limits [dict get $grid limits]
+    variable corners
+    variable swing_limit
+    set cell [cell $name]
+    set limits [dict get $cell limits]
+    set parameters [parameters [dict get $cell groups]]
+    set nodes [nodes $name]
+    set levels [expr {[dict exists $cell levels] ? [dict get $cell levels] : {}}]
+    set slow_vdd [lindex [dict get $corners ss] 2]
     prepare $name $run
 
-    set heading "  wcn   wcp   wsn   wsp   win   wip   co_r    co_f   carry     sum     add8  e_edge      edp"
-    set units   "  (widths um)                       (ps)    (ps)    (ps)    (ps)     (ps)    (fJ)   (fJ ns)"
+    set columns [join [lmap parameter $parameters {format %5s $parameter}] " "]
+    set heading "$columns   co_r    co_f   carry     sum     add8  e_edge      edp"
+    set units   "[format %-*s [string length $columns] "  (widths um)"] (ps)    (ps)    (ps)    (ps)     (ps)    (fJ)   (fJ ns)"
 
     # full grid at tt
     set start [clock milliseconds]
     set rows {}
     puts "$name, tt, 1.20 V, 25 C"
+    if {[dict exists $cell ripple]} {
+        puts "add8 starts from bit 0's A to CO"
+    }
     puts $heading
     puts $units
-    foreach wcn [dict get $grid carry_n] {
-        foreach wcp [dict get $grid carry_p] {
-            foreach sum [dict get $grid sum] {
-                foreach inverter [dict get $grid inverter] {
-                    set point [dict create wcn $wcn wcp $wcp wsn [lindex $sum 0] wsp [lindex $sum 1] \
-                        win [lindex $inverter 0] wip [lindex $inverter 1]]
-                    check_widths $limits $point
-                    set result [simulate $run tt $point]
-                    lappend rows [list [dict get $result edp] $point $result]
-                    puts [row $point $result]
-                }
-            }
+    foreach point [grid [dict get $cell axes]] {
+        if {[dict keys $point] ne $parameters} {
+            error "the axes of $name set [dict keys $point], its groups $parameters"
         }
+        check_widths $limits $point
+        set result [ripple $cell [simulate $run tt $point] "tt [dict values $point]"]
+        samples $result $nodes "tt [dict values $point]"
+        lappend rows [list [dict get $result edp] $point $result]
+        puts [row $point $result]
     }
 
     # the six best products at tt are rerun at ss, because the block is timed
     # at the slow corner. The products near the least differ by less than the
     # bench can tell, so of the points within 1% of the least product at ss
-    # the one with the shortest 8-bit ripple is taken.
+    # the one with the shortest 8-bit ripple is taken. A point whose internal
+    # nodes miss the rails at ss is not taken.
     set ranked [lsort -real -index 0 $rows]
     puts "\nlowest add8 x e_edge at tt"
     puts $heading
     foreach entry [lrange $ranked 0 5] { puts [row [lindex $entry 1] [lindex $entry 2]] }
 
     puts "\nthe same points at ss, 1.08 V, 125 C"
-    puts $heading
+    if {$nodes eq {}} {
+        puts $heading
+    } else {
+        puts "$heading  worst swing (% of vdd)"
+    }
     set slow {}
+    set sampled {}
     foreach entry [lrange $ranked 0 5] {
         set point [lindex $entry 1]
-        set result [simulate $run ss $point]
-        lappend slow [list [dict get $result edp] $point [dict get $result t_add8]]
-        puts [row $point $result]
+        set result [ripple $cell [simulate $run ss $point] "ss [dict values $point]"]
+        set line [row $point $result]
+        set keeps 1
+        if {$nodes ne {}} {
+            set samples [samples $result $nodes "ss [dict values $point]"]
+            dict set sampled $point $samples
+            set judgement [swing $samples $slow_vdd $swing_limit]
+            lassign [dict get $judgement worst] percent node step
+            append line [format "  %7.4f %s step %d" $percent $node $step]
+            if {[dict get $judgement misses] ne {}} {
+                append line ", misses: [join [dict get $judgement misses] {; }]"
+                set keeps 0
+            }
+        }
+        if {$keeps} {
+            lappend slow [list [dict get $result edp] $point [dict get $result t_add8]]
+        }
+        puts $line
+    }
+    if {$slow eq {}} {
+        error "no point at ss keeps its internal nodes within $swing_limit% of the rails"
     }
 
     set chosen [choose $slow 0.01]
     puts "\nchosen: [join [lmap {name width} $chosen {format "%s=%.2fu" $name $width}] " "]"
-    puts "[expr {[llength $rows] + [llength $slow]}] transients in [format %.1f [expr {([clock milliseconds] - $start) / 1000.0}]] s"
+    if {$levels ne {}} {
+        puts "levels at ss, highest sample at the low rail and lowest at the high rail:"
+        foreach node $levels {
+            lassign [levels [dict get $sampled $chosen $node] $slow_vdd] low high
+            puts [format "  %-4s low %8.3f mV (%7.4f%%), high %8.3f mV (%8.4f%%)" $node \
+                [expr {$low * 1e3}] [expr {$low / $slow_vdd * 100}] \
+                [expr {$high * 1e3}] [expr {$high / $slow_vdd * 100}]]
+        }
+    }
+    puts "[expr {[llength $rows] + [llength [lrange $ranked 0 5]]}] transients in [format %.1f [expr {([clock milliseconds] - $start) / 1000.0}]] s"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -1,6 +1,6 @@
 // structural adders are placed and routed as written here; block/dont_touch.tcl
-// and block/netlist_check.tcl read the instances of adder_famir, adder_fa28
-// and adder_kit
+// and block/netlist_check.tcl read the instances of adder_famir, adder_fa28,
+// adder_fatg and adder_kit
 
 module apsis_adders (
   input        clk,
@@ -12,6 +12,8 @@ module apsis_adders (
   output       co_famir,
   output [7:0] s_fa28,
   output       co_fa28,
+  output [7:0] s_fatg,
+  output       co_fatg,
   output [7:0] s_kit,
   output       co_kit,
   output [7:0] s_synth,
@@ -22,6 +24,8 @@ module apsis_adders (
   wire       ci_famir, carry_famir;
   wire [7:0] a_fa28, b_fa28, sum_fa28;
   wire       ci_fa28, carry_fa28;
+  wire [7:0] a_fatg, b_fatg, sum_fatg;
+  wire       ci_fatg, carry_fatg;
   wire [7:0] a_kit, b_kit, sum_kit;
   wire       ci_kit, carry_kit;
   wire [7:0] a_synth, b_synth, sum_synth;
@@ -42,6 +46,14 @@ module apsis_adders (
     .s(sum_fa28), .co(carry_fa28));
   apsis_regs #(.WIDTH(9)) u_fa28_out (.clk(clk), .rst_n(rst_n),
     .d({carry_fa28, sum_fa28}), .q({co_fa28, s_fa28}));
+
+  // adder_fatg
+  apsis_regs #(.WIDTH(17)) u_fatg_in (.clk(clk), .rst_n(rst_n),
+    .d({ci, b, a}), .q({ci_fatg, b_fatg, a_fatg}));
+  adder_fatg u_fatg (.a(a_fatg), .b(b_fatg), .ci(ci_fatg),
+    .s(sum_fatg), .co(carry_fatg));
+  apsis_regs #(.WIDTH(9)) u_fatg_out (.clk(clk), .rst_n(rst_n),
+    .d({carry_fatg, sum_fatg}), .q({co_fatg, s_fatg}));
 
   // adder_kit
   apsis_regs #(.WIDTH(17)) u_kit_in (.clk(clk), .rst_n(rst_n),
@@ -116,6 +128,27 @@ module adder_fa28 (
   apsis_fa28_1 fa5 (.A(a[5]), .B(b[5]), .CI(c5), .S(s[5]), .CO(c6));
   apsis_fa28_1 fa6 (.A(a[6]), .B(b[6]), .CI(c6), .S(s[6]), .CO(c7));
   apsis_fa28_1 fa7 (.A(a[7]), .B(b[7]), .CI(c7), .S(s[7]), .CO(co));
+
+endmodule
+
+module adder_fatg (
+  input  [7:0] a,
+  input  [7:0] b,
+  input        ci,
+  output [7:0] s,
+  output       co
+);
+
+  wire c1, c2, c3, c4, c5, c6, c7;
+
+  apsis_fatg_1 fa0 (.A(a[0]), .B(b[0]), .CI(ci), .S(s[0]), .CO(c1));
+  apsis_fatg_1 fa1 (.A(a[1]), .B(b[1]), .CI(c1), .S(s[1]), .CO(c2));
+  apsis_fatg_1 fa2 (.A(a[2]), .B(b[2]), .CI(c2), .S(s[2]), .CO(c3));
+  apsis_fatg_1 fa3 (.A(a[3]), .B(b[3]), .CI(c3), .S(s[3]), .CO(c4));
+  apsis_fatg_1 fa4 (.A(a[4]), .B(b[4]), .CI(c4), .S(s[4]), .CO(c5));
+  apsis_fatg_1 fa5 (.A(a[5]), .B(b[5]), .CI(c5), .S(s[5]), .CO(c6));
+  apsis_fatg_1 fa6 (.A(a[6]), .B(b[6]), .CI(c6), .S(s[6]), .CO(c7));
+  apsis_fatg_1 fa7 (.A(a[7]), .B(b[7]), .CI(c7), .S(s[7]), .CO(co));
 
 endmodule
 

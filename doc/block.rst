@@ -19,6 +19,9 @@ Adders
    * - adder_fa28
      - u_fa28
      - eight apsis_fa28_1 in a ripple chain
+   * - adder_fatg
+     - u_fatg
+     - eight apsis_fatg_1 in a ripple chain
    * - adder_kit
      - u_kit
      - per bit two sg13g2_xor2_1 (P = A ^ B, S = P ^ CI) and three sg13g2_nand2_1 (CO = !(!(A & B) & !(P & CI))), written as module kit_fa
@@ -53,6 +56,9 @@ Ports
    * - s_fa28[7:0], co_fa28
      - output
      - registered sum and carry of adder_fa28
+   * - s_fatg[7:0], co_fatg
+     - output
+     - registered sum and carry of adder_fatg
    * - s_kit[7:0], co_kit
      - output
      - registered sum and carry of adder_kit
@@ -67,12 +73,12 @@ Flow
 
 The platform reads the apsis Liberty only through ADDITIONAL_TYP_LIBS, ADDITIONAL_SLOW_LIBS and ADDITIONAL_FAST_LIBS. The library has no fast corner, so the typical apsis file is given as the fast one. The flow never reads it, because LIB_FILES is set to the slow files and synthesis, timing repair and the final report all run at the slow corner.
 
-block/constraint.sdc sets a 3.0 ns clock that is high for the first 1.2 ns, and input and output delays of 20% of the period. The die is 180 um square with a 140 um core, as the platform's power ring needs about 20 um between core and die. With four adders the cell area is 8401 um2, 60% of the former 120 um core and above PLACE_DENSITY, so the die grew from 160 um when adder_fa28 came in. FILL_CELLS holds sg13g2_fill_1 and sg13g2_fill_2 only, because the kit's decap cells break rule M1.b. OR_SEED is fixed.
+block/constraint.sdc sets a 3.0 ns clock that is high for the first 1.2 ns, and input and output delays of 20% of the period. The die is 180 um square with a 140 um core, as the platform's power ring needs about 20 um between core and die. With four adders the cell area was 8401 um2, 60% of the former 120 um core and above PLACE_DENSITY, so the die grew from 160 um when adder_fa28 came in. adder_fatg brings it to 11010 um2, 58% of the present core. FILL_CELLS holds sg13g2_fill_1 and sg13g2_fill_2 only, because the kit's decap cells break rule M1.b. OR_SEED is fixed.
 
 Structural adders kept as drawn
 -------------------------------
 
-The full adders share pins and function, so the flow's repair could swap one topology for another or buffer a carry net, and the block would still pass DRC, LVS and timing. block/dont_touch.tcl runs after synthesis (POST_SYNTH_TCL). It finds the structural adders of block/apsis_adders.v with the netlist check's own reader and marks every cell and net under their instance names (u_famir., u_fa28., u_kit.) as dont_touch. The flag is kept in the database through floorplan, placement, clock tree and routing.
+The full adders share pins and function, so the flow's repair could swap one topology for another or buffer a carry net, and the block would still pass DRC, LVS and timing. block/dont_touch.tcl runs after synthesis (POST_SYNTH_TCL). It finds the structural adders of block/apsis_adders.v with the netlist check's own reader and marks every cell and net under their instance names (u_famir., u_fa28., u_fatg., u_kit.) as dont_touch. The flag is kept in the database through floorplan, placement, clock tree and routing.
 
 global_connect skips dont_touch instances, so the same script connects the VDD and VSS pins of every instance before it sets the flag. Without that, the marked cells had no supply pins in the database and the block's LVS failed on them.
 

@@ -170,9 +170,9 @@ proc row::columns {x count} {
     return $centres
 }
 
-# a gate across both rows at x, over NMOS of width wn and PMOS of width wp,
-# with the end caps of Gat.c; an end within Gat.d of a tie's diffusion fails
-proc row::column {x wn wp} {
+# ends of a gate at x over NMOS of width wn and PMOS of width wp, with the
+# end caps of Gat.c; an end within Gat.d of a tie's diffusion fails
+proc row::ends {x wn wp} {
     set cap [rule Gat_c]
     set bottom [expr {[lindex [n_span $wn] 0] - $cap}]
     set top [expr {[lindex [p_span $wp] 1] + $cap}]
@@ -182,7 +182,62 @@ proc row::column {x wn wp} {
         error [format "gate at x %g runs from %g to %g um, past %g to %g um (Gat.d to the ties)" \
             $x $bottom $top $low $high]
     }
-    gate $x $bottom $top
+    return [list $bottom $top]
+}
+
+# a gate across both rows at x
+proc row::column {x wn wp} {
+    gate $x {*}[ends $x $wn $wp]
+}
+
+# a gate cut between the rows: the NMOS half ends at n_end and the PMOS half
+# starts at p_start, each end with its pad; the halves must keep Gat.b apart
+proc row::cut {x wn wp n_end p_start} {
+    lassign [ends $x $wn $wp] bottom top
+    if {$p_start - $n_end < [rule Gat_b] - 1e-6} {
+        error [format "gate cut at x %g: halves end at %g and %g um, closer than Gat.b (%g um)" \
+            $x $n_end $p_start [rule Gat_b]]
+    }
+    gate $x $bottom $n_end
+    gate $x $p_start $top
+}
+
+# a poly bar between the rows that joins gates or split halves
+proc row::bar {x0 x1 y} {
+    set half [expr {[rule Gat_a] / 2.0}]
+    rect poly $x0 [expr {$y - $half}] $x1 [expr {$y + $half}]
+}
+
+# diffusion of one row from x0 to x1 under the gates {x width ...}, top
+# aligned in the NMOS row and bottom aligned in the PMOS row; where the width
+# changes, the wider part reaches Act.c past the edge of its gate
+proc row::run {kind x0 x1 gates} {
+    set half [expr {[rule Gat_a] / 2.0}]
+    set reach [expr {$half + [rule Act_c]}]
+    set start $x0
+    set previous {}
+    foreach {x width} $gates {
+        if {$previous ne {}} {
+            lassign $previous last narrow
+            if {$width != $narrow} {
+                if {$narrow > $width} {
+                    set step [expr {$last + $reach}]
+                    set room [expr {$x - $half - $step}]
+                } else {
+                    set step [expr {$x - $reach}]
+                    set room [expr {$step - $last - $half}]
+                }
+                if {$room < -1e-6} {
+                    error [format "diffusion step between gates at x %g and %g: no room for Act.c (%g um short)" \
+                        $last $x [expr {-$room}]]
+                }
+                diffusion $kind $start $step {*}[${kind}_span $narrow]
+                set start $step
+            }
+        }
+        set previous [list $x $width]
+    }
+    diffusion $kind $start $x1 {*}[${kind}_span [lindex $previous 1]]
 }
 
 proc row::diffusion {kind x0 x1 y0 y1} {
@@ -211,8 +266,9 @@ proc row::gate_contact {x y {caps horizontal}} {
 }
 
 # contacts in a column of diffusion between y0 and y1 (the diffusion edges),
-# as many as fit, with a Metal1 strap over them from ys0 to ys1
-proc row::diff_contacts {kind x y0 y1 {ys0 {}} {ys1 {}}} {
+# as many as fit, with a Metal1 strap over them from ys0 to ys1 (by default
+# Cnt.a plus M1.c1 on each side, or strap on each side of x)
+proc row::diff_contacts {kind x y0 y1 {ys0 {}} {ys1 {}} {strap {}}} {
     set size [rule Cnt_a]
     set space [rule Cnt_b]
     set enclosure [rule Cnt_c]
@@ -235,7 +291,13 @@ proc row::diff_contacts {kind x y0 y1 {ys0 {}} {ys1 {}}} {
     if {$ys1 eq ""} {set ys1 $last}
     set ys0 [expr {min($ys0, $start)}]
     set ys1 [expr {max($ys1, $last)}]
-    set strap [expr {$half + [rule M1_c1]}]
+    if {$strap eq ""} {
+        set strap [expr {$half + [rule M1_c1]}]
+    } elseif {$strap < $half + [rule M1_c1] - 1e-6} {
+        # a narrow strap encloses the contacts at its ends instead
+        set ys0 [expr {min($ys0, $start - [rule M1_c1])}]
+        set ys1 [expr {max($ys1, $last + [rule M1_c1])}]
+    }
     if {2 * $strap * ($ys1 - $ys0) < [rule M1_d]} {
         set ys1 [expr {max($ys1, $y1 - $enclosure)}]
     }
@@ -261,19 +323,37 @@ proc row::metal2 {x0 y0 x1 y1} {
     rect metal2 $x0 $y0 $x1 $y1
 }
 
+# a Metal2 track of the landing's width along x
+proc row::track2 {y x0 x1} {
+    rect metal2 $x0 [expr {$y - 0.1}] $x1 [expr {$y + 0.1}]
+}
+
+# a node shared by both rows at x: contacts in each row, joined by a Metal1
+# strap of the contact's width
+proc row::node {x wn wp} {
+    set half [expr {[rule Cnt_a] / 2.0}]
+    lassign [diff_contacts n $x {*}[n_span $wn] {} {} $half] - top
+    lassign [diff_contacts p $x {*}[p_span $wp] {} {} $half] bottom
+    metal1 [expr {$x - $half}] $top [expr {$x + $half}] $bottom
+}
+
 # Via1 with the kit's landings: 0.29 along the given direction, 0.21 across
-# on Metal1, 0.20 across on Metal2
-proc row::via {x y {long horizontal}} {
+# on Metal1, 0.20 across on Metal2; the Metal2 landing may take the other
+# direction (long2)
+proc row::via {x y {long horizontal} {long2 {}}} {
     # Magic cuts one Via1 from a drawn via1 of the cut size plus its 5 nm border
     set half [expr {[rule V1_a] / 2.0 + 0.005}]
     rect via1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    if {$long2 eq ""} {
+        set long2 $long
+    }
     set along 0.145
-    if {$long eq "horizontal"} {
-        rect metal1 [expr {$x - $along}] [expr {$y - 0.105}] [expr {$x + $along}] [expr {$y + 0.105}]
-        rect metal2 [expr {$x - $along}] [expr {$y - 0.1}] [expr {$x + $along}] [expr {$y + 0.1}]
-    } else {
-        rect metal1 [expr {$x - 0.105}] [expr {$y - $along}] [expr {$x + 0.105}] [expr {$y + $along}]
-        rect metal2 [expr {$x - 0.1}] [expr {$y - $along}] [expr {$x + 0.1}] [expr {$y + $along}]
+    foreach {layer direction across} [list metal1 $long 0.105 metal2 $long2 0.1] {
+        if {$direction eq "horizontal"} {
+            rect $layer [expr {$x - $along}] [expr {$y - $across}] [expr {$x + $along}] [expr {$y + $across}]
+        } else {
+            rect $layer [expr {$x - $across}] [expr {$y - $along}] [expr {$x + $across}] [expr {$y + $along}]
+        }
     }
 }
 
@@ -338,6 +418,20 @@ proc row::input {name y x0 x1} {
     }
     track $y $x0 $x1 0.21
     pin $name $x0 [expr {$y - 0.105}] $x1 [expr {$y + 0.105}]
+}
+
+# an input pin standing in a gap between straps: a Metal1 column of the Via1
+# landing's width along x from y0 to y1, labelled; it must hold two Via1
+# landings one above the other
+proc row::riser {name x y0 y1} {
+    if {$y1 - $y0 < [landings] - 1e-6} {
+        error [format "pin %s from y %g to %g um is shorter than two Via1 landings (%g um)" \
+            $name $y0 $y1 [landings]]
+    }
+    set x0 [expr {$x - 0.105}]
+    set x1 [expr {$x + 0.105}]
+    metal1 $x0 $y0 $x1 $y1
+    pin $name $x0 $y0 $x1 $y1
 }
 
 proc row::pin {name x0 y0 x1 y1 {direction input} {use signal}} {

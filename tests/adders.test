@@ -25,7 +25,7 @@ proc run_bench {folder} {
 
 test models {every full adder of the library adds on all eight codes} -body {
     run_bench [file join $::root verilog]
-} -result {16 0}
+} -result {24 0}
 
 foreach patch [lsort [glob [file join $cases *.patch]]] {
     set name [file rootname [file tail $patch]]

@@ -5,12 +5,14 @@ module adders_tb;
 	reg a, b, ci;
 	wire fa28_s, fa28_co;
 	wire famir_s, famir_co;
+	wire fatg_s, fatg_co;
 	integer code;
 	integer passed;
 	integer failed;
 
 	apsis_fa28_1 fa28 (.A(a), .B(b), .CI(ci), .S(fa28_s), .CO(fa28_co));
 	apsis_famir_1 famir (.A(a), .B(b), .CI(ci), .S(famir_s), .CO(famir_co));
+	apsis_fatg_1 fatg (.A(a), .B(b), .CI(ci), .S(fatg_s), .CO(fatg_co));
 
 	task check(input [8*16-1:0] name, input s, input co);
 		reg [1:0] sum;
@@ -34,6 +36,7 @@ module adders_tb;
 			#1;
 			check("apsis_fa28_1", fa28_s, fa28_co);
 			check("apsis_famir_1", famir_s, famir_co);
+			check("apsis_fatg_1", fatg_s, fatg_co);
 		end
 		$display("adders_tb: %0d passed, %0d failed", passed, failed);
 		$finish;

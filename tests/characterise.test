@@ -320,7 +320,7 @@ test verilog-specify-entries {each specify delay of every cell is the typical ta
         }
     }
     list $count $wrong
-} -result {18 {}}
+} -result {27 {}}
 
 test liberty-cut {a Liberty file cut short fails to read} -body {
     set text [read_text [file join $root liberty apsis_carry_typ_1p20V_25C.lib]]

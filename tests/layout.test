@@ -97,6 +97,29 @@ test layout-case-low-crossing {a crossing whose Via1 cuts sit 5 nm inside V1.b f
     list [expr {$code != 0}] [regexp {layout apsis_case_low_crossing: crossing at x 0.72 from y 1.22 to 1.625 um puts its Via1 cuts closer than V1.b} $output] $left
 } -result {1 1 {}}
 
+test layout-case-close-cut {a gate cut whose halves end 5 nm inside Gat.b fails} -body {
+    lassign [build_case apsis_case_close_cut] code output left
+    list [expr {$code != 0}] \
+        [regexp {layout apsis_case_close_cut: gate cut at x 0.72: halves end at 1.5 and 1.675 um, closer than Gat.b \(0.18 um\)} $output] $left
+} -result {1 1 {}}
+
+test layout-case-tight-step {a diffusion step 5 nm short of Act.c beyond the wider gate fails} -body {
+    lassign [build_case apsis_case_tight_step] code output left
+    list [expr {$code != 0}] \
+        [regexp {layout apsis_case_tight_step: diffusion step between gates at x 0.72 and 1.075: no room for Act.c \(0.005 um short\)} $output] $left
+} -result {1 1 {}}
+
+test layout-case-short-riser {an input pin standing 5 nm short of two Via1 landings fails} -body {
+    lassign [build_case apsis_case_short_riser] code output left
+    list [expr {$code != 0}] \
+        [regexp {layout apsis_case_short_riser: pin A from y 1.1 to 1.795 um is shorter than two Via1 landings \(0.7 um\)} $output] $left
+} -result {1 1 {}}
+
+test layout-case-cut-at-limits {a gate cut, a diffusion step and a standing pin exactly at their limits build} -body {
+    lassign [build_case apsis_case_cut_at_limits] code output left
+    list $code $left
+} -result {0 {gds mag lef}}
+
 test layout-case-at-limits {an input pin and a gate exactly at their limits build} -body {
     lassign [build_case apsis_case_at_limits] code output left
     list $code $left

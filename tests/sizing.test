@@ -3,8 +3,8 @@ package require tcltest 2.5
 namespace import ::tcltest::test
 
 # bench/sizing.tcl: the schematic it reads, the bounds it checks, the point it
-# picks, the measurements it parses, and its 8-bit ripple estimate against an
-# 8-bit chain of the same schematic
+# picks, the measurements and swing samples it parses, and its 8-bit ripple
+# estimate against an 8-bit chain of the same schematic
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases sizing]
@@ -28,6 +28,10 @@ foreach cell {apsis_fa28_1 apsis_famir_1} {
     } -result {wcn 5 wcp 5 win 2 wip 2 wsn 7 wsp 7}
 }
 
+test parametrise-apsis_fatg_1 {every device of apsis_fatg_1 takes its group's width} -body {
+    parameters [sizing::parametrise apsis_fatg_1 [file join $root cdl apsis_fatg_1.cdl]]
+} -result {wbn 1 wbp 1 wcn 1 wcp 1 wfn 4 wfp 4 win 2 wip 2 wtc 4 wtg 8}
+
 test parametrise-defaults {the schematic's widths are the defaults} -body {
     set text [sizing::parametrise apsis_fa28_1 [file join $root cdl apsis_fa28_1.cdl]]
     regexp -line -inline {^\.subckt cell .*$} $text
@@ -46,6 +50,10 @@ foreach {name message} {
         sizing::parametrise apsis_case [file join $cases $name.cdl]
     } -returnCodes error -match regexp -result $message
 }
+
+test schematic-transmission-gate {a transmission gate with unequal NMOS and PMOS fails} -body {
+    sizing::parametrise apsis_fatg_1 [file join $cases tg_unequal.cdl]
+} -returnCodes error -match regexp -result {line 5: MP6 is 300.00n wide, other devices of wtg are 420.00n}
 
 test schematic-widths {the schematic's widths as a point of the sweep, in um} -body {
     sizing::widths apsis_fa28_1
@@ -72,6 +80,11 @@ foreach {name width code} {
         sizing::check_widths $limits [dict create wcn $width]
     } -returnCodes $code -match glob -result *
 }
+
+test grid-order {the first axis is outermost, as in the first sweep of apsis_famir_1} -body {
+    set points [sizing::grid [dict get [sizing::cell apsis_famir_1] axes]]
+    list [llength $points] [lindex $points 0] [lindex $points 1] [lindex $points end]
+} -result {108 {wcn 0.30 wcp 0.42 wsn 0.30 wsp 0.30 win 0.42 wip 0.62} {wcn 0.30 wcp 0.42 wsn 0.30 wsp 0.30 win 0.62 wip 0.90} {wcn 0.62 wcp 0.69 wsn 0.42 wsp 0.74 win 0.90 wip 1.20}}
 
 test least-first {the least product is picked when it comes first} -body {
     lindex [sizing::least {{1.5e-23 first} {2.5e-23 second}}] 1
@@ -132,6 +145,76 @@ test measurements-garbled {a measurement that is not a number fails} -body {
     sizing::measurements [regsub -line {^e_edge .*$} $output {e_edge = failed}] here
 } -returnCodes error -result {here: measurement e_edge failed}
 
+# swing at ss (1.08 V): 5% of the supply is 54 mV from either rail
+test probes-apsis_fatg_1 {every internal node of apsis_fatg_1 is sampled at each of the thirteen steps} -body {
+    llength [regexp -all -inline -line {^\.meas tran swing_\w+ find v\(x1\.\w+\) at=\{\d+\*period\}$} \
+        [sizing::probes apsis_fatg_1]]
+} -result 117
+
+test probes-none {a cell without nodes has no samples} -body {
+    regexp -line {^\.meas} [sizing::probes apsis_fa28_1]
+} -result 0
+
+foreach {name samples misses} {
+    low-inside {P {0.0539 1.08}} 0
+    low-past {P {0.0541 1.08}} 1
+    high-inside {P {0.0 1.0261}} 0
+    high-past {P {0.0 1.0259}} 1
+} {
+    test swing-$name "samples $samples: [expr {$misses ? {missed} : {kept}}]" -body {
+        expr {[dict get [sizing::swing $samples 1.08 $sizing::swing_limit] misses] ne {}}
+    } -result $misses
+}
+
+test swing-past-reason {the sample past 5% is named} -body {
+    lindex [dict get [sizing::swing {P {0.0 1.08} PN {1.08 0.0541}} 1.08 $sizing::swing_limit] misses] 0
+} -result {PN at step 2 is 5.01% of the supply from a rail}
+
+test swing-worst-first {the worst sample is picked when it comes first} -body {
+    lrange [dict get [sizing::swing {AN {0.020 1.08} P {0.0 1.07}} 1.08 $sizing::swing_limit] worst] 1 2
+} -result {AN 1}
+
+test swing-worst-second {the worst sample is picked when it comes second} -body {
+    lrange [dict get [sizing::swing {AN {0.0 1.07} P {0.020 1.08}} 1.08 $sizing::swing_limit] worst] 1 2
+} -result {P 1}
+
+test swing-never-high {a node never seen high misses} -body {
+    dict get [sizing::swing {P {0.0 0.01 0.0}} 1.08 $sizing::swing_limit] misses
+} -result {{P never within 5.0% of VDD}}
+
+test swing-never-low {a node never seen low misses} -body {
+    dict get [sizing::swing {P {1.08 1.07}} 1.08 $sizing::swing_limit] misses
+} -result {{P never within 5.0% of VSS}}
+
+test swing-garbled {a sample that is not a number fails} -body {
+    sizing::swing {P {0.0 failed}} 1.08 $sizing::swing_limit
+} -returnCodes error -result {P step 2: sample failed}
+
+test levels {the highest low and the lowest high sample} -body {
+    sizing::levels {0.001 1.07 0.002 1.075} 1.08
+} -result {0.002 1.07}
+
+set sampled {}
+for {set step 1} {$step <= $sizing::steps} {incr step} {
+    dict set sampled swing_p_$step [expr {$step % 2 ? 0.0 : 1.08}]
+}
+
+test samples {samples are read in step order} -body {
+    dict get [sizing::samples $sampled P here] P
+} -result {0.0 1.08 0.0 1.08 0.0 1.08 0.0 1.08 0.0 1.08 0.0 1.08 0.0}
+
+test samples-missing {a missing sample fails} -body {
+    sizing::samples [dict remove $sampled swing_p_3] P here
+} -returnCodes error -result {here: no swing_p_3 in the ngspice output}
+
+test samples-garbled {a sample that is not a number fails} -body {
+    sizing::samples [dict replace $sampled swing_p_3 failed] P here
+} -returnCodes error -result {here: sample swing_p_3 failed}
+
+test samples-garbled-output {a sample ngspice could not measure fails} -body {
+    sizing::measurements "$output\nswing_p_3           =  failed" here
+} -returnCodes error -result {here: measurement swing_p_3 failed}
+
 # second simulation: the bench's t_add8 (7 carry delays and the slowest sum
 # arc, each timed from a 0.1 ns ramp) against the delay from CI to S7 of an
 # 8-bit chain of the same schematic, where each stage is driven by the one
@@ -148,6 +231,43 @@ test ripple-second-simulation {t_add8 of apsis_fa28_1 against an 8-bit chain} -b
     }
     set ratio [expr {$chain / $estimate}]
     puts "ripple: chain CI to S7 [format %.1f [expr {$chain * 1e12}]] ps, t_add8 [format %.1f [expr {$estimate * 1e12}]] ps, ratio [format %.3f $ratio]"
+    expr {abs($ratio - 1.0) <= 0.1}
+} -result 1
+
+# ranking by bit 0's A to CO: a cell with ripple "first" takes those figures
+set measured {t_add8 1.0e-9 edp 2.0e-23 t_add8_first 1.3e-9 edp_first 2.6e-23}
+test ripple-kept {a cell without ripple keeps seven carries and the sum} -body {
+    dict get [sizing::ripple {limits {}} $measured here] t_add8
+} -result 1.0e-9
+
+test ripple-first {a cell with ripple first is ranked from A to CO} -body {
+    set result [sizing::ripple {ripple first} $measured here]
+    list [dict get $result t_add8] [dict get $result edp]
+} -result {1.3e-9 2.6e-23}
+
+test ripple-first-missing {a missing first-stage figure fails} -body {
+    sizing::ripple {ripple first} {t_add8 1.0e-9 edp 2.0e-23 edp_first 2.6e-23} here
+} -returnCodes error -result {here: no t_add8_first in the ngspice output}
+
+test ripple-unknown {a ripple other than first fails} -body {
+    sizing::ripple {ripple last} $measured here
+} -returnCodes error -result {ripple 'last' is not first}
+
+# the A0-first estimate of apsis_fatg_1 against an 8-bit chain of its
+# schematic in the pattern of Example 7.1; the two must agree within 10%
+test ripple-first-second-simulation {t_add8 of apsis_fatg_1 against an 8-bit chain from A0} -body {
+    set run [file join $scratch apsis_fatg_1]
+    sizing::prepare apsis_fatg_1 $run
+    set point [sizing::widths apsis_fatg_1]
+    set result [sizing::ripple [sizing::cell apsis_fatg_1] [sizing::simulate $run tt $point] tt]
+    set estimate [dict get $result t_add8]
+    file copy -force [file join $cases chain8_a0.sp] $run
+    set log [exec sh -c "cd '$run' && ngspice -b chain8_a0.sp 2>&1"]
+    if {![regexp -line {^a0_s7\s+=\s+(\S+)} $log -> chain] || ![string is double -strict $chain]} {
+        error "chain8_a0.sp gave no a0_s7:\n$log"
+    }
+    set ratio [expr {$chain / $estimate}]
+    puts "ripple from A0: chain A0 to S7 [format %.1f [expr {$chain * 1e12}]] ps, t_add8 [format %.1f [expr {$estimate * 1e12}]] ps, ratio [format %.3f $ratio]"
     expr {abs($ratio - 1.0) <= 0.1}
 } -result 1
 
