@@ -91,7 +91,7 @@ Timing
 
 block/timing.tcl loads 6_final.odb, 6_final.sdc and the SPEF that the flow's final stage extracts with the platform's RC rules, with the kit's and the library's Liberty of one corner. ``make block`` runs it once per corner into build/block/timing_ss.txt and timing_tt.txt. At ss it reads the flow's final constraints unchanged. At tt it sets the clock to 2.0 ns, high for 0.8 ns, with port delays of 0.4 ns. The same SPEF is read at both corners, because the platform has RC rules for one corner only. The run fails when setup or hold at ss is negative. The tt figures are reported and not required.
 
-The figures below are from ``make block`` on commit c9ad103 (OpenROAD 26Q2). The stage took 94 s in .ci/run on 8 cores. Held to two cores (``taskset -c 0,1`` and FLOW_CORES=2) in the same clone it took 168 s and gave the same figures.
+The figures below are from ``make block`` in the CI run of commit 76020b0 on a clean clone (OpenROAD 26Q2), where the stage took 86 s on 8 cores. On commit c9ad103, with four adders, the stage held to two cores (``taskset -c 0,1`` and FLOW_CORES=2) took 168 s against 94 s and gave the same figures as on 8 cores.
 
 .. list-table::
    :header-rows: 1
@@ -104,9 +104,9 @@ The figures below are from ``make block`` on commit c9ad103 (OpenROAD 26Q2). The
    * - core
      - 139.68 um by 136.08 um (the rows inside the 140 um core area)
    * - cell area
-     - 8401 um2, 44% of the core
+     - 11010 um2, 58% of the core
    * - instances
-     - 3303, of which 2982 are fill cells
+     - 2679, of which 2274 are fill cells
 
 .. list-table::
    :header-rows: 1
@@ -119,16 +119,16 @@ The figures below are from ``make block`` on commit c9ad103 (OpenROAD 26Q2). The
      - verdict
    * - ss, 1.08 V, 125 C
      - 3.0
-     - 0.036
-     - 0.324
+     - 0.022
+     - 0.234
      - met
    * - tt, 1.20 V, 25 C
      - 2.0
-     - 0.174
-     - 0.214
+     - 0.179
+     - 0.152
      - reported
 
-The worst setup path at both corners is adder_fa28's, and adder_famir's is next (0.072 ns at ss, 0.197 ns at tt). The margin at ss is thin, and the next adders will need it watched.
+The worst setup path at ss is adder_fatg's, with adder_famir's next (0.037 ns). At tt the worst is adder_famir's (0.179 ns). The margin at ss is thin, and the next adders will need it watched.
 
 Cells by type
 -------------
@@ -146,26 +146,29 @@ Cells by type
    * - apsis_famir_1
      - 8
      - adder_famir
+   * - apsis_fatg_1
+     - 8
+     - adder_fatg
    * - sg13g2_dfrbp_1
-     - 104
+     - 130
      - the registers, 26 per adder
    * - sg13g2_xor2_1
-     - 18
+     - 22
      - adder_kit (16) and adder_synth
    * - sg13g2_nand2_1
      - 31
      - adder_kit (24) and adder_synth
    * - sg13g2_xnor2_1
-     - 13
+     - 10
      - adder_synth
-   * - other kit logic (a21o, a21oi, a221oi, a22oi, and2, inv, nand2b, nand3, nand3b, nor2, nor4, o21ai, or2, or3)
-     - 49
+   * - other kit logic (a21o, a21oi, a221oi, a22oi, and2, inv, nand2b, nand3, nand4, nor2, nor2b, nor3, o21ai, or2)
+     - 53
      - adder_synth and the flow's repair
    * - sg13g2_buf_1, sg13g2_buf_2, sg13g2_buf_8, sg13g2_buf_16
-     - 71, 2, 1, 16
+     - 85, 1, 33, 16
      - clock tree, reset tree and repair
    * - sg13g2_fill_1, sg13g2_fill_2
-     - 118, 2864
+     - 140, 2134
      - fill
 
 Paths from bit 0 to bit 7
@@ -185,30 +188,95 @@ Each path is the register-to-register path that STA reports through the bit-0 ce
      - path slack, tt (ns)
    * - adder_famir
      - u_famir.fa0/A, u_famir.fa7/S
-     - 2.406
-     - 1.480
-     - 0.072
-     - 0.197
+     - 2.412
+     - 1.498
+     - 0.037
+     - 0.179
    * - adder_fa28
      - u_fa28.fa0/A, u_fa28.fa7/S
-     - 2.439
-     - 1.500
-     - 0.036
-     - 0.174
+     - 2.419
+     - 1.488
+     - 0.055
+     - 0.189
+   * - adder_fatg
+     - u_fatg.fa0/A, u_fatg.fa7/S
+     - 2.480
+     - 1.495
+     - 0.022
+     - 0.203
    * - adder_kit
      - u_kit.fa0.xp/A, u_kit.fa7.xs/X
-     - 2.053
-     - 1.273
-     - 0.433
-     - 0.407
+     - 2.095
+     - 1.298
+     - 0.409
+     - 0.401
    * - adder_synth
      - u_synth_in.flop[0].ff/Q, u_synth_out.flop[7].ff/D
-     - 1.472
-     - 0.942
-     - 0.948
-     - 0.698
+     - 1.003
+     - 0.635
+     - 1.466
+     - 1.050
 
-The stages of adder_famir and adder_fa28 at ss, with each output's load and slew:
+The stages of adder_fatg at ss in the same run, with each output's load and slew:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 12 12 12
+
+   * - stage
+     - edges
+     - load (pF)
+     - slew (ns)
+     - delay (ns)
+   * - u_fatg_in.flop[0].ff CLK to Q
+     - rise, fall
+     - 0.004
+     - 0.038
+     - 0.290
+   * - u_fatg.fa0 A to CO
+     - fall, fall
+     - 0.003
+     - 0.073
+     - 0.540
+   * - u_fatg.fa1 CI to CO
+     - fall, fall
+     - 0.004
+     - 0.080
+     - 0.265
+   * - u_fatg.fa2 CI to CO
+     - fall, fall
+     - 0.005
+     - 0.087
+     - 0.276
+   * - u_fatg.fa3 CI to CO
+     - fall, fall
+     - 0.005
+     - 0.085
+     - 0.277
+   * - u_fatg.fa4 CI to CO
+     - fall, fall
+     - 0.005
+     - 0.083
+     - 0.274
+   * - u_fatg.fa5 CI to CO
+     - fall, fall
+     - 0.004
+     - 0.081
+     - 0.271
+   * - u_fatg.fa6 CI to CO
+     - fall, fall
+     - 0.003
+     - 0.075
+     - 0.262
+   * - u_fatg.fa7 CI to S
+     - fall, rise
+     - 0.002
+     - 0.068
+     - 0.312
+
+apsis_fatg_1's carry from CI is as fast as the other topologies' (0.26 to 0.28 ns per stage), and its CI to S is the shortest of the three. Its bit 0 is the slow stage: A reaches CO through AN, the P multiplexer, P and the PN inverter before the carry multiplexer switches, and takes 0.540 ns, about twice a carry.
+
+The stages of adder_famir and adder_fa28 at ss, from the run of commit c9ad103 with four adders in the block, with each output's load and slew:
 
 .. list-table::
    :header-rows: 1

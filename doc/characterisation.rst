@@ -279,3 +279,76 @@ The same point of the committed Liberty of commit c9ad103, in ps. At tt its carr
      - 405
 
 In the CI run of commit c9ad103 on a clean clone (signoff 1.6c, 2026-12-22), ``signoff run signoff/apsis_carry.toml`` passed the logic, liberty, arcs and rebuilt items of apsis_fa28_1 at both corners. Of its 45 delay comparisons, the largest difference was on B to S, negative, falling, at 1.263 ns and 23.4 fF at tt, where the table gives 680 ps and the slowest state in ngspice 665.4 ps (2.2%). The largest differences of the other figures were 3.6% on the energy of S at tt (22.15 fJ against 21.38 fJ), 2.4% on the capacitance of CI at tt (4.859 fF against 4.73 to 4.746 fF), and none on leakage.
+
+Results for apsis_fatg_1
+------------------------
+
+The same point of the committed Liberty of commit 76020b0, in ps. Its carry is as fast as the other two cells' (CI to CO 259 and 268 ps at tt), because each bit passes the carry inverter, one transmission gate and the output inverter. Its sums from A and B are the slowest of the three, up to 151 ps over apsis_fa28_1's at tt, because A reaches S through AN, the P multiplexer, P, the PN inverter and the sum multiplexer. Its CI to S is the fastest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - arc
+     - when
+     - tt rise
+     - tt fall
+     - ss rise
+     - ss fall
+   * - A to S, positive
+     - (!B&!CI)|(B&CI)
+     - 450
+     - 484
+     - 717
+     - 772
+   * - A to S, negative
+     - (B&!CI)|(!B&CI)
+     - 434
+     - 497
+     - 686
+     - 799
+   * - B to S, positive
+     - (!A&!CI)|(A&CI)
+     - 393
+     - 435
+     - 622
+     - 694
+   * - B to S, negative
+     - (A&!CI)|(!A&CI)
+     - 393
+     - 446
+     - 619
+     - 715
+   * - CI to S, positive
+     - (!A&!B)|(A&B)
+     - 249
+     - 261
+     - 381
+     - 406
+   * - CI to S, negative
+     - (A&!B)|(!A&B)
+     - 321
+     - 309
+     - 498
+     - 487
+   * - A to CO
+     -
+     - 411
+     - 440
+     - 652
+     - 706
+   * - B to CO
+     -
+     - 382
+     - 430
+     - 605
+     - 687
+   * - CI to CO
+     -
+     - 259
+     - 268
+     - 399
+     - 418
+
+The carry multiplexer turns its NMOS on with P and its PMOS with PN, and PN follows P by one inverter. While the two differ, the multiplexer passes CON through one device only, and CON can stop short of the rail until PN arrives. In a trial of this layout before commit 76020b0, with 0.42 um gates in the sum and P multiplexers and 0.50 um in the carry multiplexer, the PN inverter drove more gate and the fall of CO from A became two-step at a light load: 235 ps of slew at 1 fF at ss, more than at 23.4 fF. STA carried that slew into every later carry of the routed adder, and ``make block`` reported its path 0.429 ns short of setup at ss. The committed sizing keeps every transmission gate at 0.30 um, so that PN follows P closely, and its A to CO fall slew at 1 fF at ss is 58 ps.
+
+In the CI run of commit 76020b0 on a clean clone (signoff 1.6c, 2026-12-22), ``signoff run signoff/apsis_carry.toml`` passed the logic, liberty, arcs and rebuilt items of apsis_fatg_1 at both corners. Of its 39 delay comparisons, the largest difference was on A to S, negative, rising, at 18.6 ps and 180 fF at tt, where the table gives 1147 ps and the slowest state in ngspice 1138 ps (0.8%). The largest differences of the other figures were 8.2% on the energy of S from B at tt (37.83 fJ against 34.96 fJ), 9.2% on the capacitance of B at ss (4.367 fF against 4.811 fF), and none on leakage. B drives the gates of the P multiplexer, so its capacitance changes with the state of A, from 4.041 to 4.927 fF at tt.
