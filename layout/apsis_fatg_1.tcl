@@ -17,15 +17,16 @@
 #
 # Every multiplexer node is a Metal1 strap from row to row, so nets cross on
 # Metal2: L0 over the NMOS row carries P from a pad on the bar, L1 and L5
-# carry PN and BN, L2 CIN and CON, L3 B, L4 SN and AN. The pins CI, B and A
-# stand between the rows under L4, and the vias next to a pin stand aside so
-# that the router can land on it.
+# carry PN and BN, L2 CIN and CON, L3 B, L4 SN and AN. The pins CI and A
+# stand between the rows under L4, the only level that crosses them, B ends
+# its own track on L3, and the vias next to a pin stand aside so that the
+# router can land on it.
 
 row::begin apsis_fatg_1 23
 
 # device widths (um), from the schematic
-set input_n 0.50
-set input_p 0.65
+set select_n 0.50
+set select_p 0.65
 set cib_n 0.30
 set cib_p 0.42
 set carry_inverter_n 0.50
@@ -113,32 +114,32 @@ set x_vss6 [expr {$c_b + $half}]
 set end5 [expr {$x_vss6 + $edge}]
 
 # diffusion
-foreach {kind input carry_inverter output} [list \
-        n $input_n $carry_inverter_n $output_n p $input_p $carry_inverter_p $output_p] {
+foreach {kind select carry_inverter output} [list \
+        n $select_n $carry_inverter_n $output_n p $select_p $carry_inverter_p $output_p] {
     row::run $kind [expr {$x_s - $edge}] $end1 [list $c_sn $output $c_ci $carry_inverter]
     row::run $kind $start2 $end2 [list $c_cb [set cib_$kind] $x1 $gate_w $x2 $gate_w $x3 $carry_gate_w $x4 $carry_gate_w]
-    row::run $kind $start3 $end3 [list $c_p $input $c_con $output]
-    row::run $kind $start4 $end4 [list $c_a $input $y1 $gate_w $y2 $gate_w $c_an $input]
-    row::run $kind $start5 $end5 [list $c_b $input]
+    row::run $kind $start3 $end3 [list $c_p $select $c_con $output]
+    row::run $kind $start4 $end4 [list $c_a $select $y1 $gate_w $y2 $gate_w $c_an $select]
+    row::run $kind $start5 $end5 [list $c_b $select]
 }
 
 # gates
 row::column $c_sn $output_n $output_p
 row::column $c_ci $carry_inverter_n $carry_inverter_p
 row::column $c_cb $cib_n $cib_p
-row::column $c_p $input_n $input_p
+row::column $c_p $select_n $select_p
 row::column $c_con $output_n $output_p
-row::column $c_b $input_n $input_p
-row::column $c_an $input_n $input_p
-row::column $c_a $input_n $input_p
+row::column $c_b $select_n $select_p
+row::column $c_an $select_n $select_p
+row::column $c_a $select_n $select_p
 
 # split gates: the select joins the bar from below (low) or above (high); the
 # complement takes a pad at L1 (below) or at L4 with a riser to L5 (above)
 set pad_top [expr {$l1 + $pad}]
 set pad_bottom [expr {$l4 - $pad}]
-foreach {x width select} [list $x1 $gate_w low $x2 $gate_w high $x3 $carry_gate_w low \
+foreach {x width side} [list $x1 $gate_w low $x2 $gate_w high $x3 $carry_gate_w low \
         $x4 $carry_gate_w high $y1 $gate_w low $y2 $gate_w high] {
-    if {$select eq "low"} {
+    if {$side eq "low"} {
         row::cut $x $width $width $bar_high $pad_bottom
         row::gate_contact $x $l4 vertical
         row::metal1 [expr {$x - 0.08}] [expr {$l4 - 0.13}] [expr {$x + 0.08}] $l5
@@ -172,9 +173,9 @@ row::via $x3 $l0 vertical horizontal
 # supply nodes; the VDD contacts beside the SN and AN pads are held to one,
 # so that their straps start M1.b above the pads
 foreach {x wn wp} [list $x_vss1 $output_n [expr {min($output_p, 0.42)}] $x_vss2 $cib_n $cib_p \
-        $x_vss3 [expr {min($input_n, $output_n)}] [expr {min($input_p, $output_p)}] \
-        $x_vss4 $input_n $input_p $x_vss5 $input_n [expr {min($input_p, 0.42)}] \
-        $x_vss6 $input_n $input_p] {
+        $x_vss3 [expr {min($select_n, $output_n)}] [expr {min($select_p, $output_p)}] \
+        $x_vss4 $select_n $select_p $x_vss5 $select_n [expr {min($select_p, 0.42)}] \
+        $x_vss6 $select_n $select_p] {
     row::diff_contacts n $x {*}[row::n_span $wn] 0 {}
     row::diff_contacts p $x {*}[row::p_span $wp] {} 3.78
 }
@@ -186,14 +187,14 @@ row::node $x_sn $gate_w $gate_w
 row::node $x_cin [expr {min($gate_w, $carry_gate_w)}] [expr {min($gate_w, $carry_gate_w)}]
 row::node $x_con $carry_gate_w $carry_gate_w
 row::node $x_an2 $carry_gate_w $carry_gate_w
-row::node $x_pn $input_n $input_p
-row::node $x_bn $input_n $input_p
+row::node $x_pn $select_n $select_p
+row::node $x_bn $select_n $select_p
 row::node $x_an5 $gate_w $gate_w
 row::node $x_p $gate_w $gate_w
-row::node $x_aa [expr {min($input_n, $gate_w)}] [expr {min($input_p, $gate_w)}]
+row::node $x_aa [expr {min($select_n, $gate_w)}] [expr {min($select_p, $gate_w)}]
 
-# inverter pads beside their supply node, with their Via1: SN and AN at L4
-# above a pin, CIN at L2
+# inverter pads beside their supply node, with their Via1: SN at L4 above
+# the CI pin, AN at L4 and CIN at L2
 foreach {x level low high} [list \
         [expr {$c_sn + 0.115}] $l4 2.13 [expr {$l4 + 0.145}] \
         [expr {$c_an + 0.115}] $l4 2.13 [expr {$l4 + 0.145}] \
