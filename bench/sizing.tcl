@@ -41,10 +41,10 @@ namespace eval sizing {
     # apsis_fatg_1 sets an NMOS and a PMOS, so it takes the NMOS bounds. The
     # rows of apsis_fatg_1 (NMOS top 0.98 um, PMOS bottom 2.65 um) hold at most
     # 0.50 um of NMOS and 0.65 um of PMOS, which keep each gate 0.30 um (pSD.i,
-    # pSD.j) from the tie implants. Its A
-    # to CO passes the select chain (A to AN, P and PN) and takes about three
-    # times its CI to CO, so seven carries would hide the start of the routed
-    # adder's path; the input inverters are swept for the same reason.
+    # pSD.j) from the tie implants. Its A to CO passes the select chain (A to
+    # AN, P and PN) and takes about three times its CI to CO, so seven carries
+    # would hide the start of the routed adder's path; the select inverters
+    # are swept for the same reason.
     variable cells {
         apsis_famir_1 {
             groups {
