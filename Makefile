@@ -16,7 +16,7 @@ VERILOG := $(CELLS:%=build/verilog/%.v)
 
 BLOCK := build/block
 BLOCK_RESULTS := $(BLOCK)/results/ihp-sg13g2/apsis_adders/base
-BLOCK_SOURCES := cells.mk block/apsis_adders.v block/config.mk block/constraint.sdc block/dont_touch.tcl
+BLOCK_SOURCES := cells.mk block/apsis_adders.v block/config.mk block/constraint.sdc block/dont_touch.tcl block/io.tcl
 FLOW_CORES ?= $(shell env -u OMP_NUM_THREADS nproc)
 
 .PHONY: all template cells extract liberty block views test signoff
@@ -37,6 +37,9 @@ build/gds/%.gds: layout/%.tcl layout/row.tcl layout/build.tcl template/sg13g2_ro
 	@grep "^layout $*" build/layout_$*.log
 
 $(LEF): build/lef/%.lef: build/gds/%.gds ;
+
+# cells drawn on the mirror core
+build/gds/apsis_famir_1.gds build/gds/apsis_faeven_1.gds build/gds/apsis_faodd_1.gds: layout/mirror.tcl
 
 $(GDS): | build
 

@@ -45,6 +45,14 @@ namespace eval sizing {
     # AN, P and PN) and takes about three times its CI to CO, so seven carries
     # would hide the start of the routed adder's path; the select inverters
     # are swept for the same reason.
+    #
+    # An entry with a chain sizes several cells together on its own deck:
+    # chain names each member's subcircuit in the deck and its ports,
+    # instances counts the deck's X lines that take the point, and columns
+    # name the measurements printed and required. The inverted-carry pair is sized on
+    # an alternating 8-bit chain, because each carry gate drives the other
+    # cell's carry input; the two carry gates share their widths, and the
+    # rows of the mirror core hold at most 0.52 um of NMOS and 0.69 um of PMOS.
     variable cells {
         apsis_famir_1 {
             groups {
@@ -110,6 +118,50 @@ namespace eval sizing {
             levels {P PN}
             ripple first
         }
+        apsis_fapair {
+            chain {
+                apsis_faeven_1 {even {A B CI S CO_N VDD VSS}}
+                apsis_faodd_1 {odd {A B CI_N S CO VDD VSS}}
+            }
+            deck sizing_pair.sp
+            instances 8
+            groups {
+                apsis_faeven_1 {
+                    {carry gate} {wcn wcp}
+                    {sum gate} {wsn wsp}
+                    {sum inverter} {win wip}
+                }
+                apsis_faodd_1 {
+                    {input inverters} {wfn wfp}
+                    {carry gate} {wcn wcp}
+                    {sum gate} {wtn wtp}
+                }
+            }
+            limits {
+                wcn {0.30 0.52} wcp {0.30 0.69}
+                wsn {0.30 0.52} wsp {0.30 0.69}
+                win {0.30 0.52} wip {0.30 0.69}
+                wfn {0.30 0.52} wfp {0.30 0.69}
+                wtn {0.30 0.52} wtp {0.30 0.69}
+            }
+            axes {
+                wcn {0.30 0.42 0.52}
+                wcp {0.52 0.69}
+                {wsn wsp} {{0.30 0.30} {0.30 0.42}}
+                {win wip} {{0.42 0.62}}
+                {wfn wfp} {{0.30 0.42} {0.42 0.62}}
+                {wtn wtp} {{0.30 0.42} {0.42 0.52} {0.52 0.69}}
+            }
+            columns {
+                pair_rise pair_r ps
+                pair_fall pair_f ps
+                a0_s7_rise add8_r ps
+                a0_s7_fall add8_f ps
+                t_add8 add8 ps
+                e_edge e_edge fJ
+                edp edp {fJ ns}
+            }
+        }
     }
 }
 
@@ -121,14 +173,51 @@ proc sizing::cell {name} {
     return [dict get $cells $name]
 }
 
+# the entry whose chain holds the cell, or none
+proc sizing::chain_of {name} {
+    variable cells
+    dict for {entry cell} $cells {
+        if {[dict exists $cell chain $name]} {
+            return $entry
+        }
+    }
+    return {}
+}
+
 # a schematic without an entry, such as a test case, is read with the groups
 # of apsis_famir_1
 proc sizing::groups {name} {
     variable cells
+    set entry [chain_of $name]
+    if {$entry ne {}} {
+        return [dict get $cells $entry groups $name]
+    }
     if {![dict exists $cells $name]} {
         set name apsis_famir_1
     }
     return [dict get $cells $name groups]
+}
+
+# the cells a sweep parametrises: a chain's members, or the cell itself
+proc sizing::members {name} {
+    variable cells
+    if {[dict exists $cells $name chain]} {
+        return [dict keys [dict get $cells $name chain]]
+    }
+    return [list $name]
+}
+
+# every width parameter of a sweep, the members' in their order
+proc sizing::sweep_parameters {name} {
+    set names {}
+    foreach member [members $name] {
+        foreach parameter [parameters [groups $member]] {
+            if {$parameter ni $names} {
+                lappend names $parameter
+            }
+        }
+    }
+    return $names
 }
 
 proc sizing::parameters {groups} {
@@ -151,12 +240,20 @@ proc sizing::nodes {name} {
     return {}
 }
 
-# the schematic as a subcircuit named cell, each width replaced by its
-# group's parameter, the schematic's widths as the defaults
+# the schematic as a subcircuit named cell (a chain's member by the name its
+# chain gives), each width replaced by its group's parameter, the
+# schematic's widths as the defaults
 proc sizing::parametrise {name path} {
+    variable cells
     variable ports
     variable models
     set groups [groups $name]
+    set subckt_name cell
+    set expected $ports
+    set entry [chain_of $name]
+    if {$entry ne {}} {
+        lassign [dict get $cells $entry chain $name] subckt_name expected
+    }
     if {[catch {open $path} handle]} {
         error "no schematic $path"
     }
@@ -173,8 +270,8 @@ proc sizing::parametrise {name path} {
         if {[regexp -nocase {^\.subckt\s+(\S+)\s+(.*)$} $line -> subckt pins]} {
             if {$subckt ne $name} continue
             set pins [regexp -all -inline {\S+} $pins]
-            if {$pins ne $ports} {
-                error "$path: $name has ports '$pins', the sizing bench drives '$ports'"
+            if {$pins ne $expected} {
+                error "$path: $name has ports '$pins', the sizing bench drives '$expected'"
             }
             set inside 1
             continue
@@ -218,19 +315,31 @@ proc sizing::parametrise {name path} {
             error "$path: $name has no device for $parameter"
         }
     }
-    set header ".subckt cell $ports"
+    set header ".subckt $subckt_name $expected"
     dict for {parameter width} $defaults { append header " $parameter=$width" }
     return [join [list "* $name from $path, widths as parameters" $header {*}$devices .ends] \n]
 }
 
-# the schematic's own widths as a point of the sweep (um)
-proc sizing::widths {name} {
+# the schematic's own widths as a point of the sweep (um); the members of a
+# chain must agree on the parameters they share
+proc sizing::widths {name {folder {}}} {
     variable root
-    set text [parametrise $name [file join $root cdl $name.cdl]]
-    regexp -line {^\.subckt cell .*$} $text header
+    if {$folder eq {}} {
+        set folder [file join $root cdl]
+    }
     set point {}
-    foreach {- parameter width} [regexp -all -inline {(\w+)=(\S+)n} $header] {
-        dict set point $parameter [expr {$width / 1000.0}]
+    set owner {}
+    foreach member [members $name] {
+        set text [parametrise $member [file join $folder $member.cdl]]
+        regexp -line {^\.subckt \S+ .*$} $text header
+        foreach {- parameter width} [regexp -all -inline {(\w+)=(\S+)n} $header] {
+            set width [expr {$width / 1000.0}]
+            if {[dict exists $point $parameter] && [dict get $point $parameter] != $width} {
+                error "$member has $parameter = $width um, [dict get $owner $parameter] has [dict get $point $parameter] um"
+            }
+            dict set point $parameter $width
+            dict set owner $parameter $member
+        }
     }
     return $point
 }
@@ -278,7 +387,7 @@ proc sizing::substitute {text pattern replacement {count 1}} {
 }
 
 # measurements from ngspice's output; each must be a number
-proc sizing::measurements {log where} {
+proc sizing::measurements {log where {required {ci_co_rise ci_co_fall t_carry t_sum t_add8 e_edge edp}}} {
     set result {}
     foreach line [split $log \n] {
         if {[regexp {^(\w+)\s+=\s+(\S+)} $line -> name value]} {
@@ -288,7 +397,7 @@ proc sizing::measurements {log where} {
             dict set result $name $value
         }
     }
-    foreach name {ci_co_rise ci_co_fall t_carry t_sum t_add8 e_edge edp} {
+    foreach name $required {
         if {![dict exists $result $name]} {
             error "$where: no $name in the ngspice output"
         }
@@ -416,11 +525,20 @@ proc sizing::levels {values vdd} {
     return [list [tcl::mathfunc::max {*}$lows] [tcl::mathfunc::min {*}$highs]]
 }
 
-proc sizing::simulate {run corner point} {
+proc sizing::simulate {run corner point {name {}}} {
     variable bench
+    variable cells
     variable corners
     lassign [dict get $corners $corner] section temp vdd
-    set handle [open [file join $bench sizing.sp]]
+    set deck sizing.sp
+    set instances 2
+    set required {ci_co_rise ci_co_fall t_carry t_sum t_add8 e_edge edp}
+    if {$name ne {} && [dict exists $cells $name chain]} {
+        set deck [dict get $cells $name deck]
+        set instances [dict get $cells $name instances]
+        set required [lmap {measurement title unit} [dict get $cells $name columns] {set measurement}]
+    }
+    set handle [open [file join $bench $deck]]
     set deck [read $handle]
     close $handle
 
@@ -434,14 +552,14 @@ proc sizing::simulate {run corner point} {
         append overrides " $name=\{$name\}"
     }
     set deck [substitute $deck {^\.param w\w*=.*$} ".param$widths"]
-    set deck [substitute $deck {^(X[12] .* cell)\M.*$} "\\1$overrides" 2]
+    set deck [substitute $deck {^(X\d+ .* (?:cell|even|odd))\M.*$} "\\1$overrides" $instances]
 
     set path [file join $run point.sp]
     set handle [open $path w]
     puts -nonewline $handle $deck
     close $handle
     set log [exec sh -c "cd '$run' && ngspice -b point.sp 2>&1"]
-    return [measurements $log "$corner [dict values $point]"]
+    return [measurements $log "$corner [dict values $point]" $required]
 }
 
 # the entry with the least first element; a list of {value point ...}
@@ -470,8 +588,16 @@ proc sizing::choose {entries tolerance} {
     return [lindex [least $near] 1]
 }
 
-proc sizing::row {point result} {
+proc sizing::row {point result {columns {}}} {
     set widths [lmap width [dict values $point] {format %5.2f $width}]
+    if {$columns ne {}} {
+        set fields {}
+        foreach {name heading unit} $columns {
+            set scale [dict get {ps 1e12 fJ 1e15 {fJ ns} 1e24} $unit]
+            lappend fields [format %8.2f [expr {[dict get $result $name] * $scale}]]
+        }
+        return "[join $widths " "]  [join $fields " "]"
+    }
     format "%s  %7.1f %7.1f %7.1f %7.1f %8.1f %7.2f %8.2f" [join $widths " "] \
         [expr {[dict get $result ci_co_rise] * 1e12}] [expr {[dict get $result ci_co_fall] * 1e12}] \
         [expr {[dict get $result t_carry] * 1e12}] [expr {[dict get $result t_sum] * 1e12}] \
@@ -490,7 +616,9 @@ proc sizing::prepare {name run} {
     set env(OMP_NUM_THREADS) 1
     file copy -force [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $run
     set handle [open [file join $run cell.sp] w]
-    puts $handle [parametrise $name [file join $root cdl $name.cdl]]
+    foreach member [members $name] {
+        puts $handle [parametrise $member [file join $root cdl $member.cdl]]
+    }
     close $handle
     set handle [open [file join $run swing.sp] w]
     puts $handle [probes $name]
@@ -502,15 +630,24 @@ proc sizing::sweep {name run} {
     variable swing_limit
     set cell [cell $name]
     set limits [dict get $cell limits]
-    set parameters [parameters [dict get $cell groups]]
+    set parameters [sweep_parameters $name]
+    set columns [expr {[dict exists $cell columns] ? [dict get $cell columns] : {}}]
     set nodes [nodes $name]
     set levels [expr {[dict exists $cell levels] ? [dict get $cell levels] : {}}]
     set slow_vdd [lindex [dict get $corners ss] 2]
     prepare $name $run
 
-    set columns [join [lmap parameter $parameters {format %5s $parameter}] " "]
-    set heading "$columns   co_r    co_f   carry     sum     add8  e_edge      edp"
-    set units   "[format %-*s [string length $columns] "  (widths um)"] (ps)    (ps)    (ps)    (ps)     (ps)    (fJ)   (fJ ns)"
+    set names [join [lmap parameter $parameters {format %5s $parameter}] " "]
+    set heading "$names   co_r    co_f   carry     sum     add8  e_edge      edp"
+    set units   "[format %-*s [string length $names] "  (widths um)"] (ps)    (ps)    (ps)    (ps)     (ps)    (fJ)   (fJ ns)"
+    if {$columns ne {}} {
+        set heading "$names "
+        set units "[format %-*s [string length $names] "  (widths um)"] "
+        foreach {measurement title unit} $columns {
+            append heading [format " %8s" $title]
+            append units [format " %8s" ($unit)]
+        }
+    }
 
     # full grid at tt
     set start [clock milliseconds]
@@ -526,10 +663,10 @@ proc sizing::sweep {name run} {
             error "the axes of $name set [dict keys $point], its groups $parameters"
         }
         check_widths $limits $point
-        set result [ripple $cell [simulate $run tt $point] "tt [dict values $point]"]
+        set result [ripple $cell [simulate $run tt $point $name] "tt [dict values $point]"]
         samples $result $nodes "tt [dict values $point]"
         lappend rows [list [dict get $result edp] $point $result]
-        puts [row $point $result]
+        puts [row $point $result $columns]
     }
 
     # the six best products at tt are rerun at ss, because the block is timed
@@ -540,7 +677,7 @@ proc sizing::sweep {name run} {
     set ranked [lsort -real -index 0 $rows]
     puts "\nlowest add8 x e_edge at tt"
     puts $heading
-    foreach entry [lrange $ranked 0 5] { puts [row [lindex $entry 1] [lindex $entry 2]] }
+    foreach entry [lrange $ranked 0 5] { puts [row [lindex $entry 1] [lindex $entry 2] $columns] }
 
     puts "\nthe same points at ss, 1.08 V, 125 C"
     if {$nodes eq {}} {
@@ -552,8 +689,8 @@ proc sizing::sweep {name run} {
     set sampled {}
     foreach entry [lrange $ranked 0 5] {
         set point [lindex $entry 1]
-        set result [ripple $cell [simulate $run ss $point] "ss [dict values $point]"]
-        set line [row $point $result]
+        set result [ripple $cell [simulate $run ss $point $name] "ss [dict values $point]"]
+        set line [row $point $result $columns]
         set keeps 1
         if {$nodes ne {}} {
             set samples [samples $result $nodes "ss [dict values $point]"]

@@ -1,6 +1,6 @@
 // structural adders are placed and routed as written here; block/dont_touch.tcl
 // and block/netlist_check.tcl read the instances of adder_famir, adder_fa28,
-// adder_fatg and adder_kit
+// adder_fatg, adder_fapair and adder_kit
 
 module apsis_adders (
   input        clk,
@@ -14,6 +14,8 @@ module apsis_adders (
   output       co_fa28,
   output [7:0] s_fatg,
   output       co_fatg,
+  output [7:0] s_fapair,
+  output       co_fapair,
   output [7:0] s_kit,
   output       co_kit,
   output [7:0] s_synth,
@@ -26,6 +28,8 @@ module apsis_adders (
   wire       ci_fa28, carry_fa28;
   wire [7:0] a_fatg, b_fatg, sum_fatg;
   wire       ci_fatg, carry_fatg;
+  wire [7:0] a_fapair, b_fapair, sum_fapair;
+  wire       ci_fapair, carry_fapair;
   wire [7:0] a_kit, b_kit, sum_kit;
   wire       ci_kit, carry_kit;
   wire [7:0] a_synth, b_synth, sum_synth;
@@ -54,6 +58,14 @@ module apsis_adders (
     .s(sum_fatg), .co(carry_fatg));
   apsis_regs #(.WIDTH(9)) u_fatg_out (.clk(clk), .rst_n(rst_n),
     .d({carry_fatg, sum_fatg}), .q({co_fatg, s_fatg}));
+
+  // adder_fapair
+  apsis_regs #(.WIDTH(17)) u_fapair_in (.clk(clk), .rst_n(rst_n),
+    .d({ci, b, a}), .q({ci_fapair, b_fapair, a_fapair}));
+  adder_fapair u_fapair (.a(a_fapair), .b(b_fapair), .ci(ci_fapair),
+    .s(sum_fapair), .co(carry_fapair));
+  apsis_regs #(.WIDTH(9)) u_fapair_out (.clk(clk), .rst_n(rst_n),
+    .d({carry_fapair, sum_fapair}), .q({co_fapair, s_fapair}));
 
   // adder_kit
   apsis_regs #(.WIDTH(17)) u_kit_in (.clk(clk), .rst_n(rst_n),
@@ -149,6 +161,28 @@ module adder_fatg (
   apsis_fatg_1 fa5 (.A(a[5]), .B(b[5]), .CI(c5), .S(s[5]), .CO(c6));
   apsis_fatg_1 fa6 (.A(a[6]), .B(b[6]), .CI(c6), .S(s[6]), .CO(c7));
   apsis_fatg_1 fa7 (.A(a[7]), .B(b[7]), .CI(c7), .S(s[7]), .CO(co));
+
+endmodule
+
+// even bits take the carry true and give it inverted, odd bits the reverse
+module adder_fapair (
+  input  [7:0] a,
+  input  [7:0] b,
+  input        ci,
+  output [7:0] s,
+  output       co
+);
+
+  wire c1_n, c2, c3_n, c4, c5_n, c6, c7_n;
+
+  apsis_faeven_1 fa0 (.A(a[0]), .B(b[0]), .CI(ci), .S(s[0]), .CO_N(c1_n));
+  apsis_faodd_1  fa1 (.A(a[1]), .B(b[1]), .CI_N(c1_n), .S(s[1]), .CO(c2));
+  apsis_faeven_1 fa2 (.A(a[2]), .B(b[2]), .CI(c2), .S(s[2]), .CO_N(c3_n));
+  apsis_faodd_1  fa3 (.A(a[3]), .B(b[3]), .CI_N(c3_n), .S(s[3]), .CO(c4));
+  apsis_faeven_1 fa4 (.A(a[4]), .B(b[4]), .CI(c4), .S(s[4]), .CO_N(c5_n));
+  apsis_faodd_1  fa5 (.A(a[5]), .B(b[5]), .CI_N(c5_n), .S(s[5]), .CO(c6));
+  apsis_faeven_1 fa6 (.A(a[6]), .B(b[6]), .CI(c6), .S(s[6]), .CO_N(c7_n));
+  apsis_faodd_1  fa7 (.A(a[7]), .B(b[7]), .CI_N(c7_n), .S(s[7]), .CO(co));
 
 endmodule
 

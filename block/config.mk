@@ -23,11 +23,14 @@ export LIB_FILES = $(SLOW_LIB_FILES)
 # adder_synth is what Yosys and ABC make of A + B + CI from kit cells alone
 export DONT_USE_CELLS += $(CELLS)
 
+# pins in bit order on opposite edges
+export IO_CONSTRAINTS = $(PROJECT_HOME)/block/io.tcl
+
 # structural adders keep their cells and nets from synthesis on
 export POST_SYNTH_TCL = $(PROJECT_HOME)/block/dont_touch.tcl
 
-export DIE_AREA  = 0 0 180 180
-export CORE_AREA = 20 20 160 160
+export DIE_AREA  = 0 0 190 190
+export CORE_AREA = 20 20 170 170
 export PLACE_DENSITY = 0.60
 
 # decap cells break rule M1.b in the kit's deck

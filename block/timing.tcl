@@ -17,6 +17,7 @@ set paths {
     adder_famir {u_famir.fa0/A u_famir.fa7/S}
     adder_fa28  {u_fa28.fa0/A u_fa28.fa7/S}
     adder_fatg  {u_fatg.fa0/A u_fatg.fa7/S}
+    adder_fapair {u_fapair.fa0/A u_fapair.fa7/S}
     adder_kit   {u_kit.fa0.xp/A u_kit.fa7.xs/X}
     adder_synth {u_synth_in.flop\[0\].ff/Q u_synth_out.flop\[7\].ff/D}
 }

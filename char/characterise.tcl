@@ -20,6 +20,7 @@ namespace eval char {
     # settle within 2%
     variable margin_ns {tt 0.5 ss 0.8}
     variable settle_kohm {tt 25 ss 40}
+    variable default_settle_kohm $settle_kohm
     variable first_edge_ns 0.02
 
     # largest time step: the window over steps_per_window, and at most the
@@ -139,6 +140,26 @@ proc char::edges {group} {
 }
 
 # time settings of one grid point, in ns; fineness divides the step
+# a cell whose output is a gate with series devices, not an inverter, gives
+# its own settling resistance in cells.tcl
+proc char::settle {cell} {
+    variable settle_kohm
+    variable default_settle_kohm
+    variable corners
+    if {![dict exists $cell settle_kohm]} {
+        set settle_kohm $default_settle_kohm
+        return
+    }
+    set value [dict get $cell settle_kohm]
+    foreach corner [dict keys $corners] {
+        if {![dict exists $value $corner] || ![string is double -strict [dict get $value $corner]]
+                || [dict get $value $corner] <= 0} {
+            error "settle_kohm '$value' gives no resistance for $corner"
+        }
+    }
+    set settle_kohm $value
+}
+
 proc char::window {corner slew load {fineness 1}} {
     variable margin_ns
     variable settle_kohm
@@ -146,10 +167,15 @@ proc char::window {corner slew load {fineness 1}} {
     variable steps_per_window
     variable steps_per_edge
     variable edge_ns
+    variable default_settle_kohm
     set ramp [expr {$slew / 0.6}]
     set tail [expr {[dict get $settle_kohm $corner] * $load}]
     set span [expr {$ramp + [dict get $margin_ns $corner] + $tail}]
-    set step [expr {min($span / $steps_per_window, ($edge_ns + $tail) / $steps_per_edge) / $fineness}]
+    # the step is that of a cell with the default resistance, so that a
+    # cell's own resistance lengthens its windows and not its step
+    set usual [expr {[dict get $default_settle_kohm $corner] * $load}]
+    set usual_span [expr {$ramp + [dict get $margin_ns $corner] + $usual}]
+    set step [expr {min($usual_span / $steps_per_window, ($edge_ns + $usual) / $steps_per_edge) / $fineness}]
     set t1 $first_edge_ns
     set t2 [expr {$t1 + $span}]
     set end [expr {$t2 + $span}]
@@ -793,6 +819,9 @@ proc char::run {corner cellname groupname} {
     set cells [read_cells]
     set cell [cell $cells $cellname]
     corner $corner
+    if {[catch {settle $cell} message]} {
+        fail $where $message
+    }
     set netlist [file join $root build extracted $cellname.spice]
     if {![file exists $netlist]} {
         fail $where "missing netlist $netlist"

@@ -19,6 +19,7 @@ if {$folder eq ""} {
     set folder [file join $char::root build step_study]
 }
 set cell [char::cell [char::read_cells] $cellname]
+char::settle $cell
 set netlist [file join $char::root build extracted $cellname.spice]
 set diagonal {{0 0} {2 2} {4 4}}
 

@@ -32,6 +32,9 @@ proc verilog::parse_group {tokensName positionName {nested 0}} {
         }
         set name $token
         incr position
+        if {$position >= [llength $tokens]} {
+            error "Liberty: the file ends after $name, so a group is not closed"
+        }
         set next [lindex $tokens $position]
         if {$next eq ":"} {
             incr position

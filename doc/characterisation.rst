@@ -32,7 +32,7 @@ Timing groups
 
 Each group of cells.tcl names its related pin, output, sense and ``when``. The side states of a group are the states of the other inputs that its ``when`` allows and in which the output follows the pin with the group's sense. One ngspice process runs each state at the smallest, middle and largest grid points. A state that is slowest in either output edge at any of these three points is then run over the whole grid, and each table entry is the slowest of those states, with the slew and energy of the same state. Each transient moves the input up and then down, so it measures both output edges. A group marked ``edges {rise}`` keeps its rise tables only and is written as combinational_rise in a cell with a precharge pin.
 
-The load and the input waveform are changed between transients with ``alter``, so the models are loaded once per process. Each edge has a window of the ramp, a margin (0.5 ns at tt, 0.8 ns at ss) and the load times 25 kOhm at tt or 40 kOhm at ss. The output must lie within 2% of its rail at the end of each window, or the run fails.
+The load and the input waveform are changed between transients with ``alter``, so the models are loaded once per process. Each edge has a window of the ramp, a margin (0.5 ns at tt, 0.8 ns at ss) and the load times 25 kOhm at tt or 40 kOhm at ss. The output must lie within 2% of its rail at the end of each window, or the run fails. A cell whose pins are driven through series devices rather than by an inverter gives its own resistance in cells.tcl (``settle_kohm``): 60 and 100 kOhm for apsis_faeven_1, whose CO_N comes from the mirror carry gate, and 200 and 320 kOhm for apsis_faodd_1, whose S comes from the mirror sum gate through three series devices. The own resistance lengthens the windows only. The step stays that of the default resistance.
 
 .. list-table::
    :header-rows: 1

@@ -1,11 +1,17 @@
-// full adders of the library against A + B + CI on all eight input codes
+// full adders of the library against A + B + CI on all eight input codes, and the inverted-carry pair as an 8-bit chain
 `timescale 1ns/1ps
 module adders_tb;
 
-	reg a, b, ci;
+	reg a, b, ci, ci_n;
 	wire fa28_s, fa28_co;
 	wire famir_s, famir_co;
 	wire fatg_s, fatg_co;
+	wire faeven_s, faeven_co_n;
+	wire faodd_s, faodd_co;
+	reg [7:0] word_a, word_b;
+	reg word_ci;
+	wire [7:0] chain_s;
+	wire [8:0] ripple;
 	integer code;
 	integer passed;
 	integer failed;
@@ -13,6 +19,22 @@ module adders_tb;
 	apsis_fa28_1 fa28 (.A(a), .B(b), .CI(ci), .S(fa28_s), .CO(fa28_co));
 	apsis_famir_1 famir (.A(a), .B(b), .CI(ci), .S(famir_s), .CO(famir_co));
 	apsis_fatg_1 fatg (.A(a), .B(b), .CI(ci), .S(fatg_s), .CO(fatg_co));
+	apsis_faeven_1 faeven (.A(a), .B(b), .CI(ci), .S(faeven_s), .CO_N(faeven_co_n));
+	apsis_faodd_1 faodd (.A(a), .B(b), .CI_N(ci_n), .S(faodd_s), .CO(faodd_co));
+
+	// even-odd chain
+	// The carry into an even bit is true and the carry into an odd bit is inverted, so ripple[8] leaves bit 7 true.
+	assign ripple[0] = word_ci;
+
+	genvar position;
+	generate
+		for (position = 0; position < 8; position = position + 2) begin : pair
+			apsis_faeven_1 even (.A(word_a[position]), .B(word_b[position]), .CI(ripple[position]),
+				.S(chain_s[position]), .CO_N(ripple[position + 1]));
+			apsis_faodd_1 odd (.A(word_a[position + 1]), .B(word_b[position + 1]), .CI_N(ripple[position + 1]),
+				.S(chain_s[position + 1]), .CO(ripple[position + 2]));
+		end
+	endgenerate
 
 	task check(input [8*16-1:0] name, input s, input co);
 		reg [1:0] sum;
@@ -28,16 +50,88 @@ module adders_tb;
 		end
 	endtask
 
+	// the even cell gives the carry of Eq. 7.1 inverted on CO_N (Digital Integrated Circuits, Section 7.3.1)
+	task check_even;
+		reg [1:0] sum;
+		begin
+			sum = a + b + ci;
+			if ({!faeven_co_n, faeven_s} === sum) begin
+				passed = passed + 1;
+			end else begin
+				failed = failed + 1;
+				$display("apsis_faeven_1: A=%b B=%b CI=%b gives CO_N=%b S=%b, A + B + CI = %0d",
+					a, b, ci, faeven_co_n, faeven_s, sum);
+			end
+		end
+	endtask
+
+	// the odd cell adds CI_N as an inverted carry (Digital Integrated Circuits, Section 7.3.1, Eq. 7.5)
+	task check_odd;
+		reg [1:0] sum;
+		begin
+			sum = a + b + !ci_n;
+			if ({faodd_co, faodd_s} === sum) begin
+				passed = passed + 1;
+			end else begin
+				failed = failed + 1;
+				$display("apsis_faodd_1: A=%b B=%b CI_N=%b gives CO=%b S=%b, A + B + !CI_N = %0d",
+					a, b, ci_n, faodd_co, faodd_s, sum);
+			end
+		end
+	endtask
+
+	task check_chain(input [7:0] addend_a, input [7:0] addend_b, input carry_in);
+		reg [8:0] sum;
+		begin
+			word_a = addend_a;
+			word_b = addend_b;
+			word_ci = carry_in;
+			// 10 ns covers eight cells of specify delay when the models are compiled with -gspecify
+			#10;
+			sum = word_a + word_b + word_ci;
+			if ({ripple[8], chain_s} === sum) begin
+				passed = passed + 1;
+			end else begin
+				failed = failed + 1;
+				$display("even-odd chain: A=%b B=%b CI=%b gives CO=%b S=%b, A + B + CI = %0d",
+					word_a, word_b, word_ci, ripple[8], chain_s, sum);
+			end
+		end
+	endtask
+
 	initial begin
 		passed = 0;
 		failed = 0;
+
+		// single cells
 		for (code = 0; code < 8; code = code + 1) begin
 			{a, b, ci} = code[2:0];
+			ci_n = code[0];
 			#1;
 			check("apsis_fa28_1", fa28_s, fa28_co);
 			check("apsis_famir_1", famir_s, famir_co);
 			check("apsis_fatg_1", fatg_s, fatg_co);
+			check_even;
+			check_odd;
 		end
+
+		// worst-case ripple (Digital Integrated Circuits, Section 7.3.1, Example 7.1) and its inverse
+		check_chain(8'b00000001, 8'b01111111, 1'b0);
+		check_chain(8'b11111110, 8'b10000000, 1'b1);
+
+		// rails
+		check_chain(8'h00, 8'h00, 1'b0);
+		check_chain(8'hff, 8'hff, 1'b1);
+
+		// other words
+		check_chain(8'h55, 8'haa, 1'b0);
+		check_chain(8'h55, 8'haa, 1'b1);
+		check_chain(8'hff, 8'h01, 1'b0);
+		check_chain(8'h80, 8'h80, 1'b0);
+		check_chain(8'h0f, 8'hf1, 1'b1);
+		check_chain(8'haa, 8'haa, 1'b0);
+		check_chain(8'h55, 8'h55, 1'b1);
+
 		$display("adders_tb: %0d passed, %0d failed", passed, failed);
 		$finish;
 	end

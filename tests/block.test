@@ -49,7 +49,7 @@ proc patched {file patch} {
 test netlist-as-built {the final netlist of the block keeps every structural adder as written} -body {
     lassign [check $source $final] status output
     list $status [regexp -all {has its \d+ cells and \d+ inner nets as written} $output]
-} -result {0 4}
+} -result {0 5}
 
 set planted {
     famir_fa3_fa28      {adder_famir u_famir.fa3: cell apsis_fa28_1 where the source has apsis_famir_1}

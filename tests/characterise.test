@@ -168,6 +168,26 @@ test settle-past {an output at 97.9% of the rail at the end of its window fails}
     settled_case [expr {0.979 * 1.2}]
 } -returnCodes error -match glob -result {*output not settled*rise window*}
 
+# a cell's own settling resistance lengthens its windows, which end 0.02 ns
+# plus twice the sum of the ramp, 0.5 ns and the resistance times 0.3 pF
+# after zero; one without keeps the default, and one that misses a corner
+# fails
+test settle-own {a cell's own settling resistance sets its window} -body {
+    char::settle {settle_kohm {tt 200 ss 320}}
+    set long [dict get [char::window tt 0.0186 0.3] end]
+    char::settle {inputs {A}}
+    set short [dict get [char::window tt 0.0186 0.3] end]
+    list [format %.3f $long] [format %.3f $short]
+} -result {121.082 16.082}
+
+test settle-missing-corner {a settling resistance without ss fails} -body {
+    char::settle {settle_kohm {tt 200}}
+} -returnCodes error -result {settle_kohm 'tt 200' gives no resistance for ss}
+
+test settle-garbled {a settling resistance that is not a number fails} -body {
+    char::settle {settle_kohm {tt 200 ss fast}}
+} -returnCodes error -result {settle_kohm 'tt 200 ss fast' gives no resistance for ss}
+
 test step-bound-inside {0.99% off a 500 ps delay is within the bound} -body {
     set fine [dict create {0 0} [dict create d1 5e-10 s1 5e-10 d2 5e-10 s2 5e-10]]
     set coarse [dict create {0 0} [dict create d1 5.0495e-10 s1 5e-10 d2 5e-10 s2 5e-10]]
@@ -296,7 +316,7 @@ test side-states-carry {A to CO is sensitised only where B and CI differ} -body 
 
 # committed views
 
-test verilog-specify-entries {each specify delay of every cell is the typical table entry at 0.0966 ns and 0.0234 pF} -body {
+test verilog-specify-entries {each specify delay of every cell is the typical table entry at 0.0966 ns and 0.0234 pF (nine arcs in each of five cells)} -body {
     set library [verilog::read_liberty [file join $root liberty apsis_carry_typ_1p20V_25C.lib]]
     set wrong {}
     set count 0
@@ -320,7 +340,7 @@ test verilog-specify-entries {each specify delay of every cell is the typical ta
         }
     }
     list $count $wrong
-} -result {27 {}}
+} -result {45 {}}
 
 test liberty-cut {a Liberty file cut short fails to read} -body {
     set text [read_text [file join $root liberty apsis_carry_typ_1p20V_25C.lib]]

@@ -32,6 +32,50 @@ test parametrise-apsis_fatg_1 {every device of apsis_fatg_1 takes its group's wi
     parameters [sizing::parametrise apsis_fatg_1 [file join $root cdl apsis_fatg_1.cdl]]
 } -result {wbn 1 wbp 1 wcn 1 wcp 1 wfn 4 wfp 4 win 2 wip 2 wtc 4 wtg 8}
 
+# the inverted-carry pair: each cell takes its own groups, and the carry gates
+# share wcn and wcp
+test parametrise-apsis_faeven_1 {every device of apsis_faeven_1 takes its group's width} -body {
+    parameters [sizing::parametrise apsis_faeven_1 [file join $root cdl apsis_faeven_1.cdl]]
+} -result {wcn 5 wcp 5 win 1 wip 1 wsn 7 wsp 7}
+
+test parametrise-apsis_faodd_1 {every device of apsis_faodd_1 takes its group's width} -body {
+    parameters [sizing::parametrise apsis_faodd_1 [file join $root cdl apsis_faodd_1.cdl]]
+} -result {wcn 5 wcp 5 wfn 2 wfp 2 wtn 7 wtp 7}
+
+test parametrise-pair-subckt {a member of the pair keeps its own ports under its deck name} -body {
+    set text [sizing::parametrise apsis_faodd_1 [file join $root cdl apsis_faodd_1.cdl]]
+    lrange [lindex [regexp -line -inline {^\.subckt .*$} $text] 0] 0 8
+} -result {.subckt odd A B CI_N S CO VDD VSS}
+
+test schematic-odd-port-order {an odd cell with S and CO exchanged in its ports fails} -body {
+    sizing::parametrise apsis_faodd_1 [file join $cases odd_port_order.cdl]
+} -returnCodes error -match glob -result {*has ports 'A B CI_N CO S VDD VSS', the sizing bench drives 'A B CI_N S CO VDD VSS'}
+
+test pair-widths {the pair's widths, the shared carry gate once} -body {
+    sizing::widths apsis_fapair
+} -result {wcn 0.52 wcp 0.69 wsn 0.3 wsp 0.3 win 0.42 wip 0.62 wfn 0.42 wfp 0.62 wtn 0.3 wtp 0.42}
+
+test pair-unequal {members that disagree on a shared width fail} -body {
+    sizing::widths apsis_fapair [file join $cases pair_unequal]
+} -returnCodes error -result {apsis_faodd_1 has wcn = 0.42 um, apsis_faeven_1 has 0.52 um}
+
+test pair-grid {every point of the pair's grid sets its parameters within their bounds} -body {
+    set cell [sizing::cell apsis_fapair]
+    set count 0
+    foreach point [sizing::grid [dict get $cell axes]] {
+        if {[dict keys $point] ne [sizing::sweep_parameters apsis_fapair]} {
+            error "point sets [dict keys $point]"
+        }
+        sizing::check_widths [dict get $cell limits] $point
+        incr count
+    }
+    set count
+} -result 72
+
+test pair-bound-past {a width just past the pair's row bound fails} -body {
+    sizing::check_widths [dict get [sizing::cell apsis_fapair] limits] {wcn 0.53}
+} -returnCodes error -result {wcn = 0.53 um is off the 0.01 um grid or outside 0.30 to 0.52 um}
+
 test parametrise-defaults {the schematic's widths are the defaults} -body {
     set text [sizing::parametrise apsis_fa28_1 [file join $root cdl apsis_fa28_1.cdl]]
     regexp -line -inline {^\.subckt cell .*$} $text
@@ -144,6 +188,31 @@ test measurements-missing {a missing measurement fails} -body {
 test measurements-garbled {a measurement that is not a number fails} -body {
     sizing::measurements [regsub -line {^e_edge .*$} $output {e_edge = failed}] here
 } -returnCodes error -result {here: measurement e_edge failed}
+
+set pair_required {pair_rise pair_fall a0_s7_rise a0_s7_fall t_add8 e_edge edp}
+set pair_output {
+a0_s7_rise          =  1.080e-09 targ=  5.08e-09 trig=  4.0e-09
+a0_s7_fall          =  1.163e-09 targ=  9.16e-09 trig=  8.0e-09
+pair_rise           =  2.733e-10
+pair_fall           =  2.776e-10
+t_add8              =  1.163e-09
+e_edge              =  1.100e-13
+edp                 =  1.280e-22
+}
+
+test measurements-pair {the pair's measurements are read by its own list} -body {
+    dict get [sizing::measurements $pair_output here $pair_required] pair_fall
+} -result 2.776e-10
+
+test measurements-pair-missing {a pair without its falling pair delay fails} -body {
+    sizing::measurements [regsub -line {^pair_fall .*$} $pair_output {}] here $pair_required
+} -returnCodes error -result {here: no pair_fall in the ngspice output}
+
+test row-pair {the pair's row prints its columns in ps, fJ and fJ ns} -body {
+    set point {wcn 0.52 wcp 0.69}
+    sizing::row $point [sizing::measurements $pair_output here $pair_required] \
+        [dict get [sizing::cell apsis_fapair] columns]
+} -result { 0.52  0.69    273.30   277.60  1080.00  1163.00  1163.00   110.00   128.00}
 
 # swing at ss (1.08 V): 5% of the supply is 54 mV from either rail
 test probes-apsis_fatg_1 {every internal node of apsis_fatg_1 is sampled at each of the thirteen steps} -body {

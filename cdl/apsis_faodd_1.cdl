@@ -1,0 +1,37 @@
+.SUBCKT apsis_faodd_1 A B CI_N S CO VDD VSS
+*.PININFO A:I B:I CI_N:I S:O CO:O VDD:B VSS:B
+* The odd cell of the inverted-carry pair (Digital Integrated Circuits, Section 7.3.1, Eq. 7.5) inverts A and B and feeds them with CI_N from the even cell to the mirror core of apsis_famir_1, so the core's carry and sum gates drive CO and S true and the cell has no output inverter.
+* Widths are the point of bench/sizing.tcl for the pair apsis_faeven_1 and apsis_faodd_1, sized together on an alternating 8-bit chain in the pattern of Example 7.1 (Section 7.3.1), with the lowest A0 to S7 delay times energy at ss (1854 ps and 87.7 fJ per ripple edge of the chain in the run of 2026-12-22).
+* Each carry gate drives the next cell's carry input and its own sum gate with no inverter between, so both carry gates take the widest devices the rows hold (0.52/0.69 um); the sum gates stay near the row minimum because only S7 of the last cell lies on the ripple path.
+* input inverters
+MN12 AN A VSS VSS sg13_lv_nmos w=420.00n l=130.00n ng=1
+MN13 BN B VSS VSS sg13_lv_nmos w=420.00n l=130.00n ng=1
+MP12 AN A VDD VDD sg13_lv_pmos w=620.00n l=130.00n ng=1
+MP13 BN B VDD VDD sg13_lv_pmos w=620.00n l=130.00n ng=1
+* carry gate
+MN0 n2 AN VSS VSS sg13_lv_nmos w=520.00n l=130.00n ng=1
+MN1 n2 BN VSS VSS sg13_lv_nmos w=520.00n l=130.00n ng=1
+MN2 CO CI_N n2 VSS sg13_lv_nmos w=520.00n l=130.00n ng=1
+MN3 n1 AN VSS VSS sg13_lv_nmos w=520.00n l=130.00n ng=1
+MN4 CO BN n1 VSS sg13_lv_nmos w=520.00n l=130.00n ng=1
+MP0 p2 AN VDD VDD sg13_lv_pmos w=690.00n l=130.00n ng=1
+MP1 p2 BN VDD VDD sg13_lv_pmos w=690.00n l=130.00n ng=1
+MP2 CO CI_N p2 VDD sg13_lv_pmos w=690.00n l=130.00n ng=1
+MP3 p1 AN VDD VDD sg13_lv_pmos w=690.00n l=130.00n ng=1
+MP4 CO BN p1 VDD sg13_lv_pmos w=690.00n l=130.00n ng=1
+* sum gate
+MN5 m1 AN VSS VSS sg13_lv_nmos w=300.00n l=130.00n ng=1
+MN6 m1 BN VSS VSS sg13_lv_nmos w=300.00n l=130.00n ng=1
+MN7 m1 CI_N VSS VSS sg13_lv_nmos w=300.00n l=130.00n ng=1
+MN8 S CO m1 VSS sg13_lv_nmos w=300.00n l=130.00n ng=1
+MN9 m3 BN VSS VSS sg13_lv_nmos w=300.00n l=130.00n ng=1
+MN10 m2 AN m3 VSS sg13_lv_nmos w=300.00n l=130.00n ng=1
+MN11 S CI_N m2 VSS sg13_lv_nmos w=300.00n l=130.00n ng=1
+MP5 q1 AN VDD VDD sg13_lv_pmos w=420.00n l=130.00n ng=1
+MP6 q1 BN VDD VDD sg13_lv_pmos w=420.00n l=130.00n ng=1
+MP7 q1 CI_N VDD VDD sg13_lv_pmos w=420.00n l=130.00n ng=1
+MP8 S CO q1 VDD sg13_lv_pmos w=420.00n l=130.00n ng=1
+MP9 q3 BN VDD VDD sg13_lv_pmos w=420.00n l=130.00n ng=1
+MP10 q2 AN q3 VDD sg13_lv_pmos w=420.00n l=130.00n ng=1
+MP11 S CI_N q2 VDD sg13_lv_pmos w=420.00n l=130.00n ng=1
+.ENDS

@@ -31,14 +31,14 @@ The flow needs `signoff` (the sign-off command installed on this machine, which 
 | OpenROAD-flow-scripts | the one in $FLOW_HOME (default /opt/orfs/flow), with its ihp-sg13g2 platform |
 | tclsh | 8.6.16 with tcllib's json |
 | GNU Make | 4.4.1 |
-| GNU patch | applies the deliberate test bugs of tests/cases to copies |
+| GNU patch | applies the deliberate test bugs of tests/cases and tests/faults to copies |
 
 ## Layout
 
 | folder | holds |
 |---|---|
 | template/ | read_kit.py, which reads the kit's row into sg13g2_row.tcl, and check_cell.py, which holds a built GDS to it |
-| layout/ | row.tcl (Magic procedures), build.tcl (writes build/mag, build/gds and build/lef) and one script per cell |
+| layout/ | row.tcl (Magic procedures), mirror.tcl (the mirror core that apsis_famir_1, apsis_faeven_1 and apsis_faodd_1 draw), build.tcl (writes build/mag, build/gds and build/lef) and one script per cell |
 | cdl/ | hand-written schematics |
 | cells.mk | the list of drawn cells, read by the Makefile and by block/config.mk |
 | cells.tcl | the cell table: pins, Liberty functions and timing groups of every cell |
@@ -46,10 +46,10 @@ The flow needs `signoff` (the sign-off command installed on this machine, which 
 | lef/ | committed LEF, written by Magic's `lef write` |
 | liberty/ | committed Liberty at tt (1.20 V, 25 C) and ss (1.08 V, 125 C), written by char/liberty.tcl |
 | verilog/ | models with specify delays, written by char/verilog.tcl |
-| bench/ | ngspice benches: the sizing sweep of a full adder on its schematic (`tclsh bench/sizing.tcl CELL`, sizing.sp) and the truth table of the mirror adder |
+| bench/ | ngspice benches: the sizing sweep of a full adder on its schematic (`tclsh bench/sizing.tcl CELL`, sizing.sp) or of the inverted-carry pair on an 8-bit chain (`tclsh bench/sizing.tcl apsis_fapair`, sizing_pair.sp) and the truth table of the mirror adder |
 | block/ | the routed block: apsis_adders.v, the flow's config.mk and constraint.sdc, dont_touch.tcl, netlist_check.tcl, timing.tcl and slack.tcl |
 | signoff/ | the sign-off configuration, the specification's locked limits and the pending list |
 | doc/ | the review table of the architecture, the characterisation manual and the routed block |
-| tests/ | tcltest suites (template.test, layout.test, sizing.test, characterise.test, adders.test, block.test) and the Icarus testbench adders_tb.v, with the project's own inputs in tests/cases and files taken from elsewhere in tests/fixtures |
+| tests/ | tcltest suites (template.test, layout.test, sizing.test, characterise.test, adders.test, block.test) and the Icarus testbench adders_tb.v, with the project's own inputs in tests/cases, the faults that signoff plants in tests/faults, and files taken from elsewhere in tests/fixtures |
 
 GDS, .mag files, extraction output, waveforms and the routed block are build products under build/ and are never committed.
