@@ -22,6 +22,9 @@ Adders
    * - adder_fatg
      - u_fatg
      - eight apsis_fatg_1 in a ripple chain
+   * - adder_fapair
+     - u_fapair
+     - apsis_faeven_1 and apsis_faodd_1 alternating from an even cell at bit 0; the carry between them is inverted after every even bit (c1_n, c3_n, c5_n, c7_n) and true after every odd bit
    * - adder_kit
      - u_kit
      - per bit two sg13g2_xor2_1 (P = A ^ B, S = P ^ CI) and three sg13g2_nand2_1 (CO = !(!(A & B) & !(P & CI))), written as module kit_fa
@@ -59,6 +62,9 @@ Ports
    * - s_fatg[7:0], co_fatg
      - output
      - registered sum and carry of adder_fatg
+   * - s_fapair[7:0], co_fapair
+     - output
+     - registered sum and carry of adder_fapair
    * - s_kit[7:0], co_kit
      - output
      - registered sum and carry of adder_kit
@@ -73,12 +79,14 @@ Flow
 
 The platform reads the apsis Liberty only through ADDITIONAL_TYP_LIBS, ADDITIONAL_SLOW_LIBS and ADDITIONAL_FAST_LIBS. The library has no fast corner, so the typical apsis file is given as the fast one. The flow never reads it, because LIB_FILES is set to the slow files and synthesis, timing repair and the final report all run at the slow corner.
 
-block/constraint.sdc sets a 3.0 ns clock that is high for the first 1.2 ns, and input and output delays of 20% of the period. The die is 180 um square with a 140 um core, as the platform's power ring needs about 20 um between core and die. With four adders the cell area was 8401 um2, 60% of the former 120 um core and above PLACE_DENSITY, so the die grew from 160 um when adder_fa28 came in. adder_fatg brings it to 11010 um2, 58% of the present core. FILL_CELLS holds sg13g2_fill_1 and sg13g2_fill_2 only, because the kit's decap cells break rule M1.b. OR_SEED is fixed.
+block/constraint.sdc sets a 3.0 ns clock that is high for the first 1.2 ns, and input and output delays of 20% of the period. The die is 190 um square with a 150 um core, as the platform's power ring needs about 20 um between core and die. The die grew from 160 um when adder_fa28 came in, to 180 um, and with adder_fapair to 190 um, each time because the cell area had passed PLACE_DENSITY (0.60) of the core. FILL_CELLS holds sg13g2_fill_1 and sg13g2_fill_2 only, because the kit's decap cells break rule M1.b. OR_SEED is fixed.
+
+block/io.tcl places the pins (IO_CONSTRAINTS). CI, A[0], B[0], A[1], B[1] and so on up to B[7] lie in that order on the left edge, and each adder's S[0] to S[7] and CO lie in bit order on the right edge, one group per adder. Before it, the platform spread the pins over all four edges and the placer pulled each bit's registers towards that bit's pins. With adder_fapair added to the 180 um die, the carry nets of adder_fatg carried 4 to 8 fF and its path missed setup at ss by 0.095 ns. On the 190 um die it missed by 0.051 ns, and with PLACE_DENSITY raised to 0.70 by 0.065 ns, with the eight cells of adder_famir spread over 110 um of the core's height. With the pins in bit order, adder_famir's cells span 83 um, the carry nets of adder_fatg carry 3 to 6 fF, and the block meets setup (the figures below). Each of these was a ``make block`` run on the working tree before commit bf6a32e, with the cells and Liberty of that commit, and PLACE_DENSITY stays at 0.60.
 
 Structural adders kept as drawn
 -------------------------------
 
-The full adders share pins and function, so the flow's repair could swap one topology for another or buffer a carry net, and the block would still pass DRC, LVS and timing. block/dont_touch.tcl runs after synthesis (POST_SYNTH_TCL). It finds the structural adders of block/apsis_adders.v with the netlist check's own reader and marks every cell and net under their instance names (u_famir., u_fa28., u_fatg., u_kit.) as dont_touch. The flag is kept in the database through floorplan, placement, clock tree and routing.
+The full adders share pins and function, so the flow's repair could swap one topology for another or buffer a carry net, and the block would still pass DRC, LVS and timing. block/dont_touch.tcl runs after synthesis (POST_SYNTH_TCL). It finds the structural adders of block/apsis_adders.v with the netlist check's own reader and marks every cell and net under their instance names (u_famir., u_fa28., u_fatg., u_fapair., u_kit.) as dont_touch. The flag is kept in the database through floorplan, placement, clock tree and routing.
 
 global_connect skips dont_touch instances, so the same script connects the VDD and VSS pins of every instance before it sets the flag. Without that, the marked cells had no supply pins in the database and the block's LVS failed on them.
 
@@ -91,7 +99,7 @@ Timing
 
 block/timing.tcl loads 6_final.odb, 6_final.sdc and the SPEF that the flow's final stage extracts with the platform's RC rules, with the kit's and the library's Liberty of one corner. ``make block`` runs it once per corner into build/block/timing_ss.txt and timing_tt.txt. At ss it reads the flow's final constraints unchanged. At tt it sets the clock to 2.0 ns, high for 0.8 ns, with port delays of 0.4 ns. The same SPEF is read at both corners, because the platform has RC rules for one corner only. The run fails when setup or hold at ss is negative. The tt figures are reported and not required.
 
-The figures below are from ``make block`` in the CI run of commit 76020b0 on a clean clone (OpenROAD 26Q2), where the stage took 86 s on 8 cores. On commit c9ad103, with four adders, the stage held to two cores (``taskset -c 0,1`` and FLOW_CORES=2) took 168 s against 94 s and gave the same figures as on 8 cores.
+The figures below are from ``make block`` in the CI run of commit bf6a32e on a clean clone (OpenROAD 26Q2, 2026-12-23), where the stage took 107 s on 8 cores. On commit c9ad103, with four adders, the stage held to two cores (``taskset -c 0,1`` and FLOW_CORES=2) took 168 s against 94 s and gave the same figures as on 8 cores.
 
 .. list-table::
    :header-rows: 1
@@ -100,13 +108,13 @@ The figures below are from ``make block`` in the CI run of commit 76020b0 on a c
    * - figure
      - value
    * - die
-     - 180.00 um by 180.00 um
+     - 190.00 um by 190.00 um
    * - core
-     - 139.68 um by 136.08 um (the rows inside the 140 um core area)
+     - 149.76 um by 143.64 um (the rows inside the 150 um core area)
    * - cell area
-     - 11010 um2, 58% of the core
+     - 12841 um2, 60% of the core
    * - instances
-     - 2679, of which 2274 are fill cells
+     - 2931, of which 2466 are fill cells
 
 .. list-table::
    :header-rows: 1
@@ -119,16 +127,16 @@ The figures below are from ``make block`` in the CI run of commit 76020b0 on a c
      - verdict
    * - ss, 1.08 V, 125 C
      - 3.0
-     - 0.022
-     - 0.234
+     - 0.031
+     - 0.281
      - met
    * - tt, 1.20 V, 25 C
      - 2.0
-     - 0.179
-     - 0.152
+     - 0.197
+     - 0.184
      - reported
 
-The worst setup path at ss is adder_fatg's, with adder_famir's next (0.037 ns). At tt the worst is adder_famir's (0.179 ns). The margin at ss is thin, and the next adders will need it watched.
+The worst setup path at ss is adder_fatg's, with adder_fa28's next (0.064 ns). At tt the worst is adder_fa28's (0.197 ns). The margin at ss is thin. It moved from +0.022 to -0.095 ns when adder_fapair entered the block on the former die, so each new adder must be checked against it.
 
 Cells by type
 -------------
@@ -149,26 +157,29 @@ Cells by type
    * - apsis_fatg_1
      - 8
      - adder_fatg
+   * - apsis_faeven_1, apsis_faodd_1
+     - 4, 4
+     - adder_fapair
    * - sg13g2_dfrbp_1
-     - 130
+     - 156
      - the registers, 26 per adder
    * - sg13g2_xor2_1
-     - 22
+     - 19
      - adder_kit (16) and adder_synth
    * - sg13g2_nand2_1
-     - 31
+     - 34
      - adder_kit (24) and adder_synth
    * - sg13g2_xnor2_1
-     - 10
+     - 12
      - adder_synth
-   * - other kit logic (a21o, a21oi, a221oi, a22oi, and2, inv, nand2b, nand3, nand4, nor2, nor2b, nor3, o21ai, or2)
-     - 53
+   * - other kit logic (a21o, a21oi, a221oi, a22oi, and2, and3, inv, nand2b, nand3, nand3b, nand4, nor2, nor3, nor4, o21ai, or2, or3)
+     - 57
      - adder_synth and the flow's repair
-   * - sg13g2_buf_1, sg13g2_buf_2, sg13g2_buf_8, sg13g2_buf_16
-     - 85, 1, 33, 16
+   * - sg13g2_buf_1, sg13g2_buf_8, sg13g2_buf_16
+     - 106, 33, 16
      - clock tree, reset tree and repair
    * - sg13g2_fill_1, sg13g2_fill_2
-     - 140, 2134
+     - 153, 2313
      - fill
 
 Paths from bit 0 to bit 7
@@ -188,36 +199,101 @@ Each path is the register-to-register path that STA reports through the bit-0 ce
      - path slack, tt (ns)
    * - adder_famir
      - u_famir.fa0/A, u_famir.fa7/S
-     - 2.412
-     - 1.498
-     - 0.037
-     - 0.179
+     - 2.402
+     - 1.477
+     - 0.077
+     - 0.204
    * - adder_fa28
      - u_fa28.fa0/A, u_fa28.fa7/S
-     - 2.419
-     - 1.488
-     - 0.055
-     - 0.189
+     - 2.429
+     - 1.496
+     - 0.064
+     - 0.197
    * - adder_fatg
      - u_fatg.fa0/A, u_fatg.fa7/S
-     - 2.480
-     - 1.495
-     - 0.022
-     - 0.203
+     - 2.487
+     - 1.499
+     - 0.031
+     - 0.215
+   * - adder_fapair
+     - u_fapair.fa0/A, u_fapair.fa7/S
+     - 2.067
+     - 1.275
+     - 0.354
+     - 0.382
    * - adder_kit
      - u_kit.fa0.xp/A, u_kit.fa7.xs/X
-     - 2.095
-     - 1.298
-     - 0.409
-     - 0.401
+     - 2.145
+     - 1.325
+     - 0.345
+     - 0.360
    * - adder_synth
      - u_synth_in.flop[0].ff/Q, u_synth_out.flop[7].ff/D
-     - 1.003
-     - 0.635
-     - 1.466
-     - 1.050
+     - 1.275
+     - 0.806
+     - 1.175
+     - 0.852
 
-The stages of adder_fatg at ss in the same run, with each output's load and slew:
+The stages of adder_fapair at ss in the same run, with each output's load and slew:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 12 12 12
+
+   * - stage
+     - edges
+     - load (pF)
+     - slew (ns)
+     - delay (ns)
+   * - u_fapair_in.flop[0].ff CLK to Q
+     - rise, fall
+     - 0.009
+     - 0.059
+     - 0.309
+   * - u_fapair.fa0 A to CO_N
+     - fall, rise
+     - 0.006
+     - 0.220
+     - 0.234
+   * - u_fapair.fa1 CI_N to CO
+     - rise, fall
+     - 0.006
+     - 0.175
+     - 0.221
+   * - u_fapair.fa2 CI to CO_N
+     - fall, rise
+     - 0.008
+     - 0.260
+     - 0.275
+   * - u_fapair.fa3 CI_N to CO
+     - rise, fall
+     - 0.007
+     - 0.184
+     - 0.240
+   * - u_fapair.fa4 CI to CO_N
+     - fall, rise
+     - 0.006
+     - 0.226
+     - 0.251
+   * - u_fapair.fa5 CI_N to CO
+     - rise, fall
+     - 0.007
+     - 0.179
+     - 0.227
+   * - u_fapair.fa6 CI to CO_N
+     - fall, rise
+     - 0.008
+     - 0.273
+     - 0.287
+   * - u_fapair.fa7 CI_N to S
+     - rise, rise
+     - 0.002
+     - 0.229
+     - 0.330
+
+A carry crosses a bit pair from CI in 0.48 to 0.52 ns at ss here, against 0.54 to 0.58 ns for two bits of apsis_famir_1 in the run of commit c9ad103, because each stage is one inverting gate. The carry nets carry 6 to 8 fF, below the 23.4 fF at which the Liberty's pair is slower than two bits of apsis_famir_1 (doc/characterisation.rst). Its last stage drives S7 from the odd cell's mirror sum gate through three series devices, and is the slowest (0.330 ns). The Liberty gives S with the carry pin unloaded, while here the odd cell's CO drives the CO register, so STA's S7 is optimistic by the delay that this load adds (see doc/characterisation.rst).
+
+The stages of adder_fatg at ss in the CI run of commit 76020b0, with five adders in the block, with each output's load and slew:
 
 .. list-table::
    :header-rows: 1
@@ -390,7 +466,7 @@ The stages of adder_famir and adder_fa28 at ss, from the run of commit c9ad103 w
 
 The wire delays between stages are 0 to 1 ps. The kit composition's carry takes two sg13g2_nand2_1 per bit, 0.23 to 0.25 ns at ss, against 0.26 to 0.30 ns for apsis_famir_1's CI to CO and 0.26 to 0.29 ns for apsis_fa28_1's, so adder_kit's ripple is the shortest of the three chains in this block. apsis_fa28_1's slowest stages are its first, A to CO (0.323 ns), where the table's slowest side state (B low, CI high) raises CON through three series PMOS, and its last, CI to S (0.470 ns), where with A and B low SN rises through four. adder_synth is not a ripple chain. ABC maps the sum to a carry network of six gates from the A[0] register to the S[7] register.
 
-The whole reports, with every stage of all four paths at both corners, are in build/block/timing_ss.txt and timing_tt.txt after ``make block``. STA's figures are computed from the same Liberty tables that the characteriser wrote, so they are not a measurement of the routed adders. The ripple delay measured in ngspice on the routed adders is a separate study.
+The whole reports, with every stage of all six paths at both corners, are in build/block/timing_ss.txt and timing_tt.txt after ``make block``. STA's figures are computed from the same Liberty tables that the characteriser wrote, so they are not a measurement of the routed adders. The ripple delay measured in ngspice on the routed adders is a separate study.
 
 Figures held by a second calculation
 ------------------------------------

@@ -51,7 +51,7 @@ A missing netlist, an ngspice error or warning line, a measurement that fails, a
 Time step
 ---------
 
-ngspice's largest step is the smaller of the window over 100 and the expected output edge over 10, where the expected edge is 0.05 ns plus the load times the corner's resistance above. char/step_study.tcl compares candidate settings with a run whose step is ten times finer, at the four corners of the grid, on the delays and slews of both edges. The bound is 1% or 1 ps, whichever is larger, and the table gives the largest difference as a share of it.
+ngspice's largest step is the smaller of the window over 100 and the expected output edge over 10, where the expected edge is 0.05 ns plus the load times the corner's resistance above. For a cell with its own resistance, both are taken at the default resistance. char/step_study.tcl compares candidate settings with a run whose step is ten times finer, at the four corners of the grid, on the delays and slews of both edges. The bound is 1% or 1 ps, whichever is larger, and the table gives the largest difference as a share of it.
 
 .. list-table:: Step study on build/extracted/apsis_famir_1.spice, commit 3d870b5, 2026-12-22 (char/step_study.tcl, groups A_S_pos and CI_CO)
    :header-rows: 1
@@ -135,6 +135,8 @@ Because the step follows the window, the cost hardly changes across the grid. Th
      - 8,792
 
 At 0.111 s each the library needs 976 core-seconds, which is 8.1 minutes on 2 cores and within the 10 minutes of the characterisation stage. The count is higher than the architecture's 5,800, because a full adder's groups keep both side states. Nothing was cut. CI prints the stage time and the transient count of each run, and the stage estimate is checked against them as cells are added.
+
+In the CI run of commit bf6a32e (2026-12-23, 8 cores) the five drawn cells took 4576 transients and 709.6 s of ngspice processes, and the stage 99 s of wall time. apsis_faodd_1 alone took 281 s of them and apsis_faeven_1 128 s, against 94 to 104 s for each of the other three, because their own windows are longer. Spread over 2 cores, 709.6 s comes to about 6 minutes, within the stage's 10, and apsis_faodd_2 will add about as much as apsis_faodd_1.
 
 The Liberty of one cell takes 34.6 kB per corner, so eleven cells of this size come to about 0.76 MB for both corners.
 
@@ -352,3 +354,148 @@ The same point of the committed Liberty of commit 76020b0, in ps. Its carry is a
 The carry multiplexer turns its NMOS on with P and its PMOS with PN, and PN follows P by one inverter. While the two differ, the multiplexer passes CON through one device only, and CON can stop short of the rail until PN arrives. In a trial of this layout before commit 76020b0, with 0.42 um gates in the sum and P multiplexers and 0.50 um in the carry multiplexer, the PN inverter drove more gate and the fall of CO from A became two-step at a light load: 235 ps of slew at 1 fF at ss, more than at 23.4 fF. STA carried that slew into every later carry of the routed adder, and ``make block`` reported its path 0.429 ns short of setup at ss. The committed sizing keeps every transmission gate at 0.30 um, so that PN follows P closely, and its A to CO fall slew at 1 fF at ss is 58 ps.
 
 In the CI run of commit 76020b0 on a clean clone (signoff 1.6c, 2026-12-22), ``signoff run signoff/apsis_carry.toml`` passed the logic, liberty, arcs and rebuilt items of apsis_fatg_1 at both corners. Of its 39 delay comparisons, the largest difference was on A to S, negative, rising, at 18.6 ps and 180 fF at tt, where the table gives 1147 ps and the slowest state in ngspice 1138 ps (0.8%). The largest differences of the other figures were 8.2% on the energy of S from B at tt (37.83 fJ against 34.96 fJ), 9.2% on the capacitance of B at ss (4.367 fF against 4.811 fF), and none on leakage. B drives the gates of the P multiplexer, so its capacitance changes with the state of A, from 4.041 to 4.927 fF at tt.
+
+Results for the inverted-carry pair
+-----------------------------------
+
+apsis_faeven_1 and apsis_faodd_1 at the same point of the committed Liberty of commit bf6a32e, in ps. A true carry passes a bit pair as a fall of the even cell's CO_N and a rise of the odd cell's CO, and the reverse. A pair therefore takes 220 + 319 = 539 ps for a rising carry and 314 + 224 = 538 ps for a falling one at tt, and 828 and 827 ps at ss, against 520 and 526 ps (798 and 816 ps at ss) for two bits of apsis_famir_1. At this load of 23.4 fF on each carry the pair is 1% to 3.5% slower, because the mirror carry gate drives the next cell through two series devices where apsis_famir_1 has an inverter. On the routed block's carry nets of 6 to 8 fF it is the faster chain (doc/block.rst).
+
+The odd cell's S comes from the mirror sum gate with no inverter, through three series devices of 0.30 um NMOS or 0.42 um PMOS, so its sums are the slowest arcs of the library, up to 744 ps at tt and 1174 ps at ss. The sizing bench loads each sum with 5 fF, and at that load a wider sum gate slowed the ripple more through the carry inputs it loads than it sped S7. A design that loads S7 of an odd cell heavily should buffer it.
+
+apsis_faeven_1:
+
+.. list-table::
+   :header-rows: 1
+
+   * - arc
+     - when
+     - tt rise
+     - tt fall
+     - ss rise
+     - ss fall
+   * - A to S, positive
+     - (!B&!CI)|(B&CI)
+     - 286
+     - 395
+     - 451
+     - 636
+   * - A to S, negative
+     - (B&!CI)|(!B&CI)
+     - 344
+     - 368
+     - 540
+     - 591
+   * - B to S, positive
+     - (!A&!CI)|(A&CI)
+     - 286
+     - 394
+     - 453
+     - 636
+   * - B to S, negative
+     - (A&!CI)|(!A&CI)
+     - 335
+     - 350
+     - 521
+     - 560
+   * - CI to S, positive
+     - (!A&!B)|(A&B)
+     - 281
+     - 392
+     - 442
+     - 628
+   * - CI to S, negative
+     - (A&!B)|(!A&B)
+     - 323
+     - 353
+     - 500
+     - 563
+   * - A to CO_N
+     - 
+     - 332
+     - 234
+     - 510
+     - 370
+   * - B to CO_N
+     - 
+     - 324
+     - 226
+     - 491
+     - 354
+   * - CI to CO_N
+     - 
+     - 314
+     - 220
+     - 477
+     - 343
+
+apsis_faodd_1:
+
+.. list-table::
+   :header-rows: 1
+
+   * - arc
+     - when
+     - tt rise
+     - tt fall
+     - ss rise
+     - ss fall
+   * - A to S, positive
+     - (!B&CI_N)|(B&!CI_N)
+     - 744
+     - 544
+     - 1174
+     - 899
+   * - A to S, negative
+     - (B&CI_N)|(!B&!CI_N)
+     - 595
+     - 504
+     - 935
+     - 820
+   * - B to S, positive
+     - (!A&CI_N)|(A&!CI_N)
+     - 744
+     - 544
+     - 1173
+     - 900
+   * - B to S, negative
+     - (A&CI_N)|(!A&!CI_N)
+     - 588
+     - 489
+     - 919
+     - 794
+   * - CI_N to S, positive
+     - (A&!B)|(!A&B)
+     - 494
+     - 398
+     - 776
+     - 647
+   * - CI_N to S, negative
+     - (!A&!B)|(A&B)
+     - 664
+     - 457
+     - 1046
+     - 765
+   * - A to CO
+     - 
+     - 417
+     - 328
+     - 642
+     - 516
+   * - B to CO
+     - 
+     - 404
+     - 322
+     - 619
+     - 502
+   * - CI_N to CO
+     - 
+     - 319
+     - 224
+     - 485
+     - 350
+
+Its own windows make apsis_faodd_1 the costliest cell to characterise. char/step_study.tcl on its A_S_pos group, with the windows of 200 and 320 kOhm and the step of the default resistance, held the used setting (100 and 10) to 0.24 of the bound at tt and 0.21 at ss, at its worst point (2.5074 ns into 1 fF at tt, 0.0186 ns into 1 fF at ss). A first version that took the step from the cell's own resistance came to 2.46 and 3.29 of the bound, on the slew at 2.5074 ns into 1 fF, so the step now keeps the default resistance. One two-edge transient costs 0.09 s at tt and 0.18 s at ss into 1 fF, and 0.30 s at tt and 0.64 to 0.67 s at ss at the two larger grid points. Both studies were run on 2026-12-23 on the working tree before commit bf6a32e, whose layout and schematic of apsis_faodd_1 they used.
+
+In the CI run of commit bf6a32e on a clean clone (signoff 1.6c, 2026-12-23), ``signoff run signoff/apsis_carry.toml`` passed the logic, liberty, arcs and rebuilt items of both cells at both corners. Of the 66 delay comparisons of apsis_faeven_1, the largest difference was on A to CO_N, rising, at the second bend (96.6 ps into 1 fF at tt), where the table gives 118.8 ps and ngspice 120.3 ps (1.25%). Of the 60 of apsis_faodd_1, it was on A to CO, falling, at 18.6 ps and 23.4 fF at ss, where the table gives 479.6 ps and ngspice 482 ps (0.5%). The largest differences of the other figures were 19% on the energy of CO from CI_N of apsis_faodd_1 at tt (16.83 fJ against 14.13 fJ), 3.5% on the capacitance of A of apsis_faeven_1 at ss (7.743 fF against 7.444 to 7.479 fF), and none on leakage.
+
+Each cell's sum gate takes its own carry pin as an input, so the sum waits for that pin, and a load on the carry pin delays the sum. A Liberty arc cannot depend on another pin's load, and char/characterise.tcl loads only the measured output, so the S tables hold for an unloaded carry pin. signoff's arcs check loads the other output from 0 to 300 fF in its own runs and reports the spread. On CI to S, rising, of apsis_faeven_1 at 18.6 ps and 180 fF at ss, the table gives 1693 ps and ngspice 1692 to 4957 ps over that spread. In a chain the carry pin drives one carry input of the other cell (5.4 fF for CI_N of apsis_faodd_1 at tt) and its wiring, so STA's sum delays of the pair are optimistic by the delay that this load adds to the carry. The ripple measurement on the routed adders (``unbuilt:study:ripple``) will show its size. apsis_famir_1 and apsis_fa28_1 do not have this dependence, because their carry pin is driven by an inverter from the node that the sum gate reads.

@@ -29,12 +29,12 @@ First review
      - adder_kit with sg13g2_dfrbp_1 arrives at 2.11 to 2.62 ns at the slow corner, against a 2.0 ns period.
      - high
      - 3.0 ns period at the slow corner with the slow Liberty in the flow, 2.0 ns reported at the typical corner, noise benches stepped every 6.0 ns.
-     - Built for the first five adders (adder_famir, adder_fa28, adder_fatg, adder_kit and adder_synth). block/constraint.sdc sets the 3.0 ns clock, the flow runs with the slow Liberty, and block/timing.tcl fails ``make block`` when setup or hold at ss is negative. On commit c9ad103 the routed block met setup by 0.036 ns (adder_fa28's path) and hold by 0.324 ns at ss, and adder_kit's own path met setup by 0.433 ns. At tt with 2.0 ns the setup slack was 0.174 ns (doc/block.rst). With adder_fatg added, the CI run of commit 76020b0 met setup by 0.022 ns (adder_fatg's path) and hold by 0.234 ns at ss, and setup by 0.179 ns at tt. The ripple comparison stays open (``unbuilt:study:ripple``).
+     - Built for the first six adders (adder_famir, adder_fa28, adder_fatg, adder_fapair, adder_kit and adder_synth). block/constraint.sdc sets the 3.0 ns clock, the flow runs with the slow Liberty, and block/timing.tcl fails ``make block`` when setup or hold at ss is negative. On commit c9ad103 the routed block met setup by 0.036 ns (adder_fa28's path) and hold by 0.324 ns at ss, and adder_kit's own path met setup by 0.433 ns. At tt with 2.0 ns the setup slack was 0.174 ns (doc/block.rst). With adder_fatg added, the CI run of commit 76020b0 met setup by 0.022 ns (adder_fatg's path) and hold by 0.234 ns at ss, and setup by 0.179 ns at tt. With adder_fapair added, the die grew to 190 um and block/io.tcl placed the pins in bit order, and the CI run of commit bf6a32e met setup by 0.031 ns (adder_fatg's path) and hold by 0.281 ns at ss, and setup by 0.197 ns at tt. The ripple comparison stays open (``unbuilt:study:ripple``).
    * - 4
      - The contacted gate pitch is 0.51 um, not the 0.48 um site, so a 28-transistor adder cannot meet a 16-site binding row.
      - high
      - Gates at 0.51 um on the 5 nm grid and cell widths in whole sites. The binding area rows hold each cell to the kit composition it replaces, and the 60% targets are stretch rows.
-     - Built. layout/row.tcl places columns at 0.51 um, tests/template.test holds every built cell to a whole number of sites, and ``signoff run signoff/apsis_carry.toml`` (signoff 1.6c, run of 2026-12-22 on commit 20ae109) passes area_apsis_famir_1 (18 sites, 8.64 um by 3.78 um, 32.66 um2 as the lvs figure, 40.04 um2 at the bounding box that the spec check measures, against 50.80 um2). On commit c9ad103 it passes area_apsis_fa28_1 as well (19 sites, 9.12 um by 3.78 um, 34.47 um2, 42.14 um2 at the bounding box). In the CI run of commit 76020b0 it passes area_apsis_fatg_1 (23 sites, 11.04 um by 3.78 um, 41.73 um2, 50.57 um2 at the bounding box). A first drawing at 27 sites measured 59.00 um2 at the bounding box in a signoff run before that commit, and the cell was redrawn to fit. The stretch rows dense_apsis_famir_1, dense_apsis_fa28_1 and dense_apsis_fatg_1 (30.48 um2) are missed.
+     - Built. layout/row.tcl places columns at 0.51 um, tests/template.test holds every built cell to a whole number of sites, and ``signoff run signoff/apsis_carry.toml`` (signoff 1.6c, run of 2026-12-22 on commit 20ae109) passes area_apsis_famir_1 (18 sites, 8.64 um by 3.78 um, 32.66 um2 as the lvs figure, 40.04 um2 at the bounding box that the spec check measures, against 50.80 um2). On commit c9ad103 it passes area_apsis_fa28_1 as well (19 sites, 9.12 um by 3.78 um, 34.47 um2, 42.14 um2 at the bounding box). In the CI run of commit 76020b0 it passes area_apsis_fatg_1 (23 sites, 11.04 um by 3.78 um, 41.73 um2, 50.57 um2 at the bounding box). A first drawing at 27 sites measured 59.00 um2 at the bounding box in a signoff run before that commit, and the cell was redrawn to fit. In the CI run of commit bf6a32e it passes area_apsis_faeven_1 (16 sites, 7.68 um by 3.78 um, 29.03 um2, 35.82 um2 at the bounding box) and area_apsis_faodd_1 (18 sites, 8.64 um by 3.78 um, 32.66 um2, 40.04 um2 at the bounding box). The stretch rows dense_apsis_famir_1, dense_apsis_fa28_1, dense_apsis_fatg_1, dense_apsis_faeven_1 and dense_apsis_faodd_1 (30.48 um2) are missed.
    * - 5
      - A set_data_check from CLK falling cannot hold on the upper section's CI, and OpenSTA paired its edges a cycle apart.
      - high
