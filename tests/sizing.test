@@ -340,6 +340,36 @@ test ripple-first-second-simulation {t_add8 of apsis_fatg_1 against an 8-bit cha
     expr {abs($ratio - 1.0) <= 0.1}
 } -result 1
 
+# the pair bench's A0 to S7 on each edge against a chain of the two
+# schematics written apart from it, with a finer step; the edges differ by
+# about 8% at tt, so 3% catches a swapped edge. Its energy per ripple edge,
+# from the supply charge over fixed windows, against the supply's power
+# integrated over other windows, within 5%
+test pair-second-simulation {A0 to S7 and energy of the pair bench against a separate 8-bit chain} -body {
+    set run [file join $scratch apsis_fapair]
+    sizing::prepare apsis_fapair $run
+    set result [sizing::simulate $run tt [sizing::widths apsis_fapair] apsis_fapair]
+    file copy -force [file join $cases pair_chain8.sp] $run
+    set log [exec sh -c "cd '$run' && ngspice -b pair_chain8.sp 2>&1"]
+    set ratios {}
+    foreach {mine theirs} {a0_s7_rise s7_up a0_s7_fall s7_down} {
+        if {![regexp -line "^$theirs\\s+=\\s+(\\S+)" $log -> chain] || ![string is double -strict $chain]} {
+            error "pair_chain8.sp gave no $theirs:\n$log"
+        }
+        set estimate [dict get $result $mine]
+        lappend ratios [expr {$chain / $estimate}]
+        puts [format "pair: %s chain %.1f ps, bench %.1f ps" $theirs [expr {$chain * 1e12}] [expr {$estimate * 1e12}]]
+    }
+    if {![regexp -line {^e_ripple\s+=\s+(\S+)} $log -> energy] || ![string is double -strict $energy]} {
+        error "pair_chain8.sp gave no e_ripple:\n$log"
+    }
+    lappend ratios [expr {$energy / [dict get $result e_edge]}]
+    puts [format "pair: energy per ripple edge, chain %.2f fJ from the power, bench %.2f fJ from the charge" \
+        [expr {$energy * 1e15}] [expr {[dict get $result e_edge] * 1e15}]]
+    expr {abs([lindex $ratios 0] - 1.0) <= 0.03 && abs([lindex $ratios 1] - 1.0) <= 0.03
+        && abs([lindex $ratios 2] - 1.0) <= 0.05}
+} -result 1
+
 file delete -force $scratch
 set passed $::tcltest::numTests(Passed)
 set failed $::tcltest::numTests(Failed)
