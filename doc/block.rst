@@ -81,7 +81,7 @@ The platform reads the apsis Liberty only through ADDITIONAL_TYP_LIBS, ADDITIONA
 
 block/constraint.sdc sets a 3.0 ns clock that is high for the first 1.2 ns, and input and output delays of 20% of the period. The die is 190 um square with a 150 um core, as the platform's power ring needs about 20 um between core and die. The die grew from 160 um when adder_fa28 came in, to 180 um, and with adder_fapair to 190 um, each time because the cell area had passed PLACE_DENSITY (0.60) of the core. FILL_CELLS holds sg13g2_fill_1 and sg13g2_fill_2 only, because the kit's decap cells break rule M1.b. OR_SEED is fixed.
 
-block/io.tcl places the pins (IO_CONSTRAINTS). CI, A[0], B[0], A[1], B[1] and so on up to B[7] lie in that order on the left edge, and each adder's S[0] to S[7] and CO lie in bit order on the right edge, one group per adder. Before it, the platform spread the pins over all four edges and the placer pulled each bit's registers towards that bit's pins. With adder_fapair added to the 180 um die, the carry nets of adder_fatg carried 4 to 8 fF and its path missed setup at ss by 0.095 ns. On the 190 um die it missed by 0.051 ns, and with PLACE_DENSITY raised to 0.70 by 0.065 ns, with the eight cells of adder_famir spread over 110 um of the core's height. With the pins in bit order, adder_famir's cells span 83 um, the carry nets of adder_fatg carry 3 to 6 fF, and the block meets setup (the figures below). Each of these was a ``make block`` run on the working tree before commit bf6a32e, with the cells and Liberty of that commit, and PLACE_DENSITY stays at 0.60.
+block/io.tcl places the pins (IO_CONSTRAINTS). CI, A[0], B[0], A[1], B[1] and so on up to B[7] lie in that order on the left edge, and each adder's S[0] to S[7] and CO lie in bit order on the right edge, one group per adder. Before it, the platform spread the pins over all four edges and the placer pulled each bit's registers towards that bit's pins. With adder_fapair added to the 180 um die, the carry nets of adder_fatg carried 4 to 8 fF and its path missed setup at ss by 0.095 ns. On the 190 um die it missed by 0.051 ns, and with PLACE_DENSITY raised to 0.70 by 0.065 ns, with the eight cells of adder_famir spread over 110 um of the core's height. With the pins in bit order, adder_famir's cells span 83 um, the carry nets of adder_fatg carry 3 to 6 fF, and the block meets setup (the figures below). Each of these was a ``make block`` run on the working tree before commit bf6a32e, with the cells of that commit. The three runs that missed setup used a Liberty of the pair written before the characteriser's step was set apart from a cell's own resistance (doc/characterisation.rst), whose delays at the specify point differ from the commit's by 0 to 5 ps. PLACE_DENSITY stays at 0.60.
 
 Structural adders kept as drawn
 -------------------------------

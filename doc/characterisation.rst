@@ -136,7 +136,7 @@ Because the step follows the window, the cost hardly changes across the grid. Th
 
 At 0.111 s each the library needs 976 core-seconds, which is 8.1 minutes on 2 cores and within the 10 minutes of the characterisation stage. The count is higher than the architecture's 5,800, because a full adder's groups keep both side states. Nothing was cut. CI prints the stage time and the transient count of each run, and the stage estimate is checked against them as cells are added.
 
-In the CI run of commit bf6a32e (2026-12-23, 8 cores) the five drawn cells took 4576 transients and 709.6 s of ngspice processes, and the stage 99 s of wall time. apsis_faodd_1 alone took 281 s of them and apsis_faeven_1 128 s, against 94 to 104 s for each of the other three, because their own windows are longer. Spread over 2 cores, 709.6 s comes to about 6 minutes, within the stage's 10, and apsis_faodd_2 will add about as much as apsis_faodd_1.
+In the CI run of commit bf6a32e (2026-12-23, 8 cores) the five drawn cells took 4576 transients and 709.6 s of ngspice processes, and the stage 99 s of wall time. apsis_faodd_1 alone took 281 s of them and apsis_faeven_1 128 s, against 94 to 104 s for each of the other three, because their own windows are longer. In the CI run of commit ec36495 held to two cores (``taskset -c 0,1``, 2026-12-23), the stage took 342 s, within its 10 minutes, and the whole of .ci/run 732 s. apsis_faodd_2 will add about as much as apsis_faodd_1.
 
 The Liberty of one cell takes 34.6 kB per corner, so eleven cells of this size come to about 0.76 MB for both corners.
 
