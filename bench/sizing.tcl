@@ -18,6 +18,9 @@ namespace eval sizing {
     variable steps 13
     variable swing_limit 5.0
 
+    # measurements of sizing.sp that every point must have
+    variable required {ci_co_rise ci_co_fall t_carry t_sum t_add8 e_edge edp}
+
     # per cell:
     #   groups: the CDL comment line above a group's devices, then the width
     #     parameters of its NMOS and its PMOS. A transmission-gate group names
@@ -387,7 +390,10 @@ proc sizing::substitute {text pattern replacement {count 1}} {
 }
 
 # measurements from ngspice's output; each must be a number
-proc sizing::measurements {log where {required {ci_co_rise ci_co_fall t_carry t_sum t_add8 e_edge edp}}} {
+proc sizing::measurements {log where {required {}}} {
+    if {$required eq {}} {
+        set required $sizing::required
+    }
     set result {}
     foreach line [split $log \n] {
         if {[regexp {^(\w+)\s+=\s+(\S+)} $line -> name value]} {
@@ -530,13 +536,16 @@ proc sizing::simulate {run corner point {name {}}} {
     variable cells
     variable corners
     lassign [dict get $corners $corner] section temp vdd
+    variable required
     set deck sizing.sp
     set instances 2
-    set required {ci_co_rise ci_co_fall t_carry t_sum t_add8 e_edge edp}
+    set subckts cell
+    set measured $required
     if {$name ne {} && [dict exists $cells $name chain]} {
         set deck [dict get $cells $name deck]
         set instances [dict get $cells $name instances]
-        set required [lmap {measurement title unit} [dict get $cells $name columns] {set measurement}]
+        set subckts [lmap member [dict values [dict get $cells $name chain]] {lindex $member 0}]
+        set measured [lmap {measurement title unit} [dict get $cells $name columns] {set measurement}]
     }
     set handle [open [file join $bench $deck]]
     set deck [read $handle]
@@ -547,19 +556,19 @@ proc sizing::simulate {run corner point {name {}}} {
     set deck [substitute $deck {^\.param vdd=.*$} ".param vdd=$vdd"]
     set widths {}
     set overrides {}
-    dict for {name width} $point {
-        append widths " $name=${width}u"
-        append overrides " $name=\{$name\}"
+    dict for {parameter width} $point {
+        append widths " $parameter=${width}u"
+        append overrides " $parameter=\{$parameter\}"
     }
     set deck [substitute $deck {^\.param w\w*=.*$} ".param$widths"]
-    set deck [substitute $deck {^(X\d+ .* (?:cell|even|odd))\M.*$} "\\1$overrides" $instances]
+    set deck [substitute $deck "^(X\\d+ .* (?:[join $subckts |]))\\M.*\$" "\\1$overrides" $instances]
 
     set path [file join $run point.sp]
     set handle [open $path w]
     puts -nonewline $handle $deck
     close $handle
     set log [exec sh -c "cd '$run' && ngspice -b point.sp 2>&1"]
-    return [measurements $log "$corner [dict values $point]" $required]
+    return [measurements $log "$corner [dict values $point]" $measured]
 }
 
 # the entry with the least first element; a list of {value point ...}

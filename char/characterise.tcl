@@ -139,7 +139,6 @@ proc char::edges {group} {
     return {rise fall}
 }
 
-# time settings of one grid point, in ns; fineness divides the step
 # a cell whose output is a gate with series devices, not an inverter, gives
 # its own settling resistance in cells.tcl
 proc char::settle {cell} {
@@ -160,6 +159,7 @@ proc char::settle {cell} {
     set settle_kohm $value
 }
 
+# time settings of one grid point, in ns; fineness divides the step
 proc char::window {corner slew load {fineness 1}} {
     variable margin_ns
     variable settle_kohm

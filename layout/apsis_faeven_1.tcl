@@ -30,6 +30,5 @@ row::input A $mirror::t2 [expr {[lindex $c 0] - 0.13}] [expr {[lindex $c 10] + 0
 row::input B $mirror::t3 [expr {[lindex $c 1] - 0.13}] [expr {[lindex $c 11] + 0.13}]
 row::input CI $mirror::t4 [expr {[lindex $c 2] - 0.13}] [expr {[lindex $c 9] + 0.13}]
 set co_n_start [expr {[lindex [dict get $core node] 0] - 0.105}]
-row::track $t1 $co_n_start [expr {[lindex $c 8] - 0.115}] 0.21
-row::pin CO_N $co_n_start [expr {$t1 - 0.105}] [expr {[lindex $c 8] - 0.115}] [expr {$t1 + 0.105}] output
+row::output_track CO_N $t1 $co_n_start [expr {[lindex $c 8] - 0.115}]
 row::output S [dict get $core out] 0.025 $inverter_n $inverter_p

@@ -44,9 +44,7 @@ row::gate_contact [expr {$g13 + 0.115}] $t4
 row::input A $t4 [expr {$an + $clear}] [expr {[lindex $c 2] - 0.13 - [row::rule M1_b]}]
 row::input CI_N $t4 [expr {[lindex $c 2] - 0.13}] [expr {[lindex $c 9] + 0.13}]
 row::input B $t4 [expr {[lindex $c 9] + 0.13 + [row::rule M1_b]}] [expr {$g13 + 0.245}]
-row::track $t1 [expr {$an + $clear}] [expr {[lindex $c 8] - 0.115}] 0.21
-row::pin CO [expr {$an + $clear}] [expr {$t1 - 0.105}] [expr {[lindex $c 8] - 0.115}] [expr {$t1 + 0.105}] output
+row::output_track CO $t1 [expr {$an + $clear}] [expr {[lindex $c 8] - 0.115}]
 row::track $t1 [expr {$sn - 0.03}] [expr {$sn + 0.20}] 0.16
 set s_end [expr {$bn - [row::rule Cnt_a] / 2.0 - [row::rule M1_c1] - [row::rule M1_b]}]
-row::track $t1 [expr {$sn + 0.20}] $s_end 0.21
-row::pin S [expr {$sn + 0.20}] [expr {$t1 - 0.105}] $s_end [expr {$t1 + 0.105}] output
+row::output_track S $t1 [expr {$sn + 0.20}] $s_end

@@ -412,12 +412,21 @@ proc row::output {name x shift wn wp} {
 # an input pin: a Metal1 track of the Via1 landing's width along y from x0
 # to x1, labelled; it must hold two Via1 landings side by side
 proc row::input {name y x0 x1} {
+    track_pin $name $y $x0 $x1 input
+}
+
+# an output pin that is a track between the rows, as input above
+proc row::output_track {name y x0 x1} {
+    track_pin $name $y $x0 $x1 output
+}
+
+proc row::track_pin {name y x0 x1 direction} {
     if {$x1 - $x0 < [landings] - 1e-6} {
         error [format "pin %s from x %g to %g um is shorter than two Via1 landings (%g um)" \
             $name $x0 $x1 [landings]]
     }
     track $y $x0 $x1 0.21
-    pin $name $x0 [expr {$y - 0.105}] $x1 [expr {$y + 0.105}]
+    pin $name $x0 [expr {$y - 0.105}] $x1 [expr {$y + 0.105}] $direction
 }
 
 # an input pin standing in a gap between straps: a Metal1 column of the Via1

@@ -50,36 +50,6 @@ module adders_tb;
 		end
 	endtask
 
-	// the even cell gives the carry of Eq. 7.1 inverted on CO_N (Digital Integrated Circuits, Section 7.3.1)
-	task check_even;
-		reg [1:0] sum;
-		begin
-			sum = a + b + ci;
-			if ({!faeven_co_n, faeven_s} === sum) begin
-				passed = passed + 1;
-			end else begin
-				failed = failed + 1;
-				$display("apsis_faeven_1: A=%b B=%b CI=%b gives CO_N=%b S=%b, A + B + CI = %0d",
-					a, b, ci, faeven_co_n, faeven_s, sum);
-			end
-		end
-	endtask
-
-	// the odd cell adds CI_N as an inverted carry (Digital Integrated Circuits, Section 7.3.1, Eq. 7.5)
-	task check_odd;
-		reg [1:0] sum;
-		begin
-			sum = a + b + !ci_n;
-			if ({faodd_co, faodd_s} === sum) begin
-				passed = passed + 1;
-			end else begin
-				failed = failed + 1;
-				$display("apsis_faodd_1: A=%b B=%b CI_N=%b gives CO=%b S=%b, A + B + !CI_N = %0d",
-					a, b, ci_n, faodd_co, faodd_s, sum);
-			end
-		end
-	endtask
-
 	task check_chain(input [7:0] addend_a, input [7:0] addend_b, input carry_in);
 		reg [8:0] sum;
 		begin
@@ -106,13 +76,16 @@ module adders_tb;
 		// single cells
 		for (code = 0; code < 8; code = code + 1) begin
 			{a, b, ci} = code[2:0];
-			ci_n = code[0];
+			ci_n = !ci;
 			#1;
 			check("apsis_fa28_1", fa28_s, fa28_co);
 			check("apsis_famir_1", famir_s, famir_co);
 			check("apsis_fatg_1", fatg_s, fatg_co);
-			check_even;
-			check_odd;
+			// the even cell gives the carry of Eq. 7.1 inverted, and the odd cell
+			// adds the inverted carry CI_N (Digital Integrated Circuits, Section
+			// 7.3.1, Eq. 7.5)
+			check("apsis_faeven_1", faeven_s, !faeven_co_n);
+			check("apsis_faodd_1", faodd_s, faodd_co);
 		end
 
 		// worst-case ripple (Digital Integrated Circuits, Section 7.3.1, Example 7.1) and its inverse
