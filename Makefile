@@ -16,7 +16,8 @@ VERILOG := $(CELLS:%=build/verilog/%.v)
 
 BLOCK := build/block
 BLOCK_RESULTS := $(BLOCK)/results/ihp-sg13g2/apsis_adders/base
-BLOCK_SOURCES := cells.mk block/apsis_adders.v block/config.mk block/constraint.sdc block/dont_touch.tcl block/io.tcl
+BLOCK_SOURCES := cells.mk block/apsis_adders.v block/config.mk block/constraint.sdc block/dont_touch.tcl block/io.tcl \
+	block/structure.tcl
 FLOW_CORES ?= $(shell env -u OMP_NUM_THREADS nproc)
 
 .PHONY: all template cells extract liberty block views test signoff
@@ -76,9 +77,10 @@ $(BLOCK_RESULTS)/6_final.gds: $(BLOCK_SOURCES) $(GDS) $(LEF) $(TYP_LIB) $(SLOW_L
 		DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(CURDIR)/$(BLOCK) \
 		NUM_CORES=$(FLOW_CORES) > $(BLOCK)/flow.log 2>&1 || { tail -n 30 $(BLOCK)/flow.log; exit 1; }
 
-$(BLOCK)/netlist.txt: $(BLOCK_RESULTS)/6_final.gds block/netlist_check.tcl
-	tclsh block/netlist_check.tcl block/apsis_adders.v $(BLOCK_RESULTS)/6_final.v > $@.part \
-		|| { cat $@.part; exit 1; }
+$(BLOCK)/netlist.txt: $(BLOCK_RESULTS)/6_final.gds block/netlist_check.tcl block/structure.tcl
+	NETLIST_SOURCE=block/apsis_adders.v NETLIST_FINAL=$(BLOCK_RESULTS)/6_final.odb \
+		openroad -exit -no_init -no_splash block/netlist_check.tcl > $@.part 2>&1 \
+		|| { tail -n 30 $@.part; exit 1; }
 	@mv $@.part $@
 	@cat $@
 
@@ -93,7 +95,8 @@ views: cells liberty
 	cp $(TYP_LIB) $(SLOW_LIB) liberty/
 	cp $(VERILOG) verilog/
 
-TESTS := tests/template.test tests/layout.test tests/sizing.test tests/characterise.test tests/adders.test tests/block.test
+TESTS := tests/template.test tests/layout.test tests/sizing.test tests/characterise.test tests/adders.test tests/block.test \
+	tests/usage.test
 
 # every suite runs, so that one failing suite does not hide the others
 test: cells extract block

@@ -11,8 +11,9 @@ export SDC_FILE      = $(PROJECT_HOME)/block/constraint.sdc
 export ADDITIONAL_LEFS = $(foreach cell,$(CELLS),$(PROJECT_HOME)/build/lef/$(cell).lef)
 export ADDITIONAL_GDS  = $(foreach cell,$(CELLS),$(PROJECT_HOME)/build/gds/$(cell).gds)
 
-# the platform reads neither ADDITIONAL_LIBS nor a fast apsis corner, so the
-# typical apsis Liberty stands in for the fast one
+# the platform reads no ADDITIONAL_LIBS, and reads the fast list only when
+# CORNERS names fast; the library has no fast corner, so the typical apsis
+# Liberty stands in for it
 export ADDITIONAL_TYP_LIBS  = $(PROJECT_HOME)/build/liberty/apsis_carry_typ_1p20V_25C.lib
 export ADDITIONAL_SLOW_LIBS = $(PROJECT_HOME)/build/liberty/apsis_carry_slow_1p08V_125C.lib
 export ADDITIONAL_FAST_LIBS = $(PROJECT_HOME)/build/liberty/apsis_carry_typ_1p20V_25C.lib
@@ -33,7 +34,8 @@ export DIE_AREA  = 0 0 190 190
 export CORE_AREA = 20 20 170 170
 export PLACE_DENSITY = 0.60
 
-# decap cells break rule M1.b in the kit's deck
+# fill cells only, as since the first routed block; the decap cells were
+# left out for rule M1.b, which no later run has shown (doc/orfs.rst)
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
 export OR_SEED = 1

@@ -1,15 +1,10 @@
 # the full adders share pins and function, so repair would otherwise swap or
 # buffer them; the flag is kept in the database through every later stage
-source [file join [file dirname [info script]] netlist_check.tcl]
+source [file join [file dirname [info script]] structure.tcl]
 
-set source_modules [netcheck::modules [netcheck::read_text [file join [file dirname [info script]] apsis_adders.v]]]
-set structural {}
-foreach adder [lindex [netcheck::adders $source_modules] 1] {
-    lassign $adder type path is_structural
-    if {$is_structural} {
-        lappend structural $path
-    }
-}
+set description [structure::describe [file join [file dirname [info script]] apsis_adders.v] \
+    $::env(LIB_FILES) [file join $::env(OBJECTS_DIR) structure]]
+set structural [structure::structural_paths $description]
 
 # global_connect skips dont_touch instances, so their supply pins are joined first
 add_global_connection -net VDD -pin_pattern {^VDD$} -power

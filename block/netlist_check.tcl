@@ -1,464 +1,233 @@
-# tclsh block/netlist_check.tcl SOURCE.v FINAL.v
-# Exits 1 when a structural adder of SOURCE.v differs in FINAL.v.
+# NETLIST_SOURCE=SOURCE.v NETLIST_FINAL=FINAL.odb|FINAL.v openroad -exit -no_init block/netlist_check.tcl
+# Exits 1 when a structural adder of SOURCE.v, or a net that joins it to the
+# rest of the block, differs in FINAL.
+
+source [file join [file dirname [file normalize [info script]]] structure.tcl]
 
 namespace eval netcheck {
-    variable structural_adder {^adder_}
-    variable behavioural {^(assign|always|initial|generate|genvar|function|task)$}
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable platform [file join $::env(FLOW_HOME) platforms ihp-sg13g2]
 }
 
-proc netcheck::read_text {path} {
+# OpenROAD keeps the escapes of Yosys's generate names (flop\[3\].ff)
+proc netcheck::plain {name} {
+    return [string map {\\[ [ \\] ]} $name]
+}
+
+proc netcheck::bit_label {name entry index} {
+    set bits [dict get $entry bits]
+    if {[llength $bits] == 1 && ![dict exists $entry offset]} {
+        return $name
+    }
+    set offset [expr {[dict exists $entry offset] ? [dict get $entry offset] : 0}]
+    if {[dict exists $entry upto] && [dict get $entry upto]} {
+        return "$name\[[expr {$offset + [llength $bits] - 1 - $index}]\]"
+    }
+    return "$name\[[expr {$offset + $index}]\]"
+}
+
+# every pin of the flattened source on each bit, as cell/pin or port:name
+proc netcheck::source_pins {flat} {
+    set pins [dict create]
+    dict for {name cell} [dict get $flat cells] {
+        dict for {pin bits} [dict get $cell connections] {
+            foreach bit $bits {
+                if {[string is integer -strict $bit]} {
+                    dict lappend pins $bit $name/$pin
+                }
+            }
+        }
+    }
+    dict for {name port} [dict get $flat ports] {
+        set index 0
+        foreach bit [dict get $port bits] {
+            if {[string is integer -strict $bit]} {
+                dict lappend pins $bit port:[bit_label $name $port $index]
+            }
+            incr index
+        }
+    }
+    return $pins
+}
+
+# a bit is named after the adder where it can be (u_famir.c4), else by the
+# shortest visible name that holds it (a_famir[4])
+proc netcheck::bit_names {flat path} {
+    set candidates [dict create]
+    dict for {name entry} [dict get $flat netnames] {
+        if {[dict get $entry hide_name]} continue
+        set rank [expr {[string first $path. $name] == 0 ? 0 : 1}]
+        set index 0
+        foreach bit [dict get $entry bits] {
+            if {[string is integer -strict $bit]} {
+                dict lappend candidates $bit [list $rank [string length $name] [bit_label $name $entry $index]]
+            }
+            incr index
+        }
+    }
+    set names [dict create]
+    dict for {bit list} $candidates {
+        dict set names $bit [lindex [lsort -index 2 [lsort -integer -index 1 [lsort -integer -index 0 $list]]] 0 2]
+    }
+    return $names
+}
+
+proc netcheck::bit_name {names bit} {
+    if {[dict exists $names $bit]} {
+        return [dict get $names $bit]
+    }
+    return "bit $bit"
+}
+
+# the final design from a database, or from a netlist through OpenROAD's own
+# reader with the kit's and the library's LEF
+proc netcheck::load_final {path top libraries} {
+    variable root
+    variable platform
     if {![file exists $path]} {
         error "netlist: $path is missing"
     }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-# tokens
-
-proc netcheck::p {token} {
-    if {[lindex $token 0] eq "punct"} {
-        return [lindex $token 1]
+    foreach library $libraries {
+        read_liberty $library
     }
-    return ""
-}
-
-proc netcheck::tokens {text} {
-    regsub -all {/\*.*?\*/} $text { } text
-    regsub -all {//[^\n]*} $text { } text
-    set result {}
-    set position 0
-    set length [string length $text]
-    while {$position < $length} {
-        set first [string index $text $position]
-        if {[regexp -start $position {\A\s+} $text space]} {
-            incr position [string length $space]
-        } elseif {[regexp -start $position {\A\\(\S+)} $text all name]} {
-            lappend result [list id $name]
-            incr position [string length $all]
-        } elseif {[regexp -start $position {\A[A-Za-z_][A-Za-z0-9_$]*} $text name]} {
-            lappend result [list id $name]
-            incr position [string length $name]
-        } elseif {[regexp -start $position {\A[0-9]*'[sS]?[bBoOdDhH][0-9a-fA-FxXzZ_]+} $text constant]} {
-            lappend result [list const $constant]
-            incr position [string length $constant]
-        } elseif {[regexp -start $position {\A[0-9]+} $text number]} {
-            lappend result [list num $number]
-            incr position [string length $number]
-        } elseif {[string first $first "()\[\]{},;.:#=+-*/<>!~&|^?%@"] >= 0} {
-            lappend result [list punct $first]
-            incr position
-        } else {
-            set line [expr {[regexp -all {\n} [string range $text 0 $position]] + 1}]
-            error "netlist: unexpected character '$first' near line $line"
+    if {[file extension $path] eq ".odb"} {
+        if {[catch {read_db $path} message]} {
+            error "netlist: OpenROAD cannot read $path: $message"
         }
-    }
-    return $result
-}
-
-# modules: name -> list of statements, each a list of tokens
-
-proc netcheck::modules {text} {
-    set modules [dict create]
-    set current ""
-    set statement {}
-    foreach token [tokens $text] {
-        lassign $token kind value
-        if {$current eq ""} {
-            if {$kind eq "id" && $value eq "module"} {
-                set current "?"
-                set statement {}
-                continue
+    } else {
+        set lefs [list [file join $platform lef sg13g2_tech.lef] [file join $platform lef sg13g2_stdcell.lef]]
+        lappend lefs {*}[lsort [glob -nocomplain [file join $root build lef *.lef]]]
+        foreach lef $lefs {
+            if {![file exists $lef]} {
+                error "netlist: $lef is missing"
             }
-            error "netlist: '$value' outside a module"
+            read_lef $lef
         }
-        # keywords without a semicolon close what stands before them
-        if {$kind eq "id" && $value in {endmodule endgenerate}} {
-            if {$current eq "?"} {
-                error "netlist: module without a header"
-            }
-            if {[llength $statement] > 0} {
-                dict lappend modules $current $statement
-                set statement {}
-            }
-            if {$value eq "endmodule"} {
-                set current ""
-            } else {
-                dict lappend modules $current [list [list id endgenerate]]
-            }
-            continue
-        }
-        lappend statement $token
-        if {$kind eq "punct" && $value eq ";"} {
-            if {$current eq "?"} {
-                lassign [lindex $statement 0] first name
-                if {$first ne "id"} {
-                    error "netlist: module without a name"
-                }
-                if {[dict exists $modules $name]} {
-                    error "netlist: module $name is defined twice"
-                }
-                set current $name
-                dict set modules $name [list $statement]
-            } else {
-                dict lappend modules $current $statement
-            }
-            set statement {}
+        if {[catch {read_verilog $path; link_design $top} message]} {
+            error "netlist: OpenROAD cannot read $path: $message"
         }
     }
-    if {$current ne "" || [llength $statement] > 0} {
-        error "netlist: the text ends inside a module"
-    }
-    if {[dict size $modules] == 0} {
-        error "netlist: no module found"
-    }
-    return $modules
-}
-
-# expressions: a net, a bit of a net, a constant, nothing, or a concatenation
-
-proc netcheck::expression {tokens} {
-    if {[llength $tokens] == 0} {
-        return {none}
-    }
-    lassign [lindex $tokens 0] kind value
-    if {$kind eq "const" && [llength $tokens] == 1} {
-        return [list const $value]
-    }
-    if {$kind eq "id" && [llength $tokens] == 1} {
-        return [list net $value]
-    }
-    if {$kind eq "id" && [llength $tokens] == 4
-            && [p [lindex $tokens 1]] eq {[} && [lindex $tokens 2 0] eq "num"
-            && [p [lindex $tokens 3]] eq {]}} {
-        return [list bit $value [lindex $tokens 2 1]]
-    }
-    if {$kind eq "punct" && $value eq "\{" && [p [lindex $tokens end]] eq "\}"} {
-        return [list concat [join [lmap token $tokens {lindex $token 1}] ""]]
-    }
-    error "netlist: cannot read the connection '[join [lmap token $tokens {lindex $token 1}] {}]'"
-}
-
-# ranges and names of a declaration: input [7:0] a, b;
-
-proc netcheck::declaration {statement} {
-    set tokens [lrange $statement 1 end-1]
-    set width 1
-    set low 0
-    if {[p [lindex $tokens 0]] eq {[}} {
-        if {![regexp {^\[([0-9]+):([0-9]+)\]$} [join [lmap token [lrange $tokens 0 4] {lindex $token 1}] ""] all high low]} {
-            error "netlist: cannot read the range of '[lindex $statement 0 1] [lindex $tokens 1 1]'"
-        }
-        set width [expr {abs($high - $low) + 1}]
-        set low [expr {min($high, $low)}]
-        set tokens [lrange $tokens 5 end]
-    }
-    set names {}
-    foreach {name comma} $tokens {
-        if {[lindex $name 0] ne "id" || ($comma ne "" && [p $comma] ne {,})} {
-            error "netlist: cannot read the declaration '[join [lmap token $statement {lindex $token 1}] { }]'"
-        }
-        lappend names [lindex $name 1]
-    }
-    return [list $width $low $names]
-}
-
-# index of the ')' that closes the '(' at index open
-
-proc netcheck::closing {tokens open} {
-    set depth 0
-    for {set index $open} {$index < [llength $tokens]} {incr index} {
-        set token [p [lindex $tokens $index]]
-        if {$token eq "("} {incr depth}
-        if {$token eq ")"} {
-            incr depth -1
-            if {$depth == 0} {
-                return $index
-            }
-        }
-    }
-    error "netlist: a '(' is not closed"
-}
-
-# an instance: TYPE [#(...)] NAME ( .PIN(expr), ... );
-
-proc netcheck::instance {statement} {
-    set type [lindex $statement 0 1]
-    set index 1
-    if {[p [lindex $statement 1]] eq {#}} {
-        set index [expr {[closing $statement 2] + 1}]
-    }
-    lassign [lindex $statement $index] kind name
-    if {$kind ne "id" || [p [lindex $statement $index+1]] ne {(}
-            || [p [lindex $statement end-1]] ne ")" || [p [lindex $statement end]] ne ";"} {
-        error "netlist: cannot read the instance of $type"
-    }
-    set body [lrange $statement $index+2 end-2]
-    set pins [dict create]
-    set position 0
-    while {$position < [llength $body]} {
-        if {[p [lindex $body $position]] ne {.} || [lindex $body $position+1 0] ne "id"
-                || [p [lindex $body $position+2]] ne {(}} {
-            error "netlist: instance $name of $type has a connection that is not by name"
-        }
-        set pin [lindex $body $position+1 1]
-        set start [expr {$position + 3}]
-        set end [closing $body [expr {$position + 2}]]
-        dict set pins $pin [expression [lrange $body $start $end-1]]
-        set position [expr {$end + 1}]
-        if {$position < [llength $body]} {
-            if {[p [lindex $body $position]] ne {,}} {
-                error "netlist: instance $name of $type has a connection that is not by name"
-            }
-            incr position
-        }
-    }
-    return [list $type $name $pins]
-}
-
-proc netcheck::rtl {modules module} {
-    variable behavioural
-    if {![dict exists $modules $module]} {
-        error "netlist: module $module is not defined"
-    }
-    foreach statement [lrange [dict get $modules $module] 1 end] {
-        set keyword [lindex $statement 0 1]
-        if {[regexp $behavioural $keyword] || $keyword in {end endgenerate}} {
-            return 1
-        }
-    }
-    return 0
-}
-
-# a module's ports, nets, instances and aliases
-
-proc netcheck::module_body {modules module} {
-    variable behavioural
-    rtl $modules $module
-    set statements [dict get $modules $module]
-    set header [lindex $statements 0]
-    set ports {}
-    set widths [dict create]
-    set lows [dict create]
-    set instances {}
-    set aliases {}
-
-    # header: ANSI declarations or a bare list of names
-    set tokens [lrange $header 1 end-1]
-    if {[p [lindex $tokens 0]] eq {#}} {
-        set tokens [lrange $tokens [closing $tokens 1]+1 end]
-    }
-    if {[llength $tokens] > 0} {
-        if {[p [lindex $tokens 0]] ne {(} || [p [lindex $tokens end]] ne {)}} {
-            error "netlist: cannot read the ports of module $module"
-        }
-        set group {}
-        foreach token [concat [lrange $tokens 1 end-1] [list [list punct ,]]] {
-            if {[p $token] ne {,}} {
-                lappend group $token
-                continue
-            }
-            if {[llength $group] == 0} {
-                error "netlist: empty port in module $module"
-            }
-            if {[regexp {^(input|output|inout)$} [lindex $group 0 1]]} {
-                set group [lrange $group 1 end]
-                if {[lindex $group 0 1] eq "wire"} {
-                    set group [lrange $group 1 end]
-                }
-                if {[p [lindex $group 0]] eq {[}} {
-                    lassign [declaration [concat [list [list id input]] $group [list [list punct ";"]]]] width low names
-                    set range [list $width $low]
-                } elseif {[llength $group] == 1} {
-                    set range {1 0}
-                }
-            } elseif {[llength $group] != 1} {
-                error "netlist: cannot read the ports of module $module"
-            }
-            set name [lindex $group end 1]
-            lappend ports $name
-            if {[info exists range]} {
-                dict set widths $name [lindex $range 0]
-                dict set lows $name [lindex $range 1]
-            }
-            set group {}
-        }
+    set block [ord::get_db_block]
+    if {$block eq "NULL" || [$block getName] ne $top} {
+        error "netlist: $path holds no design $top"
     }
 
-    foreach statement [lrange $statements 1 end] {
-        set keyword [lindex $statement 0 1]
-        if {$keyword eq "assign"} {
-            set equal [lsearch -exact $statement [list punct =]]
-            if {$equal < 0} {
-                error "netlist: cannot read an assign in module $module"
-            }
-            lappend aliases [list [expression [lrange $statement 1 $equal-1]] \
-                [expression [lrange $statement $equal+1 end-1]]]
-            continue
-        }
-        if {[regexp $behavioural $keyword] || $keyword in {end endgenerate}} {
-            error "netlist: module $module is not structural ($keyword)"
-        }
-        if {[regexp {^(input|output|inout|wire|supply0|supply1)$} $keyword]} {
-            lassign [declaration $statement] width low names
-            foreach name $names {
-                dict set widths $name $width
-                dict set lows $name $low
-            }
-            continue
-        }
-        if {[lindex $statement 0 0] ne "id"} {
-            error "netlist: cannot read a statement of module $module"
-        }
-        lappend instances [instance $statement]
-    }
-    return [dict create ports $ports widths $widths lows $lows instances $instances \
-        aliases $aliases]
-}
-
-# source: every leaf cell of a structural module, with its pins on flat net names
-
-proc netcheck::elaborate {modules module prefix binding} {
-    if {[rtl $modules $module]} {
-        error "netlist: module $module under $prefix is not structural"
-    }
-    set body [module_body $modules $module]
-    set widths [dict get $body widths]
-    set lows [dict get $body lows]
-    set leaves {}
-    foreach instance [dict get $body instances] {
-        lassign $instance type name pins
-        set path $prefix.$name
-        set nets [dict create]
-        dict for {pin connection} $pins {
-            switch -- [lindex $connection 0] {
-                none { continue }
-                net {
-                    set net [lindex $connection 1]
-                    if {[dict exists $widths $net] && [dict get $widths $net] != 1} {
-                        error "netlist: $path pin $pin takes the whole bus $net"
-                    }
-                    set key $net
-                }
-                bit {
-                    lassign $connection kind net bit
-                    set key "$net\[$bit\]"
-                }
-                default {
-                    error "netlist: $path pin $pin has a connection that is not a net"
-                }
-            }
-            if {[dict exists $binding $key]} {
-                dict set nets $pin [dict get $binding $key]
-            } elseif {[lsearch -exact [dict get $body ports] [lindex [split $key {[}] 0]] >= 0} {
-                error "netlist: $path pin $pin is on port $key, which is not connected"
-            } else {
-                dict set nets $pin $prefix.$key
-            }
-        }
-        if {[dict exists $modules $type]} {
-            set inner [module_body $modules $type]
-            set below [dict create]
-            foreach port [dict get $inner ports] {
-                if {[dict exists $nets $port]} {
-                    dict set below $port [dict get $nets $port]
-                }
-            }
-            lappend leaves {*}[elaborate $modules $type $path $below]
-        } else {
-            lappend leaves [list $path $type $nets]
-        }
-    }
-    return $leaves
-}
-
-# final netlist: instances, and the pins on each net after assigns
-
-proc netcheck::find {parents net} {
-    while {[dict exists $parents $net] && [dict get $parents $net] ne $net} {
-        set net [dict get $parents $net]
-    }
-    return $net
-}
-
-proc netcheck::net_name {connection} {
-    switch -- [lindex $connection 0] {
-        net { return [lindex $connection 1] }
-        bit { return "[lindex $connection 1]\[[lindex $connection 2]\]" }
-        const { return "const:[lindex $connection 1]" }
-        none { return "" }
-    }
-    error "netlist: a concatenation on a pin of the final netlist"
-}
-
-proc netcheck::final {modules top} {
-    set body [module_body $modules $top]
-    set parents [dict create]
-    foreach alias [dict get $body aliases] {
-        lassign $alias left right
-        set left [find $parents [net_name $left]]
-        set right [find $parents [net_name $right]]
-        if {$left ne $right} {
-            dict set parents $left $right
-        }
-    }
     set cells [dict create]
-    set pins_on [dict create]
-    foreach instance [dict get $body instances] {
-        lassign $instance type name pins
-        if {[dict exists $cells $name]} {
-            error "netlist: instance $name appears twice in the final netlist"
-        }
+    set net_pins [dict create]
+    set buffers [dict create]
+    foreach inst [$block getInsts] {
+        set name [plain [$inst getName]]
+        set master [[$inst getMaster] getName]
         set nets [dict create]
-        dict for {pin connection} $pins {
-            set net [net_name $connection]
-            if {$net eq ""} continue
-            set net [find $parents $net]
-            dict set nets $pin $net
-            dict lappend pins_on $net $name/$pin
+        set input ""
+        set output ""
+        foreach iterm [$inst getITerms] {
+            set net [$iterm getNet]
+            if {$net eq "NULL" || [$net getSigType] in {POWER GROUND}} continue
+            set pin [[$iterm getMTerm] getName]
+            dict set nets $pin [$net getName]
+            dict lappend net_pins [$net getName] $name/$pin
+            if {[$iterm isInputSignal]} {
+                set input $pin
+            } elseif {[$iterm isOutputSignal]} {
+                set output $pin
+            }
         }
-        dict set cells $name [list $type $nets]
+        dict set cells $name [list $master $nets]
+        set liberty_cell [sta::find_liberty_cell $master]
+        if {$liberty_cell ne "NULL" && $liberty_cell ne "" && [$liberty_cell is_buffer] && $output ne ""} {
+            dict set buffers $name [list $input $output]
+        }
     }
-    set ports [lmap port [dict get $body ports] {find $parents $port}]
-    return [list $cells $pins_on $ports]
+    foreach bterm [$block getBTerms] {
+        set net [$bterm getNet]
+        if {$net eq "NULL" || [$net getSigType] in {POWER GROUND}} continue
+        dict lappend net_pins [$net getName] port:[plain [$bterm getName]]
+    }
+    return [list $cells $net_pins $buffers]
 }
 
-# comparison of one structural adder
+# the pins that a net reaches through buffers that the flow inserted, on
+# either side, and the number of such buffers
+proc netcheck::reach {net cells net_pins inserted} {
+    set pins {}
+    set followed {}
+    set queue [list $net]
+    set seen {}
+    while {[llength $queue] > 0} {
+        set queue [lassign $queue net]
+        if {$net in $seen} continue
+        lappend seen $net
+        foreach pin [dict get $net_pins $net] {
+            lassign [split $pin /] name pin_name
+            if {[dict exists $inserted $name] && $pin_name in [dict get $inserted $name]} {
+                if {$name ni $followed} {
+                    lappend followed $name
+                }
+                dict for {other other_net} [lindex [dict get $cells $name] 1] {
+                    if {$other ne $pin_name && $other in [dict get $inserted $name]} {
+                        lappend queue $other_net
+                    }
+                }
+                continue
+            }
+            lappend pins $pin
+        }
+    }
+    return [list [lsort $pins] [llength $followed]]
+}
 
-proc netcheck::compare {adder path leaves cells pins_on ports} {
+# one structural adder: its leaf cells, then every bit that they touch. An
+# inner net must join exactly the pins that the source joins. A net to the
+# rest of the block may pass buffers that the flow inserted, as placement
+# does on a weak sum output, and is compared at the pins beyond them.
+proc netcheck::compare {type path flat source_pins cells net_pins inserted} {
     set faults {}
-    set written [dict create]
-    set inner [dict create]
-    foreach leaf $leaves {
-        lassign $leaf name type nets
-        dict set written $name $type
+    set leaves {}
+    set touched [dict create]
+    dict for {name cell} [dict get $flat cells] {
+        if {[string first $path. $name] != 0} continue
+        lappend leaves $name
+        set cell_type [dict get $cell type]
         if {![dict exists $cells $name]} {
-            lappend faults "$adder $name: $type is missing from the final netlist"
+            lappend faults "$type $name: $cell_type is missing from the final netlist"
             continue
         }
         lassign [dict get $cells $name] final_type final_nets
-        if {$final_type ne $type} {
-            lappend faults "$adder $name: cell $final_type where the source has $type"
+        if {$final_type ne $cell_type} {
+            lappend faults "$type $name: cell $final_type where the source has $cell_type"
         }
-        dict for {pin net} $nets {
+        dict for {pin bits} [dict get $cell connections] {
+            if {[llength $bits] == 0} {
+                if {[dict exists $final_nets $pin]} {
+                    lappend faults "$type $name: pin $pin is open in the source and joined in the final netlist"
+                }
+                continue
+            }
+            if {[llength $bits] != 1 || ![string is integer -strict [lindex $bits 0]]} {
+                lappend faults "$type $name: pin $pin takes [join $bits {, }], which is not one net"
+                continue
+            }
             if {![dict exists $final_nets $pin]} {
-                lappend faults "$adder $name: pin $pin is open in the final netlist"
+                lappend faults "$type $name: pin $pin is open in the final netlist"
             }
-            if {![string match port:* $net]} {
-                dict lappend inner $net $name/$pin
-            }
+            dict lappend touched [lindex $bits 0] $name/$pin
         }
     }
 
     dict for {name cell} $cells {
-        if {[string first $path. $name] == 0 && ![dict exists $written $name]} {
-            lappend faults "$adder $name: [lindex $cell 0] is not in the source"
+        if {[string first $path. $name] == 0 && $name ni $leaves} {
+            lappend faults "$type $name: [lindex $cell 0] is not in the source"
         }
     }
 
-    dict for {net pins} $inner {
+    set names [bit_names $flat $path]
+    set inner 0
+    set boundary 0
+    set buffered 0
+    dict for {bit pins} $touched {
+        set net [bit_name $names $bit]
+        set written [lsort [dict get $source_pins $bit]]
         set found {}
         foreach pin $pins {
             lassign [split $pin /] name pin_name
@@ -470,58 +239,48 @@ proc netcheck::compare {adder path leaves cells pins_on ports} {
         }
         set found [lsort -unique $found]
         if {[llength $found] > 1} {
-            lappend faults "$adder net $net: its pins [join $pins {, }] are split over [join $found {, }]"
+            lappend faults "$type net $net: its pins [join [lsort $pins] {, }] are split over [join $found {, }]"
             continue
         }
         if {[llength $found] == 0} continue
-        set final_pins [lsort [dict get $pins_on $found]]
-        if {$final_pins ne [lsort $pins]} {
-            lappend faults "$adder net $net: connects [join $final_pins {, }] where the source has [join [lsort $pins] {, }]"
-        } elseif {[lsearch -exact $ports $found] >= 0} {
-            lappend faults "$adder net $net: is joined to the block port $found"
+        if {[llength [lsearch -all -not -glob $written $path.*]] == 0} {
+            incr inner
+            set final_pins [lsort [dict get $net_pins [lindex $found 0]]]
+        } else {
+            incr boundary
+            lassign [reach [lindex $found 0] $cells $net_pins $inserted] final_pins followed
+            incr buffered [expr {$followed > 0}]
+        }
+        if {$final_pins ne $written} {
+            lappend faults "$type net $net: connects [join $final_pins {, }] where the source has [join $written {, }]"
         }
     }
-    return [list $faults [llength $leaves] [dict size $inner]]
-}
-
-# the top module, the one that no other module instantiates, and its adders as
-# {type instance structural}
-proc netcheck::adders {source_modules} {
-    variable structural_adder
-    set used {}
-    dict for {module statements} $source_modules {
-        foreach statement [lrange $statements 1 end] {
-            lappend used [lindex $statement 0 1]
-        }
-    }
-    set tops [lmap module [dict keys $source_modules] {
-        expr {[lsearch -exact $used $module] < 0 ? $module : [continue]}
-    }]
-    if {[llength $tops] != 1} {
-        error "netlist: the source has [llength $tops] top modules ([join $tops {, }])"
-    }
-    set top [lindex $tops 0]
-    set found {}
-    foreach instance [dict get [module_body $source_modules $top] instances] {
-        lassign $instance type path pins
-        if {[regexp $structural_adder $type]} {
-            lappend found [list $type $path [expr {![rtl $source_modules $type]}]]
-        }
-    }
-    if {[lsearch -index 2 -exact $found 1] < 0} {
-        error "netlist: the source has no structural adder"
-    }
-    return [list $top $found]
+    return [list $faults [llength $leaves] $inner $boundary $buffered]
 }
 
 proc netcheck::run {source final_path} {
-    set source_modules [modules [read_text $source]]
-    set final_modules [modules [read_text $final_path]]
-    lassign [adders $source_modules] top found_adders
-    if {![dict exists $final_modules $top]} {
-        error "netlist: $final_path has no module $top"
+    variable root
+    variable platform
+    set libraries [list [file join $platform lib sg13g2_stdcell_typ_1p20V_25C.lib] \
+        [file join $root build liberty apsis_carry_typ_1p20V_25C.lib]]
+    set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] netlist_check.[pid]]
+    try {
+        set description [structure::describe $source $libraries $scratch]
+    } finally {
+        file delete -force $scratch
     }
-    lassign [final $final_modules $top] cells pins_on ports
+    set found_adders [structure::adders $description]
+    set flat [dict get $description flat]
+    lassign [load_final $final_path [dict get $description top] $libraries] cells net_pins buffers
+    set source_pins [source_pins $flat]
+
+    # buffers that are not in the source
+    set inserted [dict create]
+    dict for {name pins} $buffers {
+        if {![dict exists $flat cells $name]} {
+            dict set inserted $name $pins
+        }
+    }
 
     set faults {}
     foreach adder $found_adders {
@@ -530,39 +289,26 @@ proc netcheck::run {source final_path} {
             puts "netlist: $type ($path) is RTL and not compared"
             continue
         }
-        set binding [dict create]
-        set body [module_body $source_modules $type]
-        foreach port [dict get $body ports] {
-            if {[dict exists $body widths $port] && [dict get $body widths $port] > 1} {
-                set low [dict get $body lows $port]
-                for {set bit $low} {$bit < $low + [dict get $body widths $port]} {incr bit} {
-                    dict set binding "$port\[$bit\]" "port:$port\[$bit\]"
-                }
-            } else {
-                dict set binding $port port:$port
-            }
-        }
-        set leaves [elaborate $source_modules $type $path $binding]
-        lassign [compare $type $path $leaves $cells $pins_on $ports] found count nets
+        lassign [compare $type $path $flat $source_pins $cells $net_pins $inserted] found count inner boundary buffered
         lappend faults {*}$found
         if {[llength $found] == 0} {
-            puts "netlist: $type ($path) has its $count cells and $nets inner nets as written"
+            puts "netlist: $type ($path) has its $count cells, $inner inner nets and $boundary boundary nets as written ($buffered through inserted buffers)"
         }
     }
     return $faults
 }
 
-if {[info exists argv0] && [file tail $argv0] eq "netlist_check.tcl"} {
-    if {[llength $argv] != 2} {
-        puts stderr "usage: tclsh block/netlist_check.tcl SOURCE.v FINAL.v"
+foreach name {NETLIST_SOURCE NETLIST_FINAL} {
+    if {![info exists ::env($name)]} {
+        puts stderr "netlist: set NETLIST_SOURCE and NETLIST_FINAL"
         exit 2
     }
-    if {[catch {netcheck::run {*}$argv} faults]} {
-        puts stderr $faults
-        exit 1
-    }
-    foreach fault $faults {
-        puts stderr "netlist: $fault"
-    }
-    exit [expr {[llength $faults] > 0}]
 }
+if {[catch {netcheck::run $::env(NETLIST_SOURCE) $::env(NETLIST_FINAL)} faults]} {
+    puts stderr $faults
+    exit 1
+}
+foreach fault $faults {
+    puts stderr "netlist: $fault"
+}
+exit [expr {[llength $faults] > 0}]

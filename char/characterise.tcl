@@ -38,9 +38,11 @@ proc char::fail {where message} {
     error "characterise $where: $message"
 }
 
-proc char::read_cells {} {
+proc char::read_cells {{path ""}} {
     variable root
-    set path [file join $root cells.tcl]
+    if {$path eq ""} {
+        set path [file join $root cells.tcl]
+    }
     set text [read_file $path "characterise: cell table"]
     set interp [interp create -safe]
     if {[catch {$interp eval $text} message]} {

@@ -77,22 +77,22 @@ Flow
 
 ``make block`` empties build/block and runs ``make -f $FLOW_HOME/Makefile DESIGN_CONFIG=block/config.mk`` with WORK_HOME=build/block. The flow reads the rebuilt views from build/lef, build/liberty and build/gds, so the block always holds the cells as they are now drawn and characterised.
 
-The platform reads the apsis Liberty only through ADDITIONAL_TYP_LIBS, ADDITIONAL_SLOW_LIBS and ADDITIONAL_FAST_LIBS. The library has no fast corner, so the typical apsis file is given as the fast one. The flow never reads it, because LIB_FILES is set to the slow files and synthesis, timing repair and the final report all run at the slow corner.
+The platform reads the apsis Liberty only through ADDITIONAL_TYP_LIBS, ADDITIONAL_SLOW_LIBS and ADDITIONAL_FAST_LIBS. The library has no fast corner, so the typical apsis file is given as the fast one. The flow reads the fast list only when CORNERS names fast, and this block does not set CORNERS. LIB_FILES is set to the slow files, so synthesis, timing repair and the final report all run at the slow corner.
 
-block/constraint.sdc sets a 3.0 ns clock that is high for the first 1.2 ns, and input and output delays of 20% of the period. The die is 190 um square with a 150 um core, as the platform's power ring needs about 20 um between core and die. The die grew from 160 um when adder_fa28 came in, to 180 um, and with adder_fapair to 190 um, each time because the cell area had passed PLACE_DENSITY (0.60) of the core. FILL_CELLS holds sg13g2_fill_1 and sg13g2_fill_2 only, because the kit's decap cells break rule M1.b. OR_SEED is fixed.
+block/constraint.sdc sets a 3.0 ns clock that is high for the first 1.2 ns, and input and output delays of 20% of the period. The die is 190 um square with a 150 um core, as the platform's power ring needs about 20 um between core and die. The die grew from 160 um when adder_fa28 came in, to 180 um, and with adder_fapair to 190 um, each time because the cell area had passed PLACE_DENSITY (0.60) of the core. FILL_CELLS holds sg13g2_fill_1 and sg13g2_fill_2 only. The kit's decap cells were left out when the block was first routed, with apsis_famir_1 alone (commit 167bdc2), for rule M1.b. The runs of block/usage with the platform's fill list found no M1.b marker beside any apsis cell (Using the cells in OpenROAD-flow-scripts, section Fill cells), so that reason is not confirmed, and the list is kept so that the block's figures stay comparable. OR_SEED is fixed.
 
 block/io.tcl places the pins (IO_CONSTRAINTS). CI, A[0], B[0], A[1], B[1] and so on up to B[7] lie in that order on the left edge, and each adder's S[0] to S[7] and CO lie in bit order on the right edge, one group per adder. Before it, the platform spread the pins over all four edges and the placer pulled each bit's registers towards that bit's pins. With adder_fapair added to the 180 um die, the carry nets of adder_fatg carried 4 to 8 fF and its path missed setup at ss by 0.095 ns. On the 190 um die it missed by 0.051 ns, and with PLACE_DENSITY raised to 0.70 by 0.065 ns, with the eight cells of adder_famir spread over 110 um of the core's height. With the pins in bit order, adder_famir's cells span 83 um, the carry nets of adder_fatg carry 3 to 6 fF, and the block meets setup (the figures below). Each of these was a ``make block`` run on the working tree before commit bf6a32e, with the cells of that commit. The three runs that missed setup used a Liberty of the pair written before the characteriser's step was set apart from a cell's own resistance (doc/characterisation.rst), whose delays at the specify point differ from the commit's by 0 to 5 ps. PLACE_DENSITY stays at 0.60.
 
 Structural adders kept as drawn
 -------------------------------
 
-The full adders share pins and function, so the flow's repair could swap one topology for another or buffer a carry net, and the block would still pass DRC, LVS and timing. block/dont_touch.tcl runs after synthesis (POST_SYNTH_TCL). It finds the structural adders of block/apsis_adders.v with the netlist check's own reader and marks every cell and net under their instance names (u_famir., u_fa28., u_fatg., u_fapair., u_kit.) as dont_touch. The flag is kept in the database through floorplan, placement, clock tree and routing.
+The full adders share pins and function, so the flow's repair could swap one topology for another or buffer a carry net, and the block would still pass DRC, LVS and timing. block/dont_touch.tcl runs after synthesis (POST_SYNTH_TCL). It has Yosys describe block/apsis_adders.v (block/structure.tcl) and marks every cell and net under the instance names of the structural adders (u_famir., u_fa28., u_fatg., u_fapair., u_kit.) as dont_touch. A structural adder is an instance of a module named adder_* that holds no Yosys cell of its own at any level, only library cells and modules made of them. The flag is kept in the database through floorplan, placement, clock tree and routing.
 
 global_connect skips dont_touch instances, so the same script connects the VDD and VSS pins of every instance before it sets the flag. Without that, the marked cells had no supply pins in the database and the block's LVS failed on them.
 
-After the flow, block/netlist_check.tcl reads block/apsis_adders.v and the final netlist 6_final.v. Every instance of a module named adder_* that is written from instances alone is a structural adder. Its leaf cells are flattened with Yosys's names (u_kit.fa3.nc), and the check fails, naming the adder and the instance, when any leaf cell is missing, has another type or has an open pin, when a cell not in the source carries the adder's prefix, or when an inner net (every carry, and P, G and T inside kit_fa) does not join exactly the pins that the source joins. RTL adders are named and skipped. The nets between an adder and its registers are not compared. Note that Yosys names some of them after kit_fa's ports (u_kit.fa0.A), so in adder_kit they are dont_touch as well, and 55 nets of u_kit are marked against 31 inner nets compared.
+After the flow, block/netlist_check.tcl runs in OpenROAD. Yosys reads block/apsis_adders.v against the kit's and the library's typical Liberty as black boxes and writes it as JSON twice, by module and flattened, so that the leaf cells carry Yosys's names (u_kit.fa3.nc, u_famir_in.flop[3].ff). OpenROAD reads the routed database 6_final.odb. For every structural adder the check fails, naming the adder and the instance or net, when a leaf cell is missing, has another type or has an open pin, when a cell not in the source carries the adder's prefix, when an inner net (every carry, and P, G and T inside kit_fa) does not join exactly the pins that the source joins, or when a boundary net (each bit of A, B, CI, S and CO) does not join the adder's pin to the register pin that the source gives it. A boundary net may pass buffers that the flow inserted, and is then compared at the pins beyond them. In the block of the figures below placement put one buffer (place132) on S[5] of adder_fapair, whose odd cell drives its sum through series devices. RTL adders are named and skipped. Note that Yosys names some boundary nets of adder_kit after kit_fa's ports (u_kit.fa0.A), so they are dont_touch as well, and 55 nets of u_kit are marked against 31 inner nets compared.
 
-tests/block.test runs the check on the final netlist and on patched copies of it. The three planted bugs in tests/cases/block each fail the check: bit 3 of adder_famir turned into apsis_fa28_1, a buffer on the carry from bit 3 to bit 4 of adder_famir, and the carry gate of bit 2 of adder_kit resized to sg13g2_nand2_2. A missing, empty, truncated or stray-character netlist fails, and so does a source whose adder pin takes a concatenation.
+tests/block.test runs the check on the routed database, on the final netlist 6_final.v read through OpenROAD's own Verilog reader, and on changed copies of both. Each planted bug fails the check: bit 3 of adder_famir turned into apsis_fa28_1, a buffer on the carry from bit 3 to bit 4 of adder_famir, the carry gate of bit 2 of adder_kit resized to sg13g2_nand2_2 (patches of 6_final.v in tests/cases/block), and pin A of bit 4 of adder_famir moved onto a[3] by an OpenROAD script on a copy of the database. A missing database, a database cut off at half its length, and a missing, empty, truncated or stray-character netlist each fail, as do a source without a structural adder and a missing source. A source whose adder pin takes the concatenation {c5} failed the earlier check, whose own Verilog reader refused it. Yosys reads it as the net c5, so the check now passes it, and the case stands in the suite as a listed miss.
 
 Timing
 ------

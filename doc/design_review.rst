@@ -99,7 +99,7 @@ The six cases were found by reading the plan, and each holds for it. Each rule b
    * - 4
      - The full adders share pins and function, so the flow's repair can swap one topology for another in a structural adder, which still passes DRC, LVS and timing.
      - dont_touch on the cells and carry nets of every structural adder through placement, CTS and routing, and the build fails when a routed adder's cell types differ from its source.
-     - Built. block/dont_touch.tcl marks the cells and nets of adder_famir and adder_kit after synthesis, and block/netlist_check.tcl fails ``make block`` when the final netlist differs. tests/block.test shows that a full adder swapped for apsis_fa28_1, a buffer on a carry net and a resized kit gate each fail (doc/block.rst).
+     - Built. block/dont_touch.tcl marks the cells and nets of every structural adder after synthesis, and block/netlist_check.tcl fails ``make block`` when the routed database differs from the source as Yosys reads it, in an adder's cells and inner nets or in the nets that join it to its registers. tests/block.test shows that a full adder swapped for apsis_fa28_1, a buffer on a carry net, a resized kit gate and a bit moved at an adder's input each fail (doc/block.rst).
    * - 5
      - A G3 falling at the setup_falling limit can lift the lower CO3 to about half the supply and discharge the upper section's node 0 for good, although the section's own result is right.
      - The limit is the latest fall for which every CO that should stay low remains below 10% of the supply throughout evaluation, and bench/mcc_setup.sp uses the same criterion.

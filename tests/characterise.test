@@ -241,6 +241,27 @@ test grid-garbled-table {a table entry that is not a number fails} -body {
     liberty::check_grid $result case
 } -returnCodes error -match glob -result {*table cell_rise holds 'x'*}
 
+# footprints
+
+test footprint-drives-share {two topologies give two footprints, and the two drives of one share it} -body {
+    set footprints [liberty::footprints [char::read_cells [file join $cases cells_two_topologies.tcl]]]
+    list [lsort [lsort -unique [dict values $footprints]]] \
+        [dict get $footprints apsis_famir_1] [dict get $footprints apsis_famir_2] [dict get $footprints apsis_fa28_1]
+} -result {{apsis_fa28 apsis_famir} apsis_famir apsis_famir apsis_fa28}
+
+test footprint-no-drive {a cell name that ends in no drive fails} -body {
+    liberty::footprints [dict create apsis_famir [char::cell $cells apsis_famir_1]]
+} -returnCodes error -match glob -result {*apsis_famir ends in no drive*}
+
+test footprint-drives-differ {two drives of one topology with another function fail} -body {
+    set other [char::cell $cells apsis_faeven_1]
+    liberty::footprints [dict create apsis_famir_1 [char::cell $cells apsis_famir_1] apsis_famir_2 $other]
+} -returnCodes error -match glob -result {*apsis_famir_2 and apsis_famir_1 share the footprint apsis_famir but differ in outputs*}
+
+test footprint-table-missing {a missing cell table fails} -body {
+    char::read_cells [file join $scratch none.tcl]
+} -returnCodes error -match glob -result {*cell table*not found*}
+
 # whole runs in a scratch tree
 
 test run-missing-netlist {a cell without its extracted netlist fails, naming cell, corner and group} -setup {
@@ -316,6 +337,22 @@ test side-states-carry {A to CO is sensitised only where B and CI differ} -body 
 
 # committed views
 
+test liberty-footprints {every cell of both committed Liberty files carries its topology's footprint} -body {
+    set wrong {}
+    set count 0
+    foreach name {apsis_carry_typ_1p20V_25C apsis_carry_slow_1p08V_125C} {
+        set library [verilog::read_liberty [file join $root liberty $name.lib]]
+        foreach cell [verilog::children $library cell] {
+            incr count
+            set footprint [string trim [verilog::attribute $cell cell_footprint] \"]
+            if {$footprint ne [liberty::footprint [lindex $cell 1]]} {
+                lappend wrong "$name [lindex $cell 1] '$footprint'"
+            }
+        }
+    }
+    list $count $wrong
+} -result {10 {}}
+
 test verilog-specify-entries {each specify delay of every cell is the typical table entry at 0.0966 ns and 0.0234 pF (nine arcs in each of five cells)} -body {
     set library [verilog::read_liberty [file join $root liberty apsis_carry_typ_1p20V_25C.lib]]
     set wrong {}
@@ -347,7 +384,7 @@ test liberty-cut {a Liberty file cut short fails to read} -body {
     set path [file join $scratch cut.lib]
     write_text $path [string range $text 0 [expr {[string length $text] / 2}]]
     verilog::read_liberty $path
-} -returnCodes error -match regexp -result {not closed|has no '\)'}
+} -returnCodes error -match regexp -result {not closed|has no '\)'|'' after}
 
 test liberty-missing {a missing Liberty file fails} -body {
     verilog::read_liberty [file join $scratch none.lib]

@@ -303,6 +303,27 @@ test ripple-second-simulation {t_add8 of apsis_fa28_1 against an 8-bit chain} -b
     expr {abs($ratio - 1.0) <= 0.1}
 } -result 1
 
+# the bench's e_edge of apsis_fa28_1, the supply charge over its eight edges
+# at once, against the supply power integrated edge by edge in a separate
+# deck; the two must agree within 2%. A factor of 2 is 50% off. Taking the A
+# and B gate charge on their falling edges, where it flows back, gives 12.6 fJ
+# instead of 18.5 fJ (32% low), and the rise and the fall of CI on their own
+# take 15.4 and 19.9 fJ (29% apart).
+test energy-second-simulation {e_edge of apsis_fa28_1 against its edges one at a time} -body {
+    set run [file join $scratch energy]
+    sizing::prepare apsis_fa28_1 $run
+    set estimate [dict get [sizing::simulate $run tt [sizing::widths apsis_fa28_1]] e_edge]
+    file copy -force [file join $cases energy_edges.sp] $run
+    set log [exec sh -c "cd '$run' && ngspice -b energy_edges.sp 2>&1"]
+    if {![regexp -line {^e_edges\s+=\s+(\S+)} $log -> edges] || ![string is double -strict $edges]} {
+        error "energy_edges.sp gave no e_edges:\n$log"
+    }
+    set ratio [expr {$edges / $estimate}]
+    puts [format "energy: edge by edge %.2f fJ from the power, e_edge %.2f fJ from the charge, ratio %.4f" \
+        [expr {$edges * 1e15}] [expr {$estimate * 1e15}] $ratio]
+    expr {abs($ratio - 1.0) <= 0.02}
+} -result 1
+
 # ranking by bit 0's A to CO: a cell with ripple "first" takes those figures
 set measured {t_add8 1.0e-9 edp 2.0e-23 t_add8_first 1.3e-9 edp_first 2.6e-23}
 test ripple-kept {a cell without ripple keeps seven carries and the sum} -body {

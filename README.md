@@ -9,7 +9,7 @@ apsis-carry is a cell library for IHP SG13G2 that sets rival full-adder and carr
 | `make` | builds every cell from source (Magic layout, GDS, LEF), extracts it, characterises it at tt and ss, places and routes the block apsis_adders, and runs `signoff run signoff/apsis_carry.toml` |
 | `make test` | builds the cells and the block and runs the project's tests (tests/*.test in tclsh, and tests/adders_tb.v in Icarus through tests/adders.test) |
 
-`make template` regenerates template/sg13g2_row.tcl from the kit. `make liberty` runs the characteriser alone, one ngspice process per cell, corner and timing group, so `make -j N liberty` spreads it over N cores. `make block` empties build/block, runs OpenROAD-flow-scripts on block/config.mk, checks that every structural adder of the final netlist is as written (block/netlist_check.tcl) and reports the slack and the bit-0 to bit-7 paths at ss and tt (block/timing.tcl, doc/block.rst). `make views` copies the rebuilt LEF, Liberty and Verilog into lef/, liberty/ and verilog/. CI runs `.ci/run`, which checks the tools, builds the cells, the Liberty and the block, runs `make test` and then `make`, prints the time of each stage and the transient count of the characterisation, and then prints signoff/pending.
+`make template` regenerates template/sg13g2_row.tcl from the kit. `make liberty` runs the characteriser alone, one ngspice process per cell, corner and timing group, so `make -j N liberty` spreads it over N cores. `make block` empties build/block, runs OpenROAD-flow-scripts on block/config.mk, checks in OpenROAD that every structural adder of the routed database, and every net that joins it to its registers, is as Yosys reads it from the source (block/netlist_check.tcl) and reports the slack and the bit-0 to bit-7 paths at ss and tt (block/timing.tcl, doc/block.rst). `make views` copies the rebuilt LEF, Liberty and Verilog into lef/, liberty/ and verilog/. CI runs `.ci/run`, which checks the tools, builds the cells, the Liberty and the block, runs `make test` and then `make`, prints the time of each stage and the transient count of the characterisation, and then prints signoff/pending.
 
 Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending with its reason. The library is not released while that list holds a row.
 
@@ -24,7 +24,7 @@ The flow needs `signoff` (the sign-off command installed on this machine, which 
 | Netgen | 1.5.321 |
 | ngspice | 45 |
 | KLayout | 0.30.8 (and its Python module in $PYTHON_EXE, Python 3.11.7) |
-| OpenROAD | 26Q2 |
+| OpenROAD | 26Q2, whose Tcl has tcllib's json |
 | OpenSTA | 3.1.0 |
 | Yosys | 0.69 |
 | Icarus Verilog | 13.0 |
@@ -32,6 +32,10 @@ The flow needs `signoff` (the sign-off command installed on this machine, which 
 | tclsh | 8.6.16 with tcllib's json |
 | GNU Make | 4.4.1 |
 | GNU patch | applies the deliberate test bugs of tests/cases and tests/faults to copies |
+
+## Using the cells in OpenROAD-flow-scripts
+
+A design on the ihp-sg13g2 platform takes the library's LEF, GDS and Liberty through ADDITIONAL_LEFS, ADDITIONAL_GDS, ADDITIONAL_TYP_LIBS and ADDITIONAL_SLOW_LIBS, with the typical Liberty as ADDITIONAL_FAST_LIBS when CORNERS names fast, and FILL_CELLS set to sg13g2_fill_1 and sg13g2_fill_2 as in block/config.mk. Every drive of a topology shares one cell_footprint (apsis_famir, apsis_fa28 and so on), which keeps the topology through repair in floorplan, placement and clock tree. The flow's global-route stage repairs without footprints, so a design that must keep the topology it instantiated sets set_dont_touch on those instances after synthesis, as block/dont_touch.tcl does, or puts the rival topologies in DONT_USE_CELLS. Only set_dont_touch also keeps the resizer from swapping the A, B and CI pins. doc/orfs.rst gives the probe and the run behind each of these statements.
 
 ## Layout
 
@@ -47,9 +51,10 @@ The flow needs `signoff` (the sign-off command installed on this machine, which 
 | liberty/ | committed Liberty at tt (1.20 V, 25 C) and ss (1.08 V, 125 C), written by char/liberty.tcl |
 | verilog/ | models with specify delays, written by char/verilog.tcl |
 | bench/ | ngspice benches: the sizing sweep of a full adder on its schematic (`tclsh bench/sizing.tcl CELL`, sizing.sp) or of the inverted-carry pair on an 8-bit chain (`tclsh bench/sizing.tcl apsis_fapair`, sizing_pair.sp) and the truth table of the mirror adder |
-| block/ | the routed block: apsis_adders.v, the flow's config.mk and constraint.sdc, dont_touch.tcl, netlist_check.tcl, timing.tcl and slack.tcl |
+| block/ | the routed block: apsis_adders.v, the flow's config.mk and constraint.sdc, dont_touch.tcl, structure.tcl (the source's structural adders as Yosys reads them), netlist_check.tcl, timing.tcl and slack.tcl |
+| block/usage/ | the probe of doc/orfs.rst: thirty apsis_fa28_1 in a plain design, run through OpenROAD-flow-scripts in six variants (`make -C block/usage VARIANT=footprint WORK_HOME=DIR`) |
 | signoff/ | the sign-off configuration, the specification's locked limits and the pending list |
-| doc/ | the review table of the architecture, the characterisation manual and the routed block |
-| tests/ | tcltest suites (template.test, layout.test, sizing.test, characterise.test, adders.test, block.test) and the Icarus testbench adders_tb.v, with the project's own inputs in tests/cases, the faults that signoff plants in tests/faults, and files taken from elsewhere in tests/fixtures |
+| doc/ | the review table of the architecture, the characterisation manual, the routed block and the use of the cells in OpenROAD-flow-scripts (orfs.rst) |
+| tests/ | tcltest suites (template.test, layout.test, sizing.test, characterise.test, adders.test, block.test, usage.test) and the Icarus testbench adders_tb.v, with the project's own inputs in tests/cases, the faults that signoff plants in tests/faults, and files taken from elsewhere in tests/fixtures |
 
 GDS, .mag files, extraction output, waveforms and the routed block are build products under build/ and are never committed.
