@@ -20,10 +20,10 @@ BLOCK_SOURCES := cells.mk block/apsis_adders.v block/config.mk block/constraint.
 	block/structure.tcl
 FLOW_CORES ?= $(shell env -u OMP_NUM_THREADS nproc)
 
-.PHONY: all template cells extract liberty block views test signoff
+.PHONY: all template cells extract liberty block ripple views test signoff
 .DELETE_ON_ERROR:
 
-all: cells extract liberty block signoff
+all: cells extract liberty block ripple signoff
 
 template: template/sg13g2_row.tcl
 
@@ -90,13 +90,38 @@ $(BLOCK)/timing_%.txt: $(BLOCK_RESULTS)/6_final.gds block/timing.tcl
 	@mv $@.part $@
 	@grep -E "^(die|slack)" $@
 
+# ripple of every structural adder in ngspice, one run per corner, adder and edge
+RIPPLE_ADDERS := adder_famir adder_fa28 adder_fatg adder_fapair adder_kit
+RIPPLE_RUNS = $(foreach adder,$(RIPPLE_ADDERS),$(foreach edge,forward back,build/ripple/$(1)/$(adder)_$(edge)/result.txt))
+
+ripple: build/ripple/ripple_tt.txt build/ripple/ripple_ss.txt
+
+.SECONDARY: $(call RIPPLE_RUNS,tt) $(call RIPPLE_RUNS,ss)
+
+build/ripple/%/sta.txt: $(BLOCK)/netlist.txt block/ripple.tcl block/ripple_sta.tcl bench/patterns.tcl $(EXTRACTED)
+	tclsh block/ripple.tcl prepare $*
+
+# the kit cells are extracted by the first corner, so the two never write one file
+build/ripple/ss/sta.txt: build/ripple/tt/sta.txt
+
+build/ripple/tt/%/result.txt: build/ripple/tt/sta.txt
+	tclsh block/ripple.tcl run tt/$*
+
+build/ripple/ss/%/result.txt: build/ripple/ss/sta.txt
+	tclsh block/ripple.tcl run ss/$*
+
+build/ripple/ripple_%.txt: $(call RIPPLE_RUNS,%)
+	tclsh block/ripple.tcl report $* > $@.part || { cat $@.part; exit 1; }
+	@mv $@.part $@
+	@cat $@
+
 views: cells liberty
 	cp $(LEF) lef/
 	cp $(TYP_LIB) $(SLOW_LIB) liberty/
 	cp $(VERILOG) verilog/
 
 TESTS := tests/template.test tests/layout.test tests/sizing.test tests/characterise.test tests/adders.test tests/block.test \
-	tests/usage.test
+	tests/usage.test tests/patterns.test tests/ripple.test
 
 # every suite runs, so that one failing suite does not hide the others
 test: cells extract block

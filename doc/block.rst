@@ -99,7 +99,7 @@ Timing
 
 block/timing.tcl loads 6_final.odb, 6_final.sdc and the SPEF that the flow's final stage extracts with the platform's RC rules, with the kit's and the library's Liberty of one corner. ``make block`` runs it once per corner into build/block/timing_ss.txt and timing_tt.txt. At ss it reads the flow's final constraints unchanged. At tt it sets the clock to 2.0 ns, high for 0.8 ns, with port delays of 0.4 ns. The same SPEF is read at both corners, because the platform has RC rules for one corner only. The run fails when setup or hold at ss is negative. The tt figures are reported and not required.
 
-The figures below are from ``make block`` in the CI run of commit bf6a32e on a clean clone (OpenROAD 26Q2, 2026-12-23), where the stage took 107 s on 8 cores. On commit c9ad103, with four adders, the stage held to two cores (``taskset -c 0,1`` and FLOW_CORES=2) took 168 s against 94 s and gave the same figures as on 8 cores.
+The figures below are from ``make block`` in the CI run of commit bf6a32e on a clean clone (OpenROAD 26Q2, 2026-12-23), where the stage took 107 s on 8 cores. The CI run of commit 0378fb4 (2026-12-23, 8 cores, 197 s beside another job), whose Liberty carries the footprints and whose dont_touch.tcl reads the source through Yosys, gave the same figures and the same final netlist. On commit c9ad103, with four adders, the stage held to two cores (``taskset -c 0,1`` and FLOW_CORES=2) took 168 s against 94 s and gave the same figures as on 8 cores.
 
 .. list-table::
    :header-rows: 1
@@ -464,7 +464,7 @@ The stages of adder_famir and adder_fa28 at ss, from the run of commit c9ad103 w
      - 0.098
      - 0.470
 
-The wire delays between stages are 0 to 1 ps. The kit composition's carry takes two sg13g2_nand2_1 per bit, 0.23 to 0.25 ns at ss, against 0.26 to 0.30 ns for apsis_famir_1's CI to CO and 0.26 to 0.29 ns for apsis_fa28_1's, so adder_kit's ripple is the shortest of the three chains in this block. apsis_fa28_1's slowest stages are its first, A to CO (0.323 ns), where the table's slowest side state (B low, CI high) raises CON through three series PMOS, and its last, CI to S (0.470 ns), where with A and B low SN rises through four. adder_synth is not a ripple chain. ABC maps the sum to a carry network of six gates from the A[0] register to the S[7] register.
+The wire delays between stages are 0 to 1 ps. The kit composition's carry takes two sg13g2_nand2_1 per bit, 0.23 to 0.25 ns at ss, against 0.26 to 0.30 ns for apsis_famir_1's CI to CO and 0.26 to 0.29 ns for apsis_fa28_1's, so adder_kit's ripple is the shortest of the three chains in this block. apsis_fa28_1's slowest stages are its first, A to CO (0.323 ns), where the table's slowest side state (B low, CI high) raises CON through three series PMOS, and its last, CI to S (0.470 ns), where with A and B low SN rises through four. adder_synth is not a ripple chain. ABC maps the sum to a carry network of six gates from the A[0] register to the S[7] register. These paths take the side states that STA finds slowest. The ripple under the pattern of Example 7.1, measured in ngspice and set beside the Liberty, is in doc/ripple.rst, where adder_kit runs through the nand of A and B at bit 0.
 
 The whole reports, with every stage of all six paths at both corners, are in build/block/timing_ss.txt and timing_tt.txt after ``make block``. STA's figures are computed from the same Liberty tables that the characteriser wrote, so they are not a measurement of the routed adders. The ripple delay measured in ngspice on the routed adders is a separate study.
 

@@ -91,7 +91,7 @@ The six cases were found by reading the plan, and each holds for it. Each rule b
    * - 2
      - block/ripple.tcl compares STA's path with a sum from the same Liberty tables at the same slews and loads, so a table 20% low would not show.
      - The ripple of each routed adder is measured in ngspice on its extracted cells with the SPEF wiring, and compared with (N-1) t_carry + t_sum at a stated slew and load.
-     - ``unbuilt:case:ripple_self_reference``
+     - Built. ``make ripple`` measures every structural adder in ngspice on the deck of OpenSTA's write_path_spice, with the extracted cells, the block's SPEF and the pattern of Example 7.1, at tt and ss on both edges, and prints the Liberty sum and STA's path beside it with every miss. doc/ripple.rst gives the table of the run on the working tree after commit 0378fb4 (2026-12-23, 8 cores), in which the Liberty sum misses the measurement by up to 7.4% (adder_fatg, ss, falling).
    * - 3
      - Only the chain's current sense is measured, so the charge that the bench drivers put into the input gates of apsis_famir_1 is free while apsis_faodd_1 pays for its own input inverters.
      - Current, di/dt, charge and energy are taken from the sum of the chain and driver senses, with the same drivers in every chain, and the bounce replay uses that sum.
