@@ -91,11 +91,11 @@ The six cases were found by reading the plan, and each holds for it. Each rule b
    * - 2
      - block/ripple.tcl compares STA's path with a sum from the same Liberty tables at the same slews and loads, so a table 20% low would not show.
      - The ripple of each routed adder is measured in ngspice on its extracted cells with the SPEF wiring, and compared with (N-1) t_carry + t_sum at a stated slew and load.
-     - Built. ``make ripple`` measures every structural adder in ngspice on the deck of OpenSTA's write_path_spice, with the extracted cells, the block's SPEF and the pattern of Example 7.1, at tt and ss on both edges, and prints the Liberty sum and STA's path beside it with every miss. doc/ripple.rst gives the table of the run on the working tree after commit 0378fb4 (2026-12-23, 8 cores), in which the Liberty sum misses the measurement by up to 7.4% (adder_fatg, ss, falling).
+     - Built. ``make ripple`` measures every structural adder in ngspice on the deck of OpenSTA's write_path_spice, with the extracted cells, the block's SPEF and the pattern of Example 7.1, at tt and ss on both edges, and prints the Liberty sum and STA's path beside it with every miss. doc/ripple.rst gives the table of the CI run of commit c2a51cf (2026-12-23, 8 cores), in which the Liberty sum misses the measurement by up to 7.4% (adder_fatg, ss, falling).
    * - 3
      - Only the chain's current sense is measured, so the charge that the bench drivers put into the input gates of apsis_famir_1 is free while apsis_faodd_1 pays for its own input inverters.
      - Current, di/dt, charge and energy are taken from the sum of the chain and driver senses, with the same drivers in every chain, and the bounce replay uses that sum.
-     - ``unbuilt:case:driver_charge``
+     - Built. bench/chain.tcl gives every chain the same sg13g2_inv_1 drivers behind their own sense, and bench/noise_post.tcl takes every figure and the bounce replay from the sum of both senses and fails when either sense draws no net charge over the run (doc/noise_study.rst).
    * - 4
      - The full adders share pins and function, so the flow's repair can swap one topology for another in a structural adder, which still passes DRC, LVS and timing.
      - dont_touch on the cells and carry nets of every structural adder through placement, CTS and routing, and the build fails when a routed adder's cell types differ from its source.

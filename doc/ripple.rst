@@ -87,7 +87,7 @@ Every difference is under 0.5 ps, a quarter of the 2 ps part of a miss, and the 
 Results
 -------
 
-``make ripple`` on the working tree after commit 0378fb4 (2026-12-23), in ps. The stage took 14.6 s on 8 cores, and 38.6 s held to two cores (``taskset -c 0,1 make -j2 ripple``) with the block and the extracted cells built.
+``make ripple`` in the CI run of commit c2a51cf on a clean clone (2026-12-23, 8 cores), in ps, where the stage took 18 s. ``make ripple`` on the working tree after commit 0378fb4 gave the same figures and took 14.6 s on 8 cores, and 38.6 s held to two cores (``taskset -c 0,1 make -j2 ripple``) with the block and the extracted cells built.
 
 .. list-table::
    :header-rows: 1
