@@ -20,10 +20,10 @@ BLOCK_SOURCES := cells.mk block/apsis_adders.v block/config.mk block/constraint.
 	block/structure.tcl
 FLOW_CORES ?= $(shell env -u OMP_NUM_THREADS nproc)
 
-.PHONY: all template cells extract liberty block ripple views test signoff
+.PHONY: all template cells extract liberty block ripple views test signoff noise
 .DELETE_ON_ERROR:
 
-all: cells extract liberty block ripple signoff
+all: cells extract liberty block ripple signoff noise
 
 template: template/sg13g2_row.tcl
 
@@ -121,7 +121,7 @@ views: cells liberty
 	cp $(VERILOG) verilog/
 
 TESTS := tests/template.test tests/layout.test tests/sizing.test tests/characterise.test tests/adders.test tests/block.test \
-	tests/usage.test tests/patterns.test tests/ripple.test
+	tests/usage.test tests/patterns.test tests/ripple.test tests/noise.test
 
 # every suite runs, so that one failing suite does not hide the others
 test: cells extract block
@@ -129,3 +129,9 @@ test: cells extract block
 
 signoff: cells extract liberty block
 	signoff run $(CONFIG)
+
+# the noise table from the signoff run's values, with the ripple checks
+NOISE_RUN ?= the signoff run of $(shell git rev-parse --short HEAD 2>/dev/null) on $(shell date +%F)
+noise: signoff ripple
+	tclsh bench/noise_table.tcl build/signoff/apsis_carry/spec/values.csv build/ripple/ripple_tt.txt \
+		build/noise/noise_study_table.rst "$(NOISE_RUN)"
