@@ -105,16 +105,16 @@ The maximum step was set from one run of chain_famir at ss on one core with the 
      - 327 s
      -
 
-Under ``signoff sim`` each chain took 41 s to 59 s at ss with other runs on the machine. The signoff run of the working tree after commit ad4fcf1 took 117 s on 8 cores with the ten bench runs.
+Under ``signoff sim`` each chain took 41 s to 59 s at ss with other runs on the machine. The signoff run of the working tree after commit ad4fcf1 took 117 s on 8 cores with the ten bench runs, and the signoff stage of the CI run of commit 31338bf 152 s on 8 cores, the noise table included.
 
 Second calculations
 -------------------
 
 Each runs in CI at tt, and a disagreement fails the bench's post script.
 
-The bounce of chain_famir is replayed: the recorded current of chain and drivers drives the bare rail network as a PWL current source (bench/noise_post.tcl --replay). It must agree within 10%. The signoff run after commit ad4fcf1 gave 7.649 mV against 7.659 mV.
+The bounce of chain_famir is replayed: the recorded current of chain and drivers drives the bare rail network as a PWL current source (bench/noise_post.tcl --replay). It must agree within 10%. The CI run of commit 31338bf gave 7.649 mV against 7.659 mV.
 
-The charge of the forward ripple step is worked from the Liberty (bench/charge_sum.tcl). A unit-delay logic simulation of the drivers and the chain from the settled state before the step gives every net that rises and every output edge, with the input pin that fired it. The charge is the Liberty capacitance of the input pins on each rising net, plus the bench's 2 fF wiring and 5 fF loads, times the supply, plus the internal energy of every edge over the supply. The energy comes from the table of the arc whose ``when`` the other inputs meet, at 0.05 ns input slew and the net's load, held to the table's edges. It must agree within 30%. In chain_famir the step fires 28 edges (the eight drivers, the carry of bit 0, the sum of bits 1 to 6 rising and then falling again, the carries of bits 1 to 6 and S7), which tests/noise.test holds.
+The charge of the forward ripple step is worked from the Liberty (bench/charge_sum.tcl). A unit-delay logic simulation of the drivers and the chain from the settled state before the step gives every net that rises and every output edge, with the input pin that fired it. The charge is the Liberty capacitance of the input pins on each rising net, plus the bench's 2 fF wiring and 5 fF loads, times the supply, plus the internal energy of every edge over the supply. The energy comes from the table of the arc whose ``when`` the other inputs meet, at 0.05 ns input slew and the net's load, held to the table's edges. It must agree within 30%. The table holds the figures of the CI run of commit 31338bf. In chain_famir the step fires 28 edges (the eight drivers, the carry of bit 0, the sum of bits 1 to 6 rising and then falling again, the carries of bits 1 to 6 and S7), which tests/noise.test holds.
 
 .. list-table::
    :header-rows: 1
