@@ -44,17 +44,17 @@ First review
      - With 10 pF of decoupling on the chain side, R I + L di/dt is 5 to 27 times the simulated bounce, the loop rings across 2.0 ns steps and 1 mV sits at the default reltol.
      - medium
      - 1 Ohm and 1 nH per rail, 1 Ohm in series with the decoupling, 6.0 ns step, reltol 1e-4, and the recorded chain current replayed into the bare rail network within 10%.
-     - The chain benches and the replay (``unbuilt:bench:chain_*``, ``unbuilt:bench:bounce_replay``).
+     - Built for the static chains. bench/chain.tcl writes the rail network, decoupling, step and reltol into every deck, and the post script of chain_famir replays its current at tt. The CI run of commit 31338bf gave 7.649 mV replayed against 7.659 mV (doc/noise_study.rst). chain_mcc is not built (``unbuilt:bench:chain_mcc``).
    * - 7
      - The extracted netlist of sg13g2_xor2_1 holds 0.80 fF on pin A against 5.75 fF in the Liberty, so a charge sum from the netlist comes to about 0.45 of the charge.
      - medium
      - The charge of one ripple step is summed from the Liberty's input capacitance of every rising pin, the wiring and the loads, plus the internal energy of every arc that fires, within 30%.
-     - The charge calculation and tests/noise.test (``unbuilt:bench:charge_sum``, ``unbuilt:test:noise``).
+     - Built. bench/charge_sum.tcl sums the forward ripple step from the Liberty, and every chain's post script holds it to q_ripple_fc at tt within 30%. In the CI run of commit 31338bf the ratios ran from 0.99 (chain_famir) to 1.24 (chain_kit), and tests/noise.test holds the lookup and the arcs that fire (doc/noise_study.rst).
    * - 8
      - chain_mcc's ripple from A0 includes the precharge phase, which STA's data-arc path does not.
      - medium
      - ripple_ps of chain_mcc runs from the falling CLK edge to S7, with setup_margin_ps reported apart. The second review's case 6 adds a ranking delay over the whole addition.
-     - chain_mcc and the ripple comparison (``unbuilt:bench:chain_mcc``, ``unbuilt:study:ripple``).
+     - The ripple comparison is built for the static adders (doc/ripple.rst). chain_mcc is not (``unbuilt:bench:chain_mcc``).
    * - 9
      - An 8-bit Manchester chain took 1.02 ns from CLK falling to S7 at ss, against 0.81 ns left of a 1.0 ns low phase.
      - medium
@@ -69,7 +69,7 @@ First review
      - Input drivers fed from sources on global ground return their current through both rail inductors, and both rails ring by about 120 mV at the ripple step.
      - high
      - The drivers sit on the chain's rails behind their own current sense, and the sources are referenced to the chain's VSS.
-     - The chain benches (``unbuilt:bench:chain_*``).
+     - Built for the static chains. Every deck of bench/chain.tcl has the drivers on the chain's rails behind Vdrivers and the sources on the chain's VSS, and the bounce of the CI run of commit 31338bf is 4.7 mV to 9.9 mV (doc/noise_study.rst). chain_mcc is not built (``unbuilt:bench:chain_mcc``).
 
 Second review
 -------------
