@@ -10,11 +10,6 @@ source [file join $chain::root char characterise.tcl]
 source [file join $chain::root char verilog.tcl]
 
 namespace eval charge {
-    variable libraries {
-        tt {sg13g2_stdcell_typ_1p20V_25C.lib apsis_carry_typ_1p20V_25C.lib}
-        ss {sg13g2_stdcell_slow_1p08V_125C.lib apsis_carry_slow_1p08V_125C.lib}
-    }
-
     # one input slew for every arc, and the stimulus ramp's for the drivers
     variable slew_ns 0.05
 }
@@ -25,11 +20,10 @@ proc charge::fail {message} {
 
 # the cells of both Liberty files as name -> group
 proc charge::read_cells {corner} {
-    variable libraries
-    lassign [dict get $libraries $corner] kit_name apsis_name
+    set c [char::corner $corner]
     set cells [dict create]
-    foreach path [list [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lib $kit_name] \
-            [file join $chain::root liberty $apsis_name]] {
+    foreach path [list [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lib [dict get $c kit].lib] \
+            [file join $chain::root liberty [dict get $c library].lib]] {
         if {![file exists $path]} {
             fail "$path is missing"
         }

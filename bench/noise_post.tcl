@@ -124,30 +124,15 @@ proc noise::integral {times values start stop} {
     return [expr {$sum + 0.5 * ($last + $previous_value) * ($stop - $previous_time)}]
 }
 
-# the first time after start at which a waveform crosses level
-proc noise::crossing {times values level start} {
-    set previous_time ""
-    foreach time $times value $values {
-        if {$time < $start} continue
-        if {$previous_time ne "" && ($previous_value - $level) * ($value - $level) <= 0 && $value != $previous_value} {
-            return [expr {$previous_time + ($level - $previous_value) * ($time - $previous_time) / ($value - $previous_value)}]
-        }
-        set previous_time $time
-        set previous_value $value
-    }
-    return ""
-}
-
-# the last time in a window at which a waveform crosses level, so that a
-# glitch through the level before the output settles does not count
-proc noise::last_crossing {times values level start stop} {
-    set found ""
+# every time in a window at which a waveform crosses level
+proc noise::crossings {times values level start stop} {
+    set found {}
     set previous_time ""
     foreach time $times value $values {
         if {$time < $start} continue
         if {$time > $stop} break
         if {$previous_time ne "" && ($previous_value - $level) * ($value - $level) <= 0 && $value != $previous_value} {
-            set found [expr {$previous_time + ($level - $previous_value) * ($time - $previous_time) / ($value - $previous_value)}]
+            lappend found [expr {$previous_time + ($level - $previous_value) * ($time - $previous_time) / ($value - $previous_value)}]
         }
         set previous_time $time
         set previous_value $value
@@ -164,7 +149,6 @@ proc noise::slope {times values} {
     set width [expr {max(1, int(round($average_ps / double($grid_ps))))}]
     set grid {}
     set index 0
-    set low 0
     for {set point 0} {$point <= $count} {incr point} {
         set time [expr {[lindex $times 0] + $point * $step}]
         while {$index < [llength $times] - 2 && [lindex $times [expr {$index + 1}]] < $time} {
@@ -243,13 +227,15 @@ proc noise::figures {name data vdd} {
     set mean [expr {[tcl::mathop::+ {*}$charges] / [llength $charges]}]
     lassign [chain::ripple_steps] ripple inverse
 
-    # ripple from A0 to the last crossing of S7 on the forward steps
+    # ripple from A0 to the last crossing of S7 in the step, so that a glitch
+    # through half the supply before S7 settles does not count
     set delays {}
+    set half [expr {$vdd / 2.0}]
     foreach index [list $ripple $inverse] {
-        set start [expr {$index * $step}]
-        set half [expr {$vdd / 2.0}]
-        set launch [crossing $times [dict get $data v(a0)] $half [expr {$start - 1e-12}]]
-        set arrival [expr {$launch eq "" ? "" : [last_crossing $times [dict get $data v(s7)] $half $launch [expr {$start + $step}]]}]
+        set start [expr {$index * $step - 1e-12}]
+        set stop [expr {($index + 1) * $step}]
+        set launch [lindex [crossings $times [dict get $data v(a0)] $half $start $stop] 0]
+        set arrival [lindex [crossings $times [dict get $data v(s7)] $half $launch $stop] end]
         if {$launch eq "" || $arrival eq ""} {
             fail "S7 does not follow A0 in step $index"
         }

@@ -2,6 +2,8 @@
 # usage: tclsh bench/noise_table.tcl VALUES.csv RIPPLE_tt.txt OUT.rst RUN
 # RUN names the signoff run that wrote VALUES.csv, for the table's first line.
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] char characterise.tcl]
+
 namespace eval table {
     variable chains {kit famir fa28 fatg fapair}
     variable corners {tt ss}
@@ -26,19 +28,9 @@ proc table::fail {message} {
     error "noise_table: $message"
 }
 
-proc table::read_text {path} {
-    if {![file exists $path]} {
-        fail "$path is missing"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # spec values as row -> corner -> value
 proc table::read_values {path} {
-    set lines [split [string trim [read_text $path]] \n]
+    set lines [split [string trim [char::read_file $path "noise_table: values"]] \n]
     if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
         fail "$path does not start with the header of signoff's values.csv"
     }
@@ -70,7 +62,7 @@ proc table::figure {values chain name corner} {
 # the measured forward ripple of each adder from the ripple target, in ps
 proc table::read_ripple {path} {
     set ripple [dict create]
-    foreach line [split [read_text $path] \n] {
+    foreach line [split [char::read_file $path "noise_table: ripple table"] \n] {
         if {[regexp {^tt\s+adder_(\w+)\s+forward\s+(\S+)\s} $line -> adder value]} {
             dict set ripple $adder $value
         }

@@ -49,12 +49,11 @@ proc ripple::register_values {pattern} {
     return $values
 }
 
+# the platform's copy of the kit's Liberty, as the block's flow and STA read it
 proc ripple::libraries {corner} {
-    set kit [file join $::env(FLOW_HOME) platforms ihp-sg13g2 lib]
-    set names {tt {sg13g2_stdcell_typ_1p20V_25C.lib apsis_carry_typ_1p20V_25C.lib}
-        ss {sg13g2_stdcell_slow_1p08V_125C.lib apsis_carry_slow_1p08V_125C.lib}}
-    lassign [dict get $names $corner] kit_lib apsis_lib
-    return [list [file join $kit $kit_lib] [file join $char::root build liberty $apsis_lib]]
+    set c [char::corner $corner]
+    return [list [file join $::env(FLOW_HOME) platforms ihp-sg13g2 lib [dict get $c kit].lib] \
+        [file join $char::root build liberty [dict get $c library].lib]]
 }
 
 proc ripple::kit_cdl {} {

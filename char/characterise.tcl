@@ -10,9 +10,10 @@ namespace eval char {
     variable slews {0.0186 0.0966 0.3294 1.263 2.5074}
     variable loads {0.001 0.0234 0.0648 0.18 0.3}
 
+    # the library's Liberty, and the kit's of the same corner beside it
     variable corners {
-        tt {section mos_tt temp 25 vdd 1.2 library apsis_carry_typ_1p20V_25C}
-        ss {section mos_ss temp 125 vdd 1.08 library apsis_carry_slow_1p08V_125C}
+        tt {section mos_tt temp 25 vdd 1.2 library apsis_carry_typ_1p20V_25C kit sg13g2_stdcell_typ_1p20V_25C}
+        ss {section mos_ss temp 125 vdd 1.08 library apsis_carry_slow_1p08V_125C kit sg13g2_stdcell_slow_1p08V_125C}
     }
 
     # window per edge: the input ramp, a margin and the load times a

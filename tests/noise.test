@@ -215,6 +215,10 @@ test table-ripple-limit {a chain's ripple 25.1% from the routed adder's fails, 2
         [string match "*ripple chain_famir tt*" $message]
 } -result {0 1 1}
 
+test table-values-missing {a missing values file fails} -body {
+    table::read_values [file join $scratch none.csv]
+} -returnCodes error -match glob -result {*values * not found*}
+
 test table-ranks {the least bounce ranks first, whichever order the chains come in} -body {
     list [table::ranks {famir 3.0 kit 1.0 fa28 2.0}] [table::ranks {fa28 2.0 kit 1.0 famir 3.0}]
 } -result {{kit 1 fa28 2 famir 3} {kit 1 fa28 2 famir 3}}
