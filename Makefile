@@ -17,7 +17,7 @@ VERILOG := $(CELLS:%=build/verilog/%.v)
 BLOCK := build/block
 BLOCK_RESULTS := $(BLOCK)/results/ihp-sg13g2/apsis_adders/base
 BLOCK_SOURCES := cells.mk block/apsis_adders.v block/config.mk block/constraint.sdc block/dont_touch.tcl block/io.tcl \
-	block/structure.tcl
+	block/placement.tcl block/structure.tcl
 FLOW_CORES ?= $(shell env -u OMP_NUM_THREADS nproc)
 
 .PHONY: all template cells extract liberty block ripple views test signoff noise
@@ -94,7 +94,7 @@ $(BLOCK)/timing_%.txt: $(BLOCK_RESULTS)/6_final.gds block/timing.tcl
 RIPPLE_ADDERS := adder_famir adder_fa28 adder_fatg adder_fapair adder_kit
 RIPPLE_RUNS = $(foreach adder,$(RIPPLE_ADDERS),$(foreach edge,forward back,build/ripple/$(1)/$(adder)_$(edge)/result.txt))
 
-ripple: build/ripple/ripple_tt.txt build/ripple/ripple_ss.txt
+ripple: build/ripple/ripple_tt.txt build/ripple/ripple_ss.txt build/ripple/stages_tt.txt build/ripple/stages_ss.txt
 
 .SECONDARY: $(call RIPPLE_RUNS,tt) $(call RIPPLE_RUNS,ss)
 
@@ -115,6 +115,10 @@ build/ripple/ripple_%.txt: $(call RIPPLE_RUNS,%)
 	@mv $@.part $@
 	@cat $@
 
+build/ripple/stages_%.txt: $(call RIPPLE_RUNS,%)
+	tclsh block/ripple.tcl stages $* > $@.part || { cat $@.part; exit 1; }
+	@mv $@.part $@
+
 views: cells liberty
 	cp $(LEF) lef/
 	cp $(TYP_LIB) $(SLOW_LIB) liberty/
@@ -124,7 +128,7 @@ TESTS := tests/template.test tests/layout.test tests/sizing.test tests/character
 	tests/usage.test tests/patterns.test tests/ripple.test tests/noise.test
 
 # every suite runs, so that one failing suite does not hide the others
-test: cells extract block
+test: cells extract block ripple
 	@status=0; for suite in $(TESTS); do echo "tclsh $$suite"; tclsh $$suite || status=1; done; exit $$status
 
 signoff: cells extract liberty block

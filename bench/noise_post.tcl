@@ -140,6 +140,18 @@ proc noise::crossings {times values level start stop} {
     return $found
 }
 
+# largest deviation of a waveform from its ideal value within a window, the
+# window's edges interpolated
+proc noise::deviation {times values ideal start stop} {
+    set largest [expr {max(abs([at $times $values $start] - $ideal), abs([at $times $values $stop] - $ideal))}]
+    foreach time $times value $values {
+        if {$time < $start} continue
+        if {$time > $stop} break
+        set largest [expr {max($largest, abs($value - $ideal))}]
+    }
+    return $largest
+}
+
 # largest slope after a moving average, on a uniform grid
 proc noise::slope {times values} {
     variable average_ps
@@ -248,6 +260,16 @@ proc noise::figures {name data vdd} {
         set bounce [expr {max($bounce, abs($supply - $vdd), abs($ground))}]
     }
 
+    # the same within the forward ripple steps only
+    set bounce_ripple 0.0
+    foreach index [list $ripple $inverse] {
+        set start [expr {$index * $step}]
+        set stop [expr {($index + 1) * $step}]
+        set bounce_ripple [expr {max($bounce_ripple,
+            [deviation $times [dict get $data v(vdd_rail)] $vdd $start $stop],
+            [deviation $times [dict get $data v(vss_rail)] 0.0 $start $stop])}]
+    }
+
     return [dict create errors $errors \
         ripple_ps [format %.2f [expr {1e12 * max([lindex $delays 0], [lindex $delays 1])}]] \
         ripple_forward_ps [format %.2f [expr {1e12 * [lindex $delays 0]}]] \
@@ -258,6 +280,7 @@ proc noise::figures {name data vdd} {
         q_add_fc [format %.3f [expr {1e15 * $mean}]] \
         energy_add_fj [format %.3f [expr {1e15 * $mean * $vdd}]] \
         bounce_mv [format %.3f [expr {1e3 * $bounce}]] \
+        bounce_ripple_mv [format %.3f [expr {1e3 * $bounce_ripple}]] \
         area_um2 [format %.2f [tcl::mathop::+ {*}[lmap master [chain::masters $name] {chain::area $master}]]]]
 }
 

@@ -27,8 +27,10 @@ export DONT_USE_CELLS += $(CELLS)
 # pins in bit order on opposite edges
 export IO_CONSTRAINTS = $(PROJECT_HOME)/block/io.tcl
 
-# structural adders keep their cells and nets from synthesis on
+# structural adders keep their cells and nets from synthesis on, and are
+# placed as columns at the floorplan
 export POST_SYNTH_TCL = $(PROJECT_HOME)/block/dont_touch.tcl
+export POST_FLOORPLAN_TCL = $(PROJECT_HOME)/block/placement.tcl
 
 export DIE_AREA  = 0 0 190 190
 export CORE_AREA = 20 20 170 170

@@ -2,6 +2,7 @@
 # usage: tclsh block/ripple.tcl prepare CORNER
 #        tclsh block/ripple.tcl run CORNER ADDER EDGE (or CORNER/ADDER_EDGE)
 #        tclsh block/ripple.tcl report CORNER
+#        tclsh block/ripple.tcl stages CORNER
 #        tclsh block/ripple.tcl study CORNER ADDER EDGE STEP_PS
 
 source [file join [file dirname [file dirname [file normalize [info script]]]] char characterise.tcl]
@@ -105,7 +106,8 @@ proc ripple::run_sta {directory} {
 }
 
 # sta.txt: {path ADDER EDGE DELAY SLEW}, {stage ADDER EDGE INSTANCE CELL
-# INPUT OUTPUT DELAY} and {side ADDER EDGE PIN VALUE}
+# INPUT OUTPUT DELAY INPUT_EDGE OUTPUT_EDGE INPUT_SLEW OUTPUT_SLEW LOAD} and
+# {side ADDER EDGE PIN VALUE}
 proc ripple::read_sta {path} {
     set text [char::read_file $path "ripple: STA results"]
     set result [dict create]
@@ -127,15 +129,20 @@ proc ripple::read_sta {path} {
                 dict set result $adder $edge sides {}
             }
             stage {
-                if {[llength $line] != 8 || ![string is double -strict [lindex $line 7]]} {
+                if {[llength $line] != 13 || [lindex $line 8] ni {rise fall} || [lindex $line 9] ni {rise fall}} {
                     fail "$path line $number cannot be read: $line"
                 }
-                lassign $line kind adder edge instance cell input output delay
+                foreach value [concat [lindex $line 7] [lrange $line 10 12]] {
+                    if {![string is double -strict $value]} {
+                        fail "$path line $number cannot be read: $line"
+                    }
+                }
+                lassign $line kind adder edge instance cell input output delay input_edge output_edge input_slew output_slew load
                 if {![dict exists $result $adder $edge]} {
                     fail "$path line $number: a stage of $adder $edge before its path"
                 }
                 dict with result $adder $edge {
-                    lappend stages [list $instance $cell $input $output $delay]
+                    lappend stages [list $instance $cell $input $output $delay $input_edge $output_edge $input_slew $output_slew $load]
                 }
             }
             side {
@@ -246,17 +253,55 @@ proc ripple::edit_deck {text adder edge figures corner start end} {
         lappend out $line
     }
 
-    # ramp, window and measurement
+    # ramp, window and measurement, at the corner's temperature
     set slew_ns [dict get $figures slew]
     set ramp [expr {$slew_ns / 0.6}]
     lassign [expr {$edge eq "forward" ? [list 0 $vdd rise] : [list $vdd 0 fall]}] from to sense
     set stop [expr {$ramp_ns + $ramp + $window_factor * [dict get $figures sta] + $window_margin_ns}]
     set half [expr {$vdd / 2.0}]
     lappend out "vstart $start 0 pwl(0 $from ${ramp_ns}n $from [expr {$ramp_ns + $ramp}]n $to)" \
+        ".temp [dict get [char::corner $corner] temp]" \
         ".tran ${step_ps}p ${stop}n 0 ${step_ps}p" \
         ".meas tran ripple trig v($start) val=$half $sense=1 targ v($end) val=$half $sense=1" \
+        {*}[stage_measures [dict get $figures stages] $vdd] \
         ".control" "set num_threads=1" "set rndseed=1" "run" "quit" ".endc" ".end"
     return [list [join $out \n]\n $masters]
+}
+
+# each cell's delay between the 50% points of its pins and its output slew
+# between 20% and 80%, on the edges that STA gives them
+proc ripple::stage_measures {stages vdd} {
+    set half [expr {$vdd / 2.0}]
+    set low [expr {0.2 * $vdd}]
+    set high [expr {0.8 * $vdd}]
+    set lines {}
+    set k 0
+    foreach stage $stages {
+        lassign $stage instance cell input output delay input_edge output_edge
+        set from [expr {$output_edge eq "rise" ? $low : $high}]
+        set to [expr {$output_edge eq "rise" ? $high : $low}]
+        lappend lines ".meas tran stage_delay_$k trig v($instance/$input) val=$half $input_edge=1 targ v($instance/$output) val=$half $output_edge=1" \
+            ".meas tran stage_slew_$k trig v($instance/$output) val=$from $output_edge=1 targ v($instance/$output) val=$to $output_edge=1"
+        incr k
+    }
+    return $lines
+}
+
+# the stage measurements in ns, one {delay slew} per stage
+proc ripple::stage_measurements {output count where} {
+    set values {}
+    for {set k 0} {$k < $count} {incr k} {
+        set pair {}
+        foreach name [list stage_delay_$k stage_slew_$k] {
+            if {![regexp -line "^$name\\s*=\\s*(\\S+)" $output -> value] || ![string is double -strict $value]
+                    || ([string match stage_slew_* $name] && $value <= 0)} {
+                fail "$where: ngspice gave no $name"
+            }
+            lappend pair [expr {$value * 1e9}]
+        }
+        lappend values $pair
+    }
+    return $values
 }
 
 proc ripple::folder {corner} {
@@ -352,6 +397,16 @@ proc ripple::run_deck {corner adder edge} {
         fail "$corner $adder $edge: $output"
     }
     set value [measurement $output "$corner $adder $edge"]
+    set sta [read_sta [file join [folder $corner] sta.txt]]
+    if {![dict exists $sta $adder $edge]} {
+        fail "STA gave no path of $adder on the $edge edge at $corner"
+    }
+    set count [llength [dict get $sta $adder $edge stages]]
+    if {[regexp -all -line {^\.meas tran stage_delay_\d+ } $text] != $count} {
+        fail "$corner $adder $edge: the deck does not measure each of the $count stages of STA's path"
+    }
+    set stages [stage_measurements $output $count "$corner $adder $edge"]
+    char::write_file [file join $run stages.txt] [join $stages \n]\n
     char::write_file [file join $run result.txt] "$value\n"
 }
 
@@ -401,25 +456,33 @@ proc ripple::largest {misses} {
     return $largest
 }
 
-proc ripple::rows {corner} {
+# STA's figures of every adder and edge, as adder, edge, figures
+proc ripple::paths {corner} {
     variable adders
-    set directory [folder $corner]
-    set sta [read_sta [file join $directory sta.txt]]
-    set rows {}
+    set sta [read_sta [file join [folder $corner] sta.txt]]
+    set paths {}
     dict for {adder path} $adders {
         foreach edge {forward back} {
             if {![dict exists $sta $adder $edge]} {
                 fail "STA gave no path of $adder on the $edge edge at $corner"
             }
-            set result [file join $directory ${adder}_$edge result.txt]
-            set value [string trim [char::read_file $result "ripple: result of $adder $edge"]]
-            if {![string is double -strict $value]} {
-                fail "$result holds '$value'"
-            }
-            lappend rows [list $corner $adder $edge [expr {$value * 1e3}] \
-                [expr {[liberty_sum [dict get $sta $adder $edge stages]] * 1e3}] \
-                [expr {[dict get $sta $adder $edge sta] * 1e3}]]
+            lappend paths $adder $edge [dict get $sta $adder $edge]
         }
+    }
+    return $paths
+}
+
+proc ripple::rows {corner} {
+    set directory [folder $corner]
+    set rows {}
+    foreach {adder edge figures} [paths $corner] {
+        set result [file join $directory ${adder}_$edge result.txt]
+        set value [string trim [char::read_file $result "ripple: result of $adder $edge"]]
+        if {![string is double -strict $value]} {
+            fail "$result holds '$value'"
+        }
+        lappend rows [list $corner $adder $edge [expr {$value * 1e3}] \
+            [expr {[liberty_sum [dict get $figures stages]] * 1e3}] [expr {[dict get $figures sta] * 1e3}]]
     }
     return $rows
 }
@@ -445,6 +508,44 @@ proc ripple::report {rows} {
     return [join $lines \n]
 }
 
+# every stage of every path beside STA's arc: STA's input slew, load,
+# delay and output slew, ngspice's delay and output slew, and the difference
+proc ripple::stage_rows {corner} {
+    set directory [folder $corner]
+    set rows {}
+    foreach {adder edge figures} [paths $corner] {
+        set stages [dict get $figures stages]
+        set file [file join $directory ${adder}_$edge stages.txt]
+        set measured [split [string trim [char::read_file $file "ripple: stages of $adder $edge"]] \n]
+        if {[llength $measured] != [llength $stages]} {
+            fail "$file holds [llength $measured] stages, STA's path [llength $stages]"
+        }
+        foreach stage $stages pair $measured {
+            if {[llength $pair] != 2 || ![string is double -strict [lindex $pair 0]] || ![string is double -strict [lindex $pair 1]]} {
+                fail "$file holds '$pair'"
+            }
+            lassign $stage instance cell input output delay input_edge output_edge input_slew output_slew load
+            lappend rows [list $corner $adder $edge $instance $cell "$input $input_edge" "$output $output_edge" \
+                [expr {$load * 1e3}] [expr {$input_slew * 1e3}] [expr {$delay * 1e3}] [expr {$output_slew * 1e3}] \
+                [expr {[lindex $pair 0] * 1e3}] [expr {[lindex $pair 1] * 1e3}]]
+        }
+    }
+    return $rows
+}
+
+proc ripple::stage_report {rows} {
+    set format "%-6s %-13s %-8s %-16s %-15s %-9s %-10s %7s %7s %8s %8s %8s %8s %7s"
+    set lines [list [format $format corner adder edge instance cell input output load slew delay slew delay slew short] \
+        [format $format "" "" "" "" "" "" "" (fF) (ps) "STA ps" "STA ps" "spice" "spice" (ps)]]
+    foreach row $rows {
+        lassign $row corner adder edge instance cell input output load input_slew delay output_slew measured measured_slew
+        lappend lines [format "%-6s %-13s %-8s %-16s %-15s %-9s %-10s %7.2f %7.1f %8.1f %8.1f %8.1f %8.1f %7.1f" \
+            $corner $adder $edge $instance $cell $input $output $load $input_slew $delay $output_slew $measured $measured_slew \
+            [expr {$measured - $delay}]]
+    }
+    return [join $lines \n]
+}
+
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[catch {
         lassign $argv command corner adder edge
@@ -455,8 +556,9 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
                 ripple::run_deck $corner $adder $edge
             }
             report { puts [ripple::report [ripple::rows $corner]] }
+            stages { puts [ripple::stage_report [ripple::stage_rows $corner]] }
             study { ripple::study $corner $adder $edge [lindex $argv 4] }
-            default { error "usage: ripple.tcl prepare CORNER | run CORNER ADDER EDGE | report CORNER | study CORNER ADDER EDGE STEP_PS" }
+            default { error "usage: ripple.tcl prepare CORNER | run CORNER ADDER EDGE | report CORNER | stages CORNER | study CORNER ADDER EDGE STEP_PS" }
         }
     } message]} {
         puts stderr $message

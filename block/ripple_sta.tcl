@@ -29,6 +29,29 @@ dict for {adder path} $adders {
     }
 }
 
+# edge, slew and load at every pin of a path, from the columns of its report
+proc path_pins {through} {
+    sta::redirect_string_begin
+    report_checks {*}$through -fields {input_pins slew cap} -format full -digits 6
+    set text [sta::redirect_string_end]
+    set pins [dict create]
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {![regexp {^\(\S+\)$} [lindex $words end]] || [lindex $words end-2] ni {^ v}} continue
+        set numbers [lrange $words 0 end-3]
+        if {[llength $numbers] ni {3 4}} continue
+        foreach value $numbers {
+            if {![string is double -strict $value]} {
+                error "ripple: cannot read the report line '$line'"
+            }
+        }
+        set load [expr {[llength $numbers] == 4 ? [lindex $numbers 0] : ""}]
+        dict set pins [lindex $words end-1] [list [expr {[lindex $words end-2] eq "^" ? "rise" : "fall"}] \
+            [lindex $numbers end-2] $load]
+    }
+    return $pins
+}
+
 set out [open [file join $::env(RIPPLE_DIR) sta.txt] w]
 dict for {adder path} $adders {
     set start [dict get $path start]
@@ -63,14 +86,26 @@ dict for {adder path} $adders {
         puts $out [list path $adder $edge [expr {[lindex $arrivals end] - [lindex $arrivals 1]}] \
             [get_property [get_pins $start] slew_max_$start_edge]]
 
-        # each cell's own stage
+        # each cell's own stage, with the edges, slews and load of the report
+        set pins [path_pins $through]
         foreach {input input_time output output_time} $arrivals {
             lassign [split $input /] instance input_pin
             if {[lindex [split $output /] 0] ne $instance} {
                 error "ripple: the path of $adder on the $edge edge goes from $input to $output, which is no cell"
             }
+            foreach pin [list $input $output] {
+                if {![dict exists $pins $pin]} {
+                    error "ripple: the report of $adder on the $edge edge has no line for $pin"
+                }
+            }
+            lassign [dict get $pins $input] input_edge input_slew
+            lassign [dict get $pins $output] output_edge output_slew load
+            if {$load eq ""} {
+                error "ripple: the report of $adder on the $edge edge gives no load at $output"
+            }
             puts $out [list stage $adder $edge $instance [get_property [get_cells $instance] ref_name] $input_pin \
-                [lindex [split $output /] 1] [expr {$output_time - $input_time}]]
+                [lindex [split $output /] 1] [expr {$output_time - $input_time}] \
+                $input_edge $output_edge $input_slew $output_slew $load]
         }
 
         write_path_spice -path_args $through -spice_file [file join $::env(RIPPLE_DIR) ${adder}_$edge] \

@@ -6,9 +6,11 @@
 namespace eval char {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 
-    # the kit's index values, end points kept
+    # the kit's index values, end points kept; 0.004 and 0.01 pF are not the
+    # kit's, and are added because every carry net of the block lies between
+    # 0.001 and 0.0234 pF, where a drive-1 cell's delay bends (doc/characterisation.rst)
     variable slews {0.0186 0.0966 0.3294 1.263 2.5074}
-    variable loads {0.001 0.0234 0.0648 0.18 0.3}
+    variable loads {0.001 0.004 0.01 0.0234 0.0648 0.18 0.3}
 
     # the library's Liberty, and the kit's of the same corner beside it
     variable corners {
@@ -32,7 +34,17 @@ namespace eval char {
     variable edge_ns 0.05
 
     # search points: smallest, middle and largest
-    variable search_points {{0 0} {2 2} {4 4}}
+    variable search_points [list {0 0} [list [expr {[llength $slews] / 2}] [expr {[llength $loads] / 2}]] \
+        [list [expr {[llength $slews] - 1}] [expr {[llength $loads] - 1}]]]
+}
+
+# the four corners of the grid
+proc char::grid_corners {} {
+    variable slews
+    variable loads
+    set i [expr {[llength $slews] - 1}]
+    set j [expr {[llength $loads] - 1}]
+    return [list {0 0} [list 0 $j] [list $i 0] [list $i $j]]
 }
 
 proc char::fail {where message} {
@@ -519,7 +531,7 @@ proc char::fields {line count numbers where point} {
 # corners of the grid: worst share of the bound, where, and the analysis time
 # of the coarse run
 proc char::step_check {cellname cell corner groupname netlist folder} {
-    set corners {{0 0} {0 4} {4 0} {4 4}}
+    set corners [grid_corners]
     set runs {}
     set elapsed {}
     foreach fineness {1 10} {

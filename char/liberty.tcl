@@ -17,6 +17,11 @@ proc liberty::row {values} {
     return "\"[join $text {, }]\""
 }
 
+# template names follow the grid, for example TIMING_DELAY_5x7
+proc liberty::template {kind} {
+    return ${kind}_[llength $char::slews]x[llength $char::loads]
+}
+
 proc liberty::table {indent name template rows} {
     set pad [string repeat " " $indent]
     set lines [list "$pad$name ($template) \{" \
@@ -194,7 +199,7 @@ proc liberty::cell_lines {corner cellname cell footprint} {
                     if {![dict exists $tables $key]} {
                         error "liberty: $cellname $corner $name has no $key table"
                     }
-                    lappend lines {*}[table 8 $table TIMING_DELAY_5x5 [dict get $tables $key]]
+                    lappend lines {*}[table 8 $table [template TIMING_DELAY] [dict get $tables $key]]
                 }
             }
             lappend lines "      \}"
@@ -204,7 +209,7 @@ proc liberty::cell_lines {corner cellname cell footprint} {
             }
             foreach edge {rise fall} {
                 if {$edge ni [char::edges $group]} continue
-                lappend power {*}[table 8 ${edge}_power POWER_5x5 [dict get $tables ${edge}_power]]
+                lappend power {*}[table 8 ${edge}_power [template POWER] [dict get $tables ${edge}_power]]
             }
             lappend power "      \}"
         }
@@ -248,10 +253,10 @@ proc liberty::write {corner cellnames} {
     lappend lines "  nom_process : 1;" "  nom_temperature : [dict get $c temp];" "  nom_voltage : [dict get $c vdd];" \
         "  operating_conditions ($name) \{" "    process : 1;" "    temperature : [dict get $c temp];" \
         "    voltage : [dict get $c vdd];" "  \}" "  default_operating_conditions : $name;" \
-        "  lu_table_template (TIMING_DELAY_5x5) \{" "    variable_1 : input_net_transition;" \
+        "  lu_table_template ([template TIMING_DELAY]) \{" "    variable_1 : input_net_transition;" \
         "    variable_2 : total_output_net_capacitance;" "    index_1 ([row $char::slews]);" \
         "    index_2 ([row $char::loads]);" "  \}" \
-        "  power_lut_template (POWER_5x5) \{" "    variable_1 : input_transition_time;" \
+        "  power_lut_template ([template POWER]) \{" "    variable_1 : input_transition_time;" \
         "    variable_2 : total_output_net_capacitance;" "    index_1 ([row $char::slews]);" \
         "    index_2 ([row $char::loads]);" "  \}"
     foreach cellname $cellnames {

@@ -21,7 +21,7 @@ if {$folder eq ""} {
 set cell [char::cell [char::read_cells] $cellname]
 char::settle $cell
 set netlist [file join $char::root build extracted $cellname.spice]
-set diagonal {{0 0} {2 2} {4 4}}
+set diagonal $char::search_points
 
 # candidate settings, coarsest first: steps per window, steps per edge
 set settings {{25 3} {50 5} {75 8} {100 10} {200 20}}

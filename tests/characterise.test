@@ -45,15 +45,15 @@ set famir [char::cell $cells apsis_famir_1]
 test output-whole {a whole run parses, both states slowest somewhere} -body {
     set parsed [char::parse_group $output "case" $states]
     list [dict get $parsed slowest] [dict size [dict get $parsed results]]
-} -result {{0 1} 50}
+} -result {{0 1} 70}
 
 test output-garbled {a garbled measurement line fails, naming the point} -body {
-    set garbled [regsub -line {^(R 1 2 2 \S+ \S+) \S+} $output {\1 1.2E-1x}]
+    set garbled [regsub -line {^(R 1 2 4 \S+ \S+) \S+} $output {\1 1.2E-1x}]
     char::parse_group $garbled "case" $states
 } -returnCodes error -match glob -result {*state B 1 CI 1 at slew 0.3294 ns, load 0.0648 pF: garbled measurement line*}
 
 test output-short-line {a measurement line with a value missing fails} -body {
-    set short [regsub -line {^(R 0 4 4( \S+){10}) \S+$} $output {\1}]
+    set short [regsub -line {^(R 0 4 6( \S+){10}) \S+$} $output {\1}]
     char::parse_group $short "case" $states
 } -returnCodes error -match glob -result {*garbled measurement line*}
 
@@ -63,12 +63,12 @@ test output-truncated {output that ends before DONE fails as stopped early} -bod
 } -returnCodes error -match glob -result {*ngspice stopped early, state B 1 CI 1 at slew 1.263 ns, load 0.001 pF}
 
 test output-error-line {an ngspice error line fails, naming the point} -body {
-    set broken [string map [list "P 0 2 2\n" "P 0 2 2\nError: measure  d1  trig(TARG) : out of interval\n"] $output]
+    set broken [string map [list "P 0 2 3\n" "P 0 2 3\nError: measure  d1  trig(TARG) : out of interval\n"] $output]
     char::parse_group $broken "case" $states
-} -returnCodes error -match glob -result {*state B 0 CI 0 at slew 0.3294 ns, load 0.0648 pF: ngspice: Error*}
+} -returnCodes error -match glob -result {*state B 0 CI 0 at slew 0.3294 ns, load 0.0234 pF: ngspice: Error*}
 
 test output-missing-grid {a flagged state without its whole grid fails} -body {
-    set missing [regsub -line {^R 0 3 1 .*$} $output {}]
+    set missing [regsub -line {^R 0 3 3 .*$} $output {}]
     char::parse_group $missing "case" $states
 } -returnCodes error -match glob -result {*no measurement of state B 0 CI 0 at slew 1.263 ns, load 0.0234 pF*}
 
@@ -77,9 +77,9 @@ test output-wrong-flag {a flag that the search results do not give fails} -body 
     char::parse_group $wrong "case" $states
 } -returnCodes error -match glob -result {*flagged state B 1 CI 1 as 0*}
 
-test output-count {the transient count is two states at three search points and 22 more grid points each} -body {
+test output-count {the transient count is two states at three search points and 32 more grid points each} -body {
     char::count_transients $output
-} -result 50
+} -result 70
 
 test result-garbled {a result file that is not a dict fails} -body {
     set path [file join $scratch garbled.res]
@@ -116,14 +116,15 @@ test worst-none {no measured state fails} -body {
 } -returnCodes error -match glob -result {no state was measured*}
 
 test slowest-both-orders {a state slowest at only one search point is kept, in both orders} -body {
+    lassign $char::search_points smallest middle largest
     set results {}
-    foreach {point a b} {{0 0} 1e-10 2e-10 {2 2} 3e-10 2e-10 {4 4} 5e-10 4e-10} {
+    foreach {point a b} [list $smallest 1e-10 2e-10 $middle 3e-10 2e-10 $largest 5e-10 4e-10] {
         dict set results "0 $point" [dict create d1 $a d2 $a]
         dict set results "1 $point" [dict create d1 $b d2 $b]
     }
     set forward [char::slowest_states $results 2]
     set results {}
-    foreach {point a b} {{0 0} 2e-10 1e-10 {2 2} 2e-10 3e-10 {4 4} 4e-10 5e-10} {
+    foreach {point a b} [list $smallest 2e-10 1e-10 $middle 2e-10 3e-10 $largest 4e-10 5e-10] {
         dict set results "0 $point" [dict create d1 $a d2 $a]
         dict set results "1 $point" [dict create d1 $b d2 $b]
     }
@@ -132,7 +133,7 @@ test slowest-both-orders {a state slowest at only one search point is kept, in b
 
 test slowest-one {a state never slowest is dropped} -body {
     set results {}
-    foreach point {{0 0} {2 2} {4 4}} {
+    foreach point $char::search_points {
         dict set results "0 $point" [dict create d1 1e-10 d2 1e-10]
         dict set results "1 $point" [dict create d1 2e-10 d2 2e-10]
     }
@@ -233,11 +234,11 @@ test grid-extra-point {a grid with one slew more than the template fails} -body 
 
 test grid-extra-load {a grid with one load more than the template fails} -body {
     liberty::check_grid [result_case $char::slews [concat $char::loads 0.5]] case
-} -returnCodes error -match glob -result {*has 6 loads, the template has 5*}
+} -returnCodes error -match glob -result {*has 8 loads, the template has 7*}
 
 test grid-garbled-table {a table entry that is not a number fails} -body {
     set result [result_case $char::slews $char::loads]
-    dict set result tables cell_rise [lreplace [dict get $result tables cell_rise] 2 2 {0.1 0.1 x 0.1 0.1}]
+    dict set result tables cell_rise [lreplace [dict get $result tables cell_rise] 2 2 {0.1 0.1 x 0.1 0.1 0.1 0.1}]
     liberty::check_grid $result case
 } -returnCodes error -match glob -result {*table cell_rise holds 'x'*}
 
@@ -389,6 +390,102 @@ test liberty-cut {a Liberty file cut short fails to read} -body {
 test liberty-missing {a missing Liberty file fails} -body {
     verilog::read_liberty [file join $scratch none.lib]
 } -returnCodes error -match glob -result {*not found*}
+
+# between grid points: CI to CO of apsis_famir_1 falling at ss, at the input
+# slew and load of u_famir.fa3 on the routed back edge of adder_famir in the
+# run of doc/ripple.rst (0.1068 ns, 0.0104 pF), against the committed table
+
+source [file join $root bench charge_sum.tcl]
+
+proc carry_fall_table {} {
+    set library [verilog::read_liberty [file join $::root liberty apsis_carry_slow_1p08V_125C.lib]]
+    set pin [verilog::child [verilog::child $library cell apsis_famir_1] pin CO]
+    foreach timing [verilog::children $pin timing] {
+        if {[string trim [verilog::attribute $timing related_pin] \"] eq "CI"} {
+            return [lindex [verilog::children $timing cell_fall] 0]
+        }
+    }
+    error "no CI to CO timing in the slow Liberty"
+}
+
+# the same table with some load columns taken out
+proc without_loads {table loads} {
+    set index_1 [verilog::attribute $table index_1]
+    set index_2 [split [string map {" " ""} [join [verilog::attribute $table index_2] ,]] ,]
+    set keep {}
+    set kept {}
+    foreach load $index_2 {
+        lappend keep [expr {[lsearch -real $loads $load] < 0}]
+        if {[lindex $keep end]} {
+            lappend kept $load
+        }
+    }
+    set rows {}
+    foreach row [verilog::attribute $table values] {
+        set values {}
+        foreach value [split [string map {" " ""} $row] ,] flag $keep {
+            if {$flag} {
+                lappend values $value
+            }
+        }
+        lappend rows [join $values ", "]
+    }
+    list [lindex $table 0] [lindex $table 1] [dict create index_1 $index_1 index_2 [list [join $kept ", "]] values $rows] {}
+}
+
+# the slowest side state's falling delay in ngspice at one slew and load, in ns
+proc carry_fall_spice {slew load} {
+    set saved [list $char::slews $char::loads]
+    set char::slews [list $slew]
+    set char::loads [list $load]
+    try {
+        set group [dict get $::famir groups CI_CO]
+        char::settle $::famir
+        set netlist [file join $::root build extracted apsis_famir_1.spice]
+        set lines [char::deck_header apsis_famir_1 $::famir ss $netlist "apsis_famir_1 CI_CO ss between grid points" CI]
+        lappend lines "cload CO 0 1f" ".control" "set num_threads=1" "set rndseed=1" "save v(ci) v(co) i(vvdd)"
+        set k 0
+        foreach state [char::side_states $::famir $group] {
+            lappend lines {*}[char::transient_lines ss $group $state {0 0} $k]
+            incr k
+        }
+        lappend lines "echo DONE" ".endc" ".end"
+        set output [char::run_spice [file join $::scratch between] [join $lines \n]\n]
+    } finally {
+        lassign $saved char::slews char::loads
+    }
+    set worst 0.0
+    foreach line [split $output \n] {
+        if {[regexp {^R } $line]} {
+            set fields [char::fields $line 15 11 between "state"]
+            set worst [expr {max($worst, [lindex $fields 8] * 1e9)}]
+        }
+    }
+    if {$worst == 0.0} {
+        error "no falling delay measured between grid points"
+    }
+    return $worst
+}
+
+test between-points {between grid points the table lies within 1% of ngspice, and without the loads 0.004 and 0.01 pF it falls more than 3% short} -body {
+    set measured [carry_fall_spice 0.1068 0.0104]
+    set table [carry_fall_table]
+    set with [charge::lookup $table 0.1068 0.0104]
+    set without [charge::lookup [without_loads $table {0.004 0.01}] 0.1068 0.0104]
+    list [expr {abs($with / $measured - 1) < 0.01}] [expr {$without / $measured < 0.97}] [expr {$without / $measured > 0.9}]
+} -result {1 1 1}
+
+test without-loads {taking the added loads out of a table leaves the kit's five} -body {
+    split [string map {" " ""} [join [verilog::attribute [without_loads [carry_fall_table] {0.004 0.01}] index_2] ,]] ,
+} -result {0.001 0.0234 0.0648 0.18 0.3}
+
+test search-points {the side states are searched at the smallest, middle and largest grid points} -body {
+    set char::search_points
+} -result {{0 0} {2 3} {4 6}}
+
+test grid-corners {the step is held at the four corners of the grid} -body {
+    char::grid_corners
+} -result {{0 0} {0 6} {4 0} {4 6}}
 
 # step settings against a ten times finer step at the four grid corners
 

@@ -29,12 +29,13 @@ proc write_text {path text} {
 # 0.2 ns, so 225 fC, and the forward ripple step 2 mA from the chain, so
 # 375 fC; the mean over 20 steps is (19 x 225 + 375) / 20 = 232.5 fC, or
 # 279.0 fJ at 1.2 V. The peak is 2.5 mA and the steepest slope 2.5 mA in
-# 0.1 ns. VDD dips 10 mV and VSS rises 4 mV. A0 crosses half the supply
+# 0.1 ns. VDD dips 10 mV in the forward ripple step and VSS rises 4 mV in
+# step 3, so the bounce of the ripple steps is 10 mV. A0 crosses half the supply
 # 0.05 ns into each forward ripple step, and S7 at 1.10 ns and 1.30 ns
 test figures-hand {the figures of the stored waveform equal a hand calculation} -body {
     set figures [noise::figures famir [noise::read_data [file join $cases waveform.dat]] 1.2]
     dict remove $figures didt_peak_ma_per_ns
-} -result {errors 0 ripple_ps 1250.00 ripple_forward_ps 1050.00 ripple_inverse_ps 1250.00 q_ripple_fc 375.000 i_peak_ma 2.5000 q_add_fc 232.500 energy_add_fj 279.000 bounce_mv 10.000 area_um2 261.27}
+} -result {errors 0 ripple_ps 1250.00 ripple_forward_ps 1050.00 ripple_inverse_ps 1250.00 q_ripple_fc 375.000 i_peak_ma 2.5000 q_add_fc 232.500 energy_add_fj 279.000 bounce_mv 10.000 bounce_ripple_mv 10.000 area_um2 261.27}
 
 # the moving average keeps a straight ramp's slope away from its corners
 test figures-slope {the steepest slope of the stored current is 25 mA/ns} -body {
@@ -90,6 +91,70 @@ test waveform-missing-column {a waveform without v(s3) fails} -body {
 test waveform-missing {a missing waveform fails} -body {
     noise::read_data [file join $scratch none.dat]
 } -returnCodes error -match glob -result {*is missing*}
+
+proc sample {times time_ns} {
+    set index 0
+    foreach time $times {
+        if {abs($time - $time_ns * 1e-9) < 1e-15} {
+            return $index
+        }
+        incr index
+    }
+    error "no sample at $time_ns ns"
+}
+
+# flat rails with deviations given as rail, time in ns and mV; every time
+# must be a sample of the waveform
+proc with_rails {data deviations} {
+    set times [dict get $data time]
+    set supply [lrepeat [llength $times] 1.2]
+    set ground [lrepeat [llength $times] 0.0]
+    foreach {rail time_ns mv} $deviations {
+        set index [sample $times $time_ns]
+        if {$rail eq "vdd"} {
+            lset supply $index [expr {1.2 - 1e-3 * $mv}]
+        } else {
+            lset ground $index [expr {1e-3 * $mv}]
+        }
+    }
+    dict set data v(vdd_rail) $supply
+    dict set data v(vss_rail) $ground
+    return $data
+}
+
+proc bounces {data} {
+    set figures [noise::figures famir $data 1.2]
+    list [dict get $figures bounce_mv] [dict get $figures bounce_ripple_mv]
+}
+
+# the ripple steps are 15 (90 to 96 ns) and 18 (108 to 114 ns); every step
+# has samples at 0.1 ns and 1.1 ns after its start
+test bounce-ripple-outside {deviations in the steps beside the ripple steps count in bounce_mv only} -body {
+    set data [noise::read_data [file join $cases waveform.dat]]
+    bounces [with_rails $data {vdd 84.1 30 vss 85.1 20 vdd 96.1 25 vss 102.1 30 vdd 114.1 20}]
+} -result {30.000 0.000}
+
+test bounce-ripple-inside {a deviation inside either ripple step counts} -body {
+    set data [noise::read_data [file join $cases waveform.dat]]
+    list [bounces [with_rails $data {vdd 102.1 30 vss 90.1 6}]] \
+        [bounces [with_rails $data {vdd 102.1 30 vdd 109.1 8}]]
+} -result {{30.000 6.000} {30.000 8.000}}
+
+test bounce-ripple-worst-order {the larger of the two ripple steps counts, whichever it is} -body {
+    set data [noise::read_data [file join $cases waveform.dat]]
+    list [bounces [with_rails $data {vdd 90.1 12 vss 108.1 7}]] \
+        [bounces [with_rails $data {vss 90.1 7 vdd 108.1 12}]]
+} -result {{12.000 12.000} {12.000 12.000}}
+
+# with its sample at 114 ns moved to 114.05 ns and a 47 mV dip there, the
+# inverse ripple step ends between that and the flat rail at 109.35 ns, so
+# 47 x 4.65 / 4.70 = 46.5 mV
+test bounce-ripple-edge {a step's edge between two samples takes the interpolated deviation} -body {
+    set data [with_rails [noise::read_data [file join $cases waveform.dat]] {vdd 114.0 47}]
+    set index [sample [dict get $data time] 114.0]
+    dict set data time [lreplace [dict get $data time] $index $index 114.05e-9]
+    list [bounces $data] [format %.2f [expr {1e9 * [lindex [dict get $data time] $index-1]}]]
+} -result {{47.000 46.500} 109.35}
 
 test errors-counted {a wrong sum bit at the end of a step counts as an error} -body {
     set data [noise::read_data [file join $cases waveform.dat]]
@@ -173,7 +238,7 @@ proc values_csv {path {skip ""} {changes {}}} {
     set lines [list row,where,value,unit,netlist]
     foreach chain {kit famir fa28 fatg fapair} {
         foreach corner {tt ss} {
-            foreach name {errors ripple ipeak didt charge energy bounce area} {
+            foreach name {errors ripple ipeak didt charge energy bounce bounce_ripple area} {
                 set row chain_${chain}_$name
                 if {$row eq $skip} continue
                 set value [expr {$name eq "errors" ? 0 : $chain eq "kit" ? 1000.0 : 2000.0}]
@@ -214,6 +279,60 @@ test table-ripple-limit {a chain's ripple 25.1% from the routed adder's fails, 2
     list [catch {table::build $values $low run}] [catch {table::build $values $high run} message] \
         [string match "*ripple chain_famir tt*" $message]
 } -result {0 1 1}
+
+test table-bounce-ripple-missing {a values file without chain_famir.bounce_ripple fails} -body {
+    table::build [table::read_values [values_csv [file join $scratch values.csv] chain_famir_bounce_ripple]] $ripple_case run
+} -returnCodes error -match glob -result {*chain_famir.bounce_ripple at tt is missing*}
+
+test table-bounce-ripple-empty {an empty chain_fatg.bounce_ripple fails} -body {
+    table::build [table::read_values [values_csv [file join $scratch values.csv] "" {chain_fatg_bounce_ripple {}}]] $ripple_case run
+} -returnCodes error -match glob -result {*chain_fatg.bounce_ripple at tt is missing*}
+
+test table-bounce-ripple-garbled {a chain_fa28.bounce_ripple that is not a number fails} -body {
+    table::read_values [values_csv [file join $scratch values.csv] "" {chain_fa28_bounce_ripple 7.6x}]
+} -returnCodes error -match glob -result {*holds '7.6x'*}
+
+test table-bounce-ripple-nan {a chain_fapair.bounce_ripple of nan, inf or hex fails, though Tcl reads each as a double} -body {
+    set codes {}
+    foreach value {nan inf 0x10} {
+        lappend codes [catch {table::build [table::read_values [values_csv [file join $scratch values.csv] "" \
+            [list chain_fapair_bounce_ripple $value]]] $ripple_case run} message]
+        lappend codes [string match "*chain_fapair.bounce_ripple at tt is '$value', not a finite number*" $message]
+    }
+    set codes
+} -result {1 1 1 1 1 1}
+
+# the rows of the table's list as lists of cells, header first
+proc table_rows {text} {
+    set rows {}
+    foreach line [split $text \n] {
+        if {[regexp {^   \* - (.*)$} $line -> cell]} {
+            lappend rows [list $cell]
+        } elseif {[regexp {^     - (.*)$} $line -> cell]} {
+            lset rows end [concat [lindex $rows end] [list $cell]]
+        }
+    }
+    return $rows
+}
+
+# worked by hand: by bounce famir, fapair, fa28, fatg, kit; by bounce_ripple
+# fa28, famir, kit, fapair, fatg; by bounce x ripple (8100, 9800, 12000,
+# 11050, 9000) kit, fapair, famir, fatg, fa28; by bounce_ripple x ripple
+# (3600, 4900, 4500, 6500, 5400) kit, fa28, famir, fapair, fatg
+test table-rankings {the four rankings count from the least at each corner} -body {
+    set changes {}
+    foreach chain {kit famir fa28 fatg fapair} bounce {9 7 8 8.5 7.5} bounce_ripple {4 3.5 3 5 4.5} ripple {900 1400 1500 1300 1200} {
+        lappend changes chain_${chain}_bounce $bounce chain_${chain}_bounce_ripple $bounce_ripple chain_${chain}_ripple $ripple
+    }
+    set ripple [dict create kit 900 famir 1400 fa28 1500 fatg 1300 fapair 1200]
+    lassign [table::build [table::read_values [values_csv [file join $scratch values.csv] "" $changes]] $ripple run] text
+    set rows [table_rows $text]
+    set result [list [lrange [lindex $rows 0] end-5 end]]
+    foreach row [lrange $rows 1 end] {
+        lappend result [concat [lrange $row 0 1] [lrange $row end-3 end]]
+    }
+    set result
+} -result {{{bounce_ripple (mV)} {area (um2)} {rank by bounce} {rank by bounce_ripple} {rank by bounce x ripple} {rank by bounce_ripple x ripple}} {chain_kit tt 5 3 1 1} {chain_famir tt 1 2 3 3} {chain_fa28 tt 3 1 5 2} {chain_fatg tt 4 5 4 5} {chain_fapair tt 2 4 2 4} {chain_kit ss 5 3 1 1} {chain_famir ss 1 2 3 3} {chain_fa28 ss 3 1 5 2} {chain_fatg ss 4 5 4 5} {chain_fapair ss 2 4 2 4}}
 
 test table-values-missing {a missing values file fails} -body {
     table::read_values [file join $scratch none.csv]

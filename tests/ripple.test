@@ -93,9 +93,148 @@ test deck-missing {a missing deck fails, naming the adder} -setup {
 
 test sta-garbled {a stage line of STA's results that cannot be read fails} -body {
     set path [file join $scratch sta.txt]
-    char::write_file $path "path adder_famir forward 1.3 0.05\nstage adder_famir forward u_famir.fa0 apsis_famir_1 A CO fast\n"
+    char::write_file $path "path adder_famir forward 1.3 0.05\nstage adder_famir forward u_famir.fa0 apsis_famir_1 A CO fast rise rise 0.06 0.1 0.007\n"
     ripple::read_sta $path
 } -returnCodes error -match glob -result {*line 2 cannot be read*}
+
+test sta-edge-garbled {a stage line whose edge is neither rise nor fall fails} -body {
+    set path [file join $scratch sta.txt]
+    char::write_file $path "path adder_famir forward 1.3 0.05\nstage adder_famir forward u_famir.fa0 apsis_famir_1 A CO 0.28 rise up 0.06 0.1 0.007\n"
+    ripple::read_sta $path
+} -returnCodes error -match glob -result {*line 2 cannot be read*}
+
+test sta-stage-short {a stage line without its slews and load fails} -body {
+    set path [file join $scratch sta.txt]
+    char::write_file $path "path adder_famir forward 1.3 0.05\nstage adder_famir forward u_famir.fa0 apsis_famir_1 A CO 0.28\n"
+    ripple::read_sta $path
+} -returnCodes error -match glob -result {*line 2 cannot be read*}
+
+# the deck that write_path_spice writes, edited
+
+proc path_figures {} {
+    dict create sta 0.6 slew 0.06 \
+        sides {u_famir.fa0/B 1 u_famir.fa0/CI 0 u_famir.fa1/A 0 u_famir.fa1/B 0} \
+        stages {{u_famir.fa0 apsis_famir_1 A CO 0.28 fall fall 0.06 0.1 0.0072}
+            {u_famir.fa1 apsis_famir_1 CI S 0.30 fall fall 0.1 0.09 0.0034}}
+}
+
+# the case deck is written at tt; its supplies follow the corner
+proc edited {corner} {
+    set text [char::read_file [file join $::cases path_deck.sp] "case deck"]
+    if {$corner eq "ss"} {
+        set text [string map {" 1.200" " 1.080"} $text]
+    }
+    lindex [ripple::edit_deck $text adder_famir back [path_figures] $corner u_famir.fa0/A u_famir.fa1/S] 0
+}
+
+test deck-temperature {the edited deck runs at the corner's temperature, 125 C at ss and 25 C at tt} -body {
+    list [regexp -all -inline -line {^\.temp .*$} [edited ss]] [regexp -all -inline -line {^\.temp .*$} [edited tt]]
+} -result {{{.temp 125}} {{.temp 25}}}
+
+test deck-register-cut {the clock and the register stage are cut, so the deck starts at the bit-0 A pin} -body {
+    set text [edited tt]
+    list [regexp -all -line {^xstage} $text] [string first sg13g2_dfrbp_1 $text] [regexp -line {^vstart u_famir.fa0/A 0 pwl} $text]
+} -result {2 -1 1}
+
+test deck-stage-measures {each stage is measured between the 50% points of its pins, and its output from 80% to 20% on a falling edge} -body {
+    lsearch -all -inline -regexp [split [edited ss] \n] {^\.meas tran stage_}
+} -result {{.meas tran stage_delay_0 trig v(u_famir.fa0/A) val=0.54 fall=1 targ v(u_famir.fa0/CO) val=0.54 fall=1} {.meas tran stage_slew_0 trig v(u_famir.fa0/CO) val=0.8640000000000001 fall=1 targ v(u_famir.fa0/CO) val=0.21600000000000003 fall=1} {.meas tran stage_delay_1 trig v(u_famir.fa1/CI) val=0.54 fall=1 targ v(u_famir.fa1/S) val=0.54 fall=1} {.meas tran stage_slew_1 trig v(u_famir.fa1/S) val=0.8640000000000001 fall=1 targ v(u_famir.fa1/S) val=0.21600000000000003 fall=1}}
+
+test deck-side-missing {a side input that STA gave no value for fails, naming it} -body {
+    set figures [path_figures]
+    dict unset figures sides u_famir.fa1/B
+    set text [char::read_file [file join $cases path_deck.sp] "case deck"]
+    ripple::edit_deck $text adder_famir back $figures tt u_famir.fa0/A u_famir.fa1/S
+} -returnCodes error -result {ripple: adder_famir back: STA gave no value for u_famir.fa1/B}
+
+# stage measurements
+
+test stage-read {the stage delays and slews are read in ns, stage by stage} -body {
+    ripple::stage_measurements "stage_delay_0 = 2.8e-10 targ= 1e-9\nstage_slew_0 = 1.0e-10\nstage_delay_1 = 3.1e-10\nstage_slew_1 = 9.5e-11\n" 2 case
+} -result {{0.28 0.1} {0.31 0.095}}
+
+test stage-missing {a stage whose slew ngspice did not measure fails, naming it} -body {
+    ripple::stage_measurements "stage_delay_0 = 2.8e-10\nstage_slew_0 = 1.0e-10\nstage_delay_1 = 3.1e-10\n" 2 "ss adder_famir back"
+} -returnCodes error -result {ripple: ss adder_famir back: ngspice gave no stage_slew_1}
+
+test stage-failed {a stage measurement that ngspice could not make fails, as on an edge the node never takes} -body {
+    ripple::stage_measurements "stage_delay_0 = failed\nstage_slew_0 = 1.0e-10\n" 1 "ss adder_famir back"
+} -returnCodes error -result {ripple: ss adder_famir back: ngspice gave no stage_delay_0}
+
+test stage-count {a stages file with fewer stages than STA's path fails} -setup {
+    set saved $char::root
+    set char::root [file join $scratch stages]
+    set saved_adders $ripple::adders
+    set ripple::adders {adder_famir {registers u_famir_in start u_famir.fa0/A via {} end u_famir.fa1/S}}
+    set directory [ripple::folder ss]
+    set stages "stage adder_famir %s u_famir.fa0 apsis_famir_1 A CO 0.28 fall fall 0.06 0.1 0.0072\nstage adder_famir %s u_famir.fa1 apsis_famir_1 CI S 0.30 fall fall 0.1 0.09 0.0034\n"
+    char::write_file [file join $directory sta.txt] "path adder_famir forward 0.6 0.06\n[format $stages forward forward]path adder_famir back 0.6 0.06\n[format $stages back back]"
+    char::write_file [file join $directory adder_famir_forward stages.txt] "0.29 0.1\n0.31 0.09\n"
+    char::write_file [file join $directory adder_famir_back stages.txt] "0.29 0.1\n"
+} -body {
+    ripple::stage_rows ss
+} -cleanup {
+    set char::root $saved
+    set ripple::adders $saved_adders
+} -returnCodes error -match glob -result {*adder_famir_back*stages.txt holds 1 stages, STA's path 2}
+
+# second simulation of one stage: u_famir.fa3 on the back edge at ss in the
+# decks of make ripple, against one transient of char/characterise.tcl at
+# STA's input slew and load, lumped, in the stage's own side state (A 0, B 1)
+
+proc stage_of {corner adder edge instance} {
+    set sta [ripple::read_sta [file join [ripple::folder $corner] sta.txt]]
+    set measured [split [string trim [char::read_file [file join [ripple::folder $corner] ${adder}_$edge stages.txt] stages]] \n]
+    foreach stage [dict get $sta $adder $edge stages] pair $measured {
+        if {[lindex $stage 0] eq $instance} {
+            return [list $stage $pair]
+        }
+    }
+    error "no stage $instance in $adder $edge"
+}
+
+proc lumped_transient {corner cellname groupname state slew load} {
+    set saved [list $char::slews $char::loads]
+    set char::slews [list $slew]
+    set char::loads [list $load]
+    try {
+        set cell [char::cell [char::read_cells] $cellname]
+        char::settle $cell
+        set group [dict get $cell groups $groupname]
+        set netlist [file join $char::root build extracted $cellname.spice]
+        set lines [char::deck_header $cellname $cell $corner $netlist "$cellname $groupname $corner, one stage of a ripple deck" [dict get $group pin]]
+        lappend lines "cload [dict get $group output] 0 1f" ".control" "set num_threads=1" "set rndseed=1" \
+            {*}[char::transient_lines $corner $group $state {0 0} 0] "echo DONE" ".endc" ".end"
+        set output [char::run_spice [file join $::scratch lumped] [join $lines \n]\n]
+    } finally {
+        lassign $saved char::slews char::loads
+    }
+    set line [lsearch -inline -regexp [split $output \n] {^R }]
+    if {$line eq ""} {
+        error "the lumped transient gave no measurement"
+    }
+    lassign [char::fields $line 15 11 lumped state] - - - - d1 s1 - - d2 s2
+    return [list [expr {$d1 * 1e9}] [expr {$s1 * 1e9}] [expr {$d2 * 1e9}] [expr {$s2 * 1e9}]]
+}
+
+test stage-second-simulation {a stage's ngspice delay lies within 1% and its slew within 6% of a lumped transient at STA's slew and load, and the other edge's delay more than 3% away} -body {
+    lassign [stage_of ss adder_famir back u_famir.fa3] stage pair
+    lassign $stage instance cell input output delay input_edge output_edge input_slew output_slew load
+    lassign $pair measured measured_slew
+    lassign [lumped_transient ss apsis_famir_1 CI_CO {A 0 B 1} $input_slew $load] rise rise_slew fall fall_slew
+    list $input_edge $output_edge [expr {abs($fall / $measured - 1) < 0.01}] [expr {abs($fall_slew / $measured_slew - 1) < 0.06}] \
+        [expr {abs($rise / $measured - 1) > 0.03}]
+} -result {fall fall 1 1 1}
+
+test stage-sum {the stage delays of a path add up to its measured ripple within 1%, the wires between them being short} -body {
+    set sta [ripple::read_sta [file join [ripple::folder ss] sta.txt]]
+    set sum 0.0
+    foreach pair [split [string trim [char::read_file [file join [ripple::folder ss] adder_famir_back stages.txt] stages]] \n] {
+        set sum [expr {$sum + [lindex $pair 0]}]
+    }
+    set ripple [string trim [char::read_file [file join [ripple::folder ss] adder_famir_back result.txt] result]]
+    expr {abs($sum / $ripple - 1) < 0.01}
+} -result 1
 
 # STA on the routed block
 

@@ -7,9 +7,9 @@ apsis-carry is a cell library for IHP SG13G2 that sets rival full-adder and carr
 | command | does |
 |---|---|
 | `make` | builds every cell from source (Magic layout, GDS, LEF), extracts it, characterises it at tt and ss, places and routes the block apsis_adders, measures its adders' ripple in ngspice, runs `signoff run signoff/apsis_carry.toml` and writes the noise table |
-| `make test` | builds the cells and the block and runs the project's tests (tests/*.test in tclsh, and tests/adders_tb.v in Icarus through tests/adders.test) |
+| `make test` | builds the cells, the block and its ripple decks and runs the project's tests (tests/*.test in tclsh, and tests/adders_tb.v in Icarus through tests/adders.test) |
 
-`make template` regenerates template/sg13g2_row.tcl from the kit. `make liberty` runs the characteriser alone, one ngspice process per cell, corner and timing group, so `make -j N liberty` spreads it over N cores. `make block` empties build/block, runs OpenROAD-flow-scripts on block/config.mk, checks in OpenROAD that every structural adder of the routed database, and every net that joins it to its registers, is as Yosys reads it from the source (block/netlist_check.tcl) and reports the slack and the bit-0 to bit-7 paths at ss and tt (block/timing.tcl, doc/block.rst). `make ripple` measures the ripple of every structural adder of the routed block in ngspice at tt and ss and sets it beside (N-1) t_carry + t_sum from the Liberty and STA's path (block/ripple.tcl, doc/ripple.rst). `make noise` runs the sign-off, whose benches include the supply-noise chains, and writes the noise table into build/noise (doc/noise_study.rst). `make views` copies the rebuilt LEF, Liberty and Verilog into lef/, liberty/ and verilog/. CI runs `.ci/run`, which checks the tools, builds the cells, the Liberty, the block and the ripple table, runs `make test` and then `make`, prints the time of each stage and the transient count of the characterisation, and then prints signoff/pending.
+`make template` regenerates template/sg13g2_row.tcl from the kit. `make liberty` runs the characteriser alone, one ngspice process per cell, corner and timing group, so `make -j N liberty` spreads it over N cores. `make block` empties build/block, runs OpenROAD-flow-scripts on block/config.mk, checks in OpenROAD that every structural adder of the routed database, and every net that joins it to its registers, is as Yosys reads it from the source (block/netlist_check.tcl) and reports the slack and the bit-0 to bit-7 paths at ss and tt (block/timing.tcl, doc/block.rst). `make ripple` measures the ripple of every structural adder of the routed block in ngspice at tt and ss and sets it beside (N-1) t_carry + t_sum from the Liberty and STA's path, and writes each cell's delay and slew on the path beside STA's arc (build/ripple/stages_tt.txt and stages_ss.txt; block/ripple.tcl, doc/ripple.rst). `make noise` runs the sign-off, whose benches include the supply-noise chains, and writes the noise table into build/noise (doc/noise_study.rst). `make views` copies the rebuilt LEF, Liberty and Verilog into lef/, liberty/ and verilog/. CI runs `.ci/run`, which checks the tools, builds the cells, the Liberty, the block and the ripple table, runs `make test` and then `make`, prints the time of each stage and the transient count of the characterisation, and then prints signoff/pending.
 
 Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending with its reason. The library is not released while that list holds a row.
 
@@ -51,7 +51,7 @@ A design on the ihp-sg13g2 platform takes the library's LEF, GDS and Liberty thr
 | liberty/ | committed Liberty at tt (1.20 V, 25 C) and ss (1.08 V, 125 C), written by char/liberty.tcl |
 | verilog/ | models with specify delays, written by char/verilog.tcl |
 | bench/ | ngspice benches: the sizing sweep of a full adder on its schematic (`tclsh bench/sizing.tcl CELL`, sizing.sp) or of the inverted-carry pair on an 8-bit chain (`tclsh bench/sizing.tcl apsis_fapair`, sizing_pair.sp), the truth table of the mirror adder, and patterns.tcl, which enumerates the 128 ripple patterns of Example 7.1 (Digital Integrated Circuits, Section 7.3.1) and writes the chosen one and its inverse (`tclsh bench/patterns.tcl [OUT]`), and the supply-noise study: chain.tcl, which writes the chain decks chain_*.sp that signoff runs, noise_post.tcl (their figures, and the bounce replay), charge_sum.tcl (the ripple step's charge from the Liberty) and noise_table.tcl (doc/noise_study_table.rst) |
-| block/ | the routed block: apsis_adders.v, the flow's config.mk and constraint.sdc, dont_touch.tcl, structure.tcl (the source's structural adders as Yosys reads them), netlist_check.tcl, timing.tcl, slack.tcl, and ripple.tcl with ripple_sta.tcl (the ripple in ngspice from OpenSTA's write_path_spice) |
+| block/ | the routed block: apsis_adders.v, the flow's config.mk and constraint.sdc, dont_touch.tcl, placement.tcl (each structural adder as a column of rows), structure.tcl (the source's structural adders as Yosys reads them), netlist_check.tcl, timing.tcl, slack.tcl, and ripple.tcl with ripple_sta.tcl (the ripple in ngspice from OpenSTA's write_path_spice) |
 | block/usage/ | the probe of doc/orfs.rst: thirty apsis_fa28_1 in a plain design, run through OpenROAD-flow-scripts in six variants (`make -C block/usage VARIANT=footprint WORK_HOME=DIR`) |
 | signoff/ | the sign-off configuration, the specification's locked limits and the pending list |
 | doc/ | the review table of the architecture, the characterisation manual, the routed block, the ripple of its adders, the supply-noise study and the use of the cells in OpenROAD-flow-scripts (orfs.rst) |
