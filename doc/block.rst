@@ -83,6 +83,8 @@ block/constraint.sdc sets a 3.0 ns clock that is high for the first 1.2 ns, and 
 
 block/io.tcl places the pins (IO_CONSTRAINTS). CI, A[0], B[0], A[1], B[1] and so on up to B[7] lie in that order on the left edge, and each adder's S[0] to S[7] and CO lie in bit order on the right edge, one group per adder. Before it, the platform spread the pins over all four edges and the placer pulled each bit's registers towards that bit's pins. With adder_fapair added to the 180 um die, the carry nets of adder_fatg carried 4 to 8 fF and its path missed setup at ss by 0.095 ns. On the 190 um die it missed by 0.051 ns, and with PLACE_DENSITY raised to 0.70 by 0.065 ns, with the eight cells of adder_famir spread over 110 um of the core's height. With the pins in bit order, adder_famir's cells span 83 um, the carry nets of adder_fatg carry 3 to 6 fF, and the block meets setup (the figures below). Each of these was a ``make block`` run on the working tree before commit bf6a32e, with the cells of that commit. The three runs that missed setup used a Liberty of the pair written before the characteriser's step was set apart from a cell's own resistance (doc/characterisation.rst), whose delays at the specify point differ from the commit's by 0 to 5 ps. PLACE_DENSITY stays at 0.60.
 
+block/placement.tcl (POST_FLOORPLAN_TCL) places each structural adder as a column before global placement. Bit 0 stands four rows below the middle of the core and each higher bit one row above, every cell of a bit in its row side by side (the five kit cells of a bit of adder_kit in name order), and the five columns stand at even spacing across the core. The cells are FIRM, so placement, repair and routing leave them there, and the placer puts the registers and the rest around them. Each carry net then runs about a row's height, and on the ripple paths of doc/ripple.rst the carry nets of the library's adders carry 3.6 to 6.6 fF at ss, a full adder's CI pin and about 1 fF of wiring. In the block of commit 4781974, placed with the pins in bit order alone, the same nets carried 3.0 to 11.3 fF. That block met setup while the Liberty's tables were optimistic between the loads 0.001 and 0.0234 pF. With the load index of commit 750b9e4 (doc/characterisation.rst) and without the columns, a ``make block`` run on the working tree before that commit missed setup at ss on adder_fatg by 0.120 ns, adder_famir by 0.066 ns and adder_fa28 by 0.030 ns, with the cells of adder_famir spread over 125 um of the core's height.
+
 Structural adders kept as drawn
 -------------------------------
 
@@ -99,7 +101,7 @@ Timing
 
 block/timing.tcl loads 6_final.odb, 6_final.sdc and the SPEF that the flow's final stage extracts with the platform's RC rules, with the kit's and the library's Liberty of one corner. ``make block`` runs it once per corner into build/block/timing_ss.txt and timing_tt.txt. At ss it reads the flow's final constraints unchanged. At tt it sets the clock to 2.0 ns, high for 0.8 ns, with port delays of 0.4 ns. The same SPEF is read at both corners, because the platform has RC rules for one corner only. The run fails when setup or hold at ss is negative. The tt figures are reported and not required.
 
-The figures below are from ``make block`` in the CI run of commit bf6a32e on a clean clone (OpenROAD 26Q2, 2026-12-23), where the stage took 107 s on 8 cores. The CI run of commit 0378fb4 (2026-12-23, 8 cores, 197 s beside another job), whose Liberty carries the footprints and whose dont_touch.tcl reads the source through Yosys, gave the same figures and the same final netlist. On commit c9ad103, with four adders, the stage held to two cores (``taskset -c 0,1`` and FLOW_CORES=2) took 168 s against 94 s and gave the same figures as on 8 cores.
+The figures below are from ``make block`` in the CI run of commit 750b9e4 on a clean clone (OpenROAD 26Q2, 2026-12-23), where the stage took 110 s on 8 cores. The same run on the working tree gave the same reports. On commit c9ad103, with four adders, the stage held to two cores (``taskset -c 0,1`` and FLOW_CORES=2) took 168 s against 94 s and gave the same figures as on 8 cores.
 
 .. list-table::
    :header-rows: 1
@@ -112,9 +114,9 @@ The figures below are from ``make block`` in the CI run of commit bf6a32e on a c
    * - core
      - 149.76 um by 143.64 um (the rows inside the 150 um core area)
    * - cell area
-     - 12841 um2, 60% of the core
+     - 12804 um2, 60% of the core
    * - instances
-     - 2931, of which 2466 are fill cells
+     - 2927, of which 2467 are fill cells
 
 .. list-table::
    :header-rows: 1
@@ -127,16 +129,16 @@ The figures below are from ``make block`` in the CI run of commit bf6a32e on a c
      - verdict
    * - ss, 1.08 V, 125 C
      - 3.0
-     - 0.031
-     - 0.281
+     - 0.035
+     - 0.267
      - met
    * - tt, 1.20 V, 25 C
      - 2.0
-     - 0.197
-     - 0.184
+     - 0.234
+     - 0.155
      - reported
 
-The worst setup path at ss is adder_fatg's, with adder_fa28's next (0.064 ns). At tt the worst is adder_fa28's (0.197 ns). The margin at ss is thin. It moved from +0.022 to -0.095 ns when adder_fapair entered the block on the former die, so each new adder must be checked against it.
+The worst setup path at ss is adder_fatg's, with adder_fa28's next (0.145 ns), and at tt it is adder_fatg's as well. The margin at ss is thin. adder_fatg's bit 0 takes 0.555 ns from A to CO in the side state that STA finds slowest, about twice a carry, so each new adder and each change to the Liberty must be checked against it.
 
 Cells by type
 -------------
@@ -176,10 +178,10 @@ Cells by type
      - 57
      - adder_synth and the flow's repair
    * - sg13g2_buf_1, sg13g2_buf_8, sg13g2_buf_16
-     - 106, 33, 16
+     - 101, 33, 16
      - clock tree, reset tree and repair
    * - sg13g2_fill_1, sg13g2_fill_2
-     - 153, 2313
+     - 135, 2332
      - fill
 
 Paths from bit 0 to bit 7
@@ -199,272 +201,79 @@ Each path is the register-to-register path that STA reports through the bit-0 ce
      - path slack, tt (ns)
    * - adder_famir
      - u_famir.fa0/A, u_famir.fa7/S
-     - 2.402
-     - 1.477
-     - 0.077
-     - 0.204
+     - 2.338
+     - 1.446
+     - 0.201
+     - 0.299
    * - adder_fa28
      - u_fa28.fa0/A, u_fa28.fa7/S
-     - 2.429
-     - 1.496
-     - 0.064
-     - 0.197
+     - 2.401
+     - 1.486
+     - 0.145
+     - 0.263
    * - adder_fatg
      - u_fatg.fa0/A, u_fatg.fa7/S
-     - 2.487
-     - 1.499
-     - 0.031
-     - 0.215
+     - 2.540
+     - 1.536
+     - 0.035
+     - 0.234
    * - adder_fapair
      - u_fapair.fa0/A, u_fapair.fa7/S
-     - 2.067
-     - 1.275
-     - 0.354
-     - 0.382
+     - 1.979
+     - 1.224
+     - 0.452
+     - 0.459
    * - adder_kit
      - u_kit.fa0.xp/A, u_kit.fa7.xs/X
-     - 2.145
-     - 1.325
-     - 0.345
-     - 0.360
+     - 1.957
+     - 1.212
+     - 0.537
+     - 0.480
    * - adder_synth
      - u_synth_in.flop[0].ff/Q, u_synth_out.flop[7].ff/D
-     - 1.275
-     - 0.806
-     - 1.175
-     - 0.852
+     - 1.286
+     - 0.812
+     - 1.132
+     - 0.837
 
-The stages of adder_fapair at ss in the same run, with each output's load and slew:
-
-.. list-table::
-   :header-rows: 1
-   :widths: 30 12 12 12 12
-
-   * - stage
-     - edges
-     - load (pF)
-     - slew (ns)
-     - delay (ns)
-   * - u_fapair_in.flop[0].ff CLK to Q
-     - rise, fall
-     - 0.009
-     - 0.059
-     - 0.309
-   * - u_fapair.fa0 A to CO_N
-     - fall, rise
-     - 0.006
-     - 0.220
-     - 0.234
-   * - u_fapair.fa1 CI_N to CO
-     - rise, fall
-     - 0.006
-     - 0.175
-     - 0.221
-   * - u_fapair.fa2 CI to CO_N
-     - fall, rise
-     - 0.008
-     - 0.260
-     - 0.275
-   * - u_fapair.fa3 CI_N to CO
-     - rise, fall
-     - 0.007
-     - 0.184
-     - 0.240
-   * - u_fapair.fa4 CI to CO_N
-     - fall, rise
-     - 0.006
-     - 0.226
-     - 0.251
-   * - u_fapair.fa5 CI_N to CO
-     - rise, fall
-     - 0.007
-     - 0.179
-     - 0.227
-   * - u_fapair.fa6 CI to CO_N
-     - fall, rise
-     - 0.008
-     - 0.273
-     - 0.287
-   * - u_fapair.fa7 CI_N to S
-     - rise, rise
-     - 0.002
-     - 0.229
-     - 0.330
-
-A carry crosses a bit pair from CI in 0.48 to 0.52 ns at ss here, against 0.54 to 0.58 ns for two bits of apsis_famir_1 in the run of commit c9ad103, because each stage is one inverting gate. The carry nets carry 6 to 8 fF, below the 23.4 fF at which the Liberty's pair is slower than two bits of apsis_famir_1 (doc/characterisation.rst). Its last stage drives S7 from the odd cell's mirror sum gate through three series devices, and is the slowest (0.330 ns). The Liberty gives S with the carry pin unloaded, while here the odd cell's CO drives the CO register, so STA's S7 is optimistic by the delay that this load adds (see doc/characterisation.rst).
-
-The stages of adder_fatg at ss in the CI run of commit 76020b0, with five adders in the block, with each output's load and slew:
+The stages of these paths at ss, in the same run, with the load of each carry net:
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 12 12 12 12
+   :widths: 16 16 22 16 14
 
-   * - stage
-     - edges
-     - load (pF)
-     - slew (ns)
-     - delay (ns)
-   * - u_fatg_in.flop[0].ff CLK to Q
-     - rise, fall
-     - 0.004
-     - 0.038
-     - 0.290
-   * - u_fatg.fa0 A to CO
-     - fall, fall
-     - 0.003
-     - 0.073
-     - 0.540
-   * - u_fatg.fa1 CI to CO
-     - fall, fall
-     - 0.004
-     - 0.080
-     - 0.265
-   * - u_fatg.fa2 CI to CO
-     - fall, fall
-     - 0.005
-     - 0.087
-     - 0.276
-   * - u_fatg.fa3 CI to CO
-     - fall, fall
-     - 0.005
-     - 0.085
-     - 0.277
-   * - u_fatg.fa4 CI to CO
-     - fall, fall
-     - 0.005
-     - 0.083
-     - 0.274
-   * - u_fatg.fa5 CI to CO
-     - fall, fall
-     - 0.004
-     - 0.081
-     - 0.271
-   * - u_fatg.fa6 CI to CO
-     - fall, fall
-     - 0.003
-     - 0.075
-     - 0.262
-   * - u_fatg.fa7 CI to S
-     - fall, rise
-     - 0.002
-     - 0.068
-     - 0.312
+   * - adder
+     - bit 0, A to carry (ns)
+     - bits 1 to 6, carry in to carry out (ns)
+     - bit 7, carry in to S (ns)
+     - carry loads (fF)
+   * - adder_famir
+     - 0.285
+     - 0.265 to 0.267
+     - 0.452
+     - 6
+   * - adder_fa28
+     - 0.338
+     - 0.262 to 0.267
+     - 0.477
+     - 5 to 7
+   * - adder_fatg
+     - 0.555
+     - 0.272 to 0.283
+     - 0.318
+     - 4 to 5
+   * - adder_fapair
+     - 0.246
+     - 0.217 to 0.220 (odd cells), 0.244 to 0.246 (even cells)
+     - 0.342
+     - 5 to 6
+   * - adder_kit
+     - 0.412 (xp, nt, nc)
+     - 0.223 to 0.231 (nt, nc)
+     - 0.173 (xs)
+     - 9 to 11 on nc, 4 on nt
 
-apsis_fatg_1's carry from CI is as fast as the other topologies' (0.26 to 0.28 ns per stage), and its CI to S is the shortest of the three. Its bit 0 is the slow stage: A reaches CO through AN, the P multiplexer, P and the PN inverter before the carry multiplexer switches, and takes 0.540 ns, about twice a carry.
-
-The stages of adder_famir and adder_fa28 at ss, from the run of commit c9ad103 with four adders in the block, with each output's load and slew:
-
-.. list-table::
-   :header-rows: 1
-   :widths: 30 12 12 12 12
-
-   * - stage
-     - edges
-     - load (pF)
-     - slew (ns)
-     - delay (ns)
-   * - u_famir_in.flop[0].ff CLK to Q
-     - rise, fall
-     - 0.008
-     - 0.056
-     - 0.309
-   * - u_famir.fa0 A to CO
-     - fall, fall
-     - 0.008
-     - 0.106
-     - 0.288
-   * - u_famir.fa1 CI to CO
-     - fall, fall
-     - 0.006
-     - 0.089
-     - 0.262
-   * - u_famir.fa2 CI to CO
-     - fall, fall
-     - 0.008
-     - 0.110
-     - 0.275
-   * - u_famir.fa3 CI to CO
-     - fall, fall
-     - 0.008
-     - 0.109
-     - 0.282
-   * - u_famir.fa4 CI to CO
-     - fall, fall
-     - 0.010
-     - 0.127
-     - 0.298
-   * - u_famir.fa5 CI to CO
-     - fall, fall
-     - 0.007
-     - 0.096
-     - 0.276
-   * - u_famir.fa6 CI to CO
-     - fall, fall
-     - 0.009
-     - 0.120
-     - 0.286
-   * - u_famir.fa7 CI to S
-     - fall, fall
-     - 0.003
-     - 0.099
-     - 0.435
-
-.. list-table::
-   :header-rows: 1
-   :widths: 30 12 12 12 12
-
-   * - stage
-     - edges
-     - load (pF)
-     - slew (ns)
-     - delay (ns)
-   * - u_fa28_in.flop[0].ff CLK to Q
-     - rise, fall
-     - 0.008
-     - 0.056
-     - 0.310
-   * - u_fa28.fa0 A to CO
-     - fall, fall
-     - 0.007
-     - 0.102
-     - 0.323
-   * - u_fa28.fa1 CI to CO
-     - fall, fall
-     - 0.007
-     - 0.108
-     - 0.268
-   * - u_fa28.fa2 CI to CO
-     - fall, fall
-     - 0.007
-     - 0.103
-     - 0.265
-   * - u_fa28.fa3 CI to CO
-     - fall, fall
-     - 0.008
-     - 0.114
-     - 0.273
-   * - u_fa28.fa4 CI to CO
-     - fall, fall
-     - 0.007
-     - 0.107
-     - 0.272
-   * - u_fa28.fa5 CI to CO
-     - fall, fall
-     - 0.007
-     - 0.109
-     - 0.271
-   * - u_fa28.fa6 CI to CO
-     - fall, fall
-     - 0.010
-     - 0.132
-     - 0.292
-   * - u_fa28.fa7 CI to S
-     - fall, fall
-     - 0.002
-     - 0.098
-     - 0.470
-
-The wire delays between stages are 0 to 1 ps. The kit composition's carry takes two sg13g2_nand2_1 per bit, 0.23 to 0.25 ns at ss, against 0.26 to 0.30 ns for apsis_famir_1's CI to CO and 0.26 to 0.29 ns for apsis_fa28_1's, so adder_kit's ripple is the shortest of the three chains in this block. apsis_fa28_1's slowest stages are its first, A to CO (0.323 ns), where the table's slowest side state (B low, CI high) raises CON through three series PMOS, and its last, CI to S (0.470 ns), where with A and B low SN rises through four. adder_synth is not a ripple chain. ABC maps the sum to a carry network of six gates from the A[0] register to the S[7] register. These paths take the side states that STA finds slowest. The ripple under the pattern of Example 7.1, measured in ngspice and set beside the Liberty, is in doc/ripple.rst, where adder_kit runs through the nand of A and B at bit 0.
+The wire delays between stages are 0 to 1 ps. apsis_fatg_1's carry from CI is as fast as the other topologies', and its CI to S is the shortest of the library's, but its bit 0 is the slow stage: A reaches CO through AN, the P multiplexer, P and the PN inverter before the carry multiplexer switches, and takes about twice a carry. apsis_fa28_1's slowest stages are its first, where the table's slowest side state (B low, CI high) raises CON through three series PMOS, and its last, where with A and B low SN rises through four. The pair crosses a bit pair in 0.46 ns, against 0.53 ns for two bits of apsis_famir_1, because each stage is one inverting gate. Its last stage drives S7 from the odd cell's mirror sum gate through three series devices. The Liberty gives S with the carry pin unloaded, while here the odd cell's CO drives the CO register, so STA's S7 is optimistic by the delay that this load adds (doc/characterisation.rst). The kit composition's carry takes two sg13g2_nand2_1 per bit. adder_synth is not a ripple chain. ABC maps the sum to a carry network of six gates from the A[0] register to the S[7] register. These paths take the side states that STA finds slowest. The ripple under the pattern of Example 7.1, measured in ngspice and set beside the Liberty stage by stage, is in doc/ripple.rst, where adder_kit runs through the nand of A and B at bit 0.
 
 The whole reports, with every stage of all six paths at both corners, are in build/block/timing_ss.txt and timing_tt.txt after ``make block``. STA's figures are computed from the same Liberty tables that the characteriser wrote, so they are not a measurement of the routed adders. The ripple delay measured in ngspice on the routed adders is a separate study.
 

@@ -25,12 +25,42 @@ Corners and tables
      - 125 C
      - apsis_carry_slow_1p08V_125C.lib
 
-Every table is 5x5 on the kit's index values, input slew 0.0186, 0.0966, 0.3294, 1.263 and 2.5074 ns by load 0.001, 0.0234, 0.0648, 0.18 and 0.3 pF. Delays are taken at 50% of the supply on input and output, and slews between 20% and 80%, as in the kit's Liberty. The driver is an ideal straight ramp whose 20% to 80% time is the index slew, so the full ramp lasts the slew over 0.6.
+Every table is 5x7, input slew 0.0186, 0.0966, 0.3294, 1.263 and 2.5074 ns by load 0.001, 0.004, 0.01, 0.0234, 0.0648, 0.18 and 0.3 pF. The slews and five of the loads are the kit's index values. 0.004 and 0.01 pF are the library's own, because every carry net of the routed block lies between 0.001 and 0.0234 pF, where a drive-1 cell's delay bends (Load index, below). Delays are taken at 50% of the supply on input and output, and slews between 20% and 80%, as in the kit's Liberty. The driver is an ideal straight ramp whose 20% to 80% time is the index slew, so the full ramp lasts the slew over 0.6.
+
+The area of each cell in the Liberty is the width times the height of its LEF SIZE, the placement area in a row (32.66 um2 for apsis_famir_1). The specification's area rows judge signoff's CELL.area_um2, which is the bounding box of the cell's GDS. That box takes in the NWell's 0.24 um beyond each side and 0.39 um beyond the top of the outline, and the VSS rail's 0.22 um below it, so it is 0.48 um wider and 0.61 um taller than the outline.
+
+.. list-table:: Cell areas in the sign-off run of the CI run of commit 750b9e4
+   :header-rows: 1
+
+   * - cell
+     - LEF SIZE (um)
+     - Liberty area (um2)
+     - bounding box (um2)
+   * - apsis_fa28_1
+     - 9.12 by 3.78
+     - 34.47
+     - 42.14
+   * - apsis_famir_1
+     - 8.64 by 3.78
+     - 32.66
+     - 40.04
+   * - apsis_fatg_1
+     - 11.04 by 3.78
+     - 41.73
+     - 50.57
+   * - apsis_faeven_1
+     - 7.68 by 3.78
+     - 29.03
+     - 35.82
+   * - apsis_faodd_1
+     - 8.64 by 3.78
+     - 32.66
+     - 40.04
 
 Timing groups
 -------------
 
-Each group of cells.tcl names its related pin, output, sense and ``when``. The side states of a group are the states of the other inputs that its ``when`` allows and in which the output follows the pin with the group's sense. One ngspice process runs each state at the smallest, middle and largest grid points. A state that is slowest in either output edge at any of these three points is then run over the whole grid, and each table entry is the slowest of those states, with the slew and energy of the same state. Each transient moves the input up and then down, so it measures both output edges. A group marked ``edges {rise}`` keeps its rise tables only and is written as combinational_rise in a cell with a precharge pin.
+Each group of cells.tcl names its related pin, output, sense and ``when``. The side states of a group are the states of the other inputs that its ``when`` allows and in which the output follows the pin with the group's sense. One ngspice process runs each state at the smallest, middle and largest grid points (0.0186 ns and 0.001 pF, 0.3294 ns and 0.0234 pF, 2.5074 ns and 0.3 pF). A state that is slowest in either output edge at any of these three points is then run over the whole grid, and each table entry is the slowest of those states, with the slew and energy of the same state. Each transient moves the input up and then down, so it measures both output edges. A group marked ``edges {rise}`` keeps its rise tables only and is written as combinational_rise in a cell with a precharge pin.
 
 The load and the input waveform are changed between transients with ``alter``, so the models are loaded once per process. Each edge has a window of the ramp, a margin (0.5 ns at tt, 0.8 ns at ss) and the load times 25 kOhm at tt or 40 kOhm at ss. The output must lie within 2% of its rail at the end of each window, or the run fails. A cell whose pins are driven through series devices rather than by an inverter gives its own resistance in cells.tcl (``settle_kohm``): 60 and 100 kOhm for apsis_faeven_1, whose CO_N comes from the mirror carry gate, and 200 and 320 kOhm for apsis_faodd_1, whose S comes from the mirror sum gate through three series devices. The own resistance lengthens the windows only. The step stays that of the default resistance.
 
@@ -89,6 +119,108 @@ ngspice's largest step is the smaller of the window over 100 and the expected ou
 
 The worst point of every setting is the fastest one (0.0186 ns into 1 fF), where the 1 ps part of the bound applies. 100 and 10 is the coarsest setting within the bound at both corners, and tests/characterise.test holds it there at the four grid corners of A_S_pos and CI_CO at tt and ss.
 
+Load index
+----------
+
+The first tables held the kit's five loads. In the CI run of commit 4781974 the ripple comparison on the routed adders (doc/ripple.rst) found every library adder's Liberty sum short of ngspice at ss, by up to 7.4%. Part of it was the ripple decks' temperature, and the rest was the load index. With the decks at 125 C, every carry stage of adder_famir's back edge took 11 to 15 ps longer in ngspice than STA's arc, while the slews that STA handed from stage to stage agreed with ngspice's within 2% and the pattern's side state (A low, B high) was within 1.2 ps of the slowest state that the table takes. The carry nets carried 5.8 to 11.3 fF, and each lookup fell between the loads 0.001 and 0.0234 pF. A transient of the characteriser at u_famir.fa3's place (CI falling at 0.1068 ns into a lumped 10.4 fF at ss) gave 313.2 ps for CO, where the table gave 300.8 ps.
+
+Below 0.0234 pF a drive-1 output's delay rises faster at light load than a straight line between the index points. For CI to CO falling of apsis_famir_1 at ss with a 0.1 ns input, ngspice gave the delays below, and the straight line from 1 to 23.4 fF falls 12 ps short at 10 fF. These sweeps were run with the characteriser's own transients on the working tree before commit 750b9e4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - load (fF)
+     - 1
+     - 2
+     - 4
+     - 6
+     - 10
+     - 15
+     - 23.4
+     - 39
+   * - delay (ps)
+     - 218.4
+     - 231.5
+     - 253.5
+     - 272.5
+     - 307.3
+     - 347.0
+     - 409.1
+     - 517.7
+   * - straight line from 1 to 23.4 fF (ps)
+     - 218.4
+     - 226.9
+     - 243.9
+     - 261.0
+     - 295.0
+     - 337.6
+     - 409.1
+     -
+
+The same sweep of six arcs (CI to CO or CO_N of the five cells and CI to S of apsis_famir_1, both edges, at 0.1 ns) gave the largest shortfall of a lookup between 3 and 23.4 fF as 22.7 ps (4.6%) on the kit's loads, 6.8 ps with 0.006 pF added, 3.7 ps with 0.005 and 0.012 pF, and 3.2 ps (0.6%) with 0.004 and 0.01 pF, which the library now uses. Between 0.0234 and 0.0648 pF the delay is close to a straight line (1.8 ps at 0.039 pF on the arc above), so the kit's 0.039 pF was not added. Along the slew index the same arc's lookups at 0.13 and 0.17 ns into 8 fF lay 0.3 and 0.4 ps above ngspice. tests/characterise.test holds the committed slow table of CI to CO falling of apsis_famir_1 at 0.1068 ns and 0.0104 pF within 1% of ngspice, and the same table with 0.004 and 0.01 pF taken out more than 3% short.
+
+The Liberty sums of the routed adders against ngspice, in the CI run of commit 4781974 (decks at 27 C at ss, the kit's loads) and in the CI run of commit 750b9e4 (decks at the corner's temperature, the new load index, the adders placed as columns in the block), as the sum's difference from the measurement:
+
+.. list-table::
+   :header-rows: 1
+
+   * - adder
+     - tt forward, before
+     - tt back, before
+     - ss forward, before
+     - ss back, before
+     - tt forward, after
+     - tt back, after
+     - ss forward, after
+     - ss back, after
+   * - adder_famir
+     - -3.3%
+     - -4.2%
+     - -4.3%
+     - -6.8%
+     - +0.5%
+     - +0.5%
+     - +0.6%
+     - +0.4%
+   * - adder_fa28
+     - -2.2%
+     - -1.4%
+     - -3.0%
+     - -4.4%
+     - +1.6%
+     - +3.4%
+     - +1.7%
+     - +3.2%
+   * - adder_fatg
+     - -1.9%
+     - -2.3%
+     - -3.2%
+     - -7.4%
+     - +0.1%
+     - +1.7%
+     - +0.2%
+     - +1.4%
+   * - adder_fapair
+     - -0.8%
+     - -4.8%
+     - -3.6%
+     - -6.6%
+     - +2.0%
+     - -3.4%
+     - +2.0%
+     - -3.0%
+   * - adder_kit (the kit's Liberty)
+     - +5.8%
+     - +3.4%
+     - +3.7%
+     - +2.3%
+     - +6.0%
+     - +3.3%
+     - +6.3%
+     - +2.9%
+
+No adder's sum falls short by more than 5% at either corner now. adder_fapair's back edge remains 3.4% short at tt and 3.0% at ss. Each of its cells takes its input from the other cell's carry gate, which drives the pin through series devices with no inverter, so the edge has a longer tail above 80% of the swing than the straight ramp of the characterisation, and the cell takes longer to answer it (doc/ripple.rst, section Where the shortfall lay). The Liberty lies 0.1% to 3.4% above the measurement elsewhere. signoff's arcs check passed every item of the five drawn cells at both corners on the new tables (580 items) in the CI run of commit 750b9e4.
+
 Cost and CI budget
 ------------------
 
@@ -138,7 +270,9 @@ At 0.111 s each the library needs 976 core-seconds, which is 8.1 minutes on 2 co
 
 In the CI run of commit bf6a32e (2026-12-23, 8 cores) the five drawn cells took 4576 transients and 709.6 s of ngspice processes, and the stage 99 s of wall time. apsis_faodd_1 alone took 281 s of them and apsis_faeven_1 128 s, against 94 to 104 s for each of the other three, because their own windows are longer. In the CI run of commit ec36495 held to two cores (``taskset -c 0,1``, 2026-12-23), the stage took 342 s, within its 10 minutes, and the whole of .ci/run 732 s. apsis_faodd_2 will add about as much as apsis_faodd_1.
 
-The Liberty of one cell takes 34.6 kB per corner, so eleven cells of this size come to about 0.76 MB for both corners.
+The load index of commit 750b9e4 runs each flagged state on 35 grid points instead of 25. In the CI run of that commit (8 cores) the five cells took 6356 transients, against 4576 before, and 1014.8 s of ngspice processes, and the stage 140 s of wall time. A CI run of the same commit held to two cores (``taskset -c 0,1``, 2026-12-23) took 457 s for the stage and 902.2 s of ngspice processes, within its 10 minutes. At the same cost per cell, apsis_famir_2 and apsis_faodd_2 bring the seven full adders to about 12 minutes on two cores, above the 10-minute line before the two-input cells and the Manchester section are counted, so the stage's line must be set again when those cells come.
+
+The Liberty of one cell took 34.6 kB per corner on 5x5 tables. On 5x7 tables the five cells take 197 kB per corner in commit 750b9e4, about 39.5 kB a cell, so eleven cells of this size come to about 0.87 MB for both corners.
 
 Results for apsis_famir_1
 -------------------------
@@ -498,4 +632,4 @@ Its own windows make apsis_faodd_1 the costliest cell to characterise. char/step
 
 In the CI run of commit bf6a32e on a clean clone (signoff 1.6c, 2026-12-23), ``signoff run signoff/apsis_carry.toml`` passed the logic, liberty, arcs and rebuilt items of both cells at both corners. Of the 66 delay comparisons of apsis_faeven_1, the largest difference was on A to CO_N, rising, at the second bend (96.6 ps into 1 fF at tt), where the table gives 118.8 ps and ngspice 120.3 ps (1.25%). Of the 60 of apsis_faodd_1, it was on A to CO, falling, at 18.6 ps and 23.4 fF at ss, where the table gives 479.6 ps and ngspice 482 ps (0.5%). The largest differences of the other figures were 19% on the energy of CO from CI_N of apsis_faodd_1 at tt (16.83 fJ against 14.13 fJ), 3.5% on the capacitance of A of apsis_faeven_1 at ss (7.743 fF against 7.444 to 7.479 fF), and none on leakage.
 
-Each cell's sum gate takes its own carry pin as an input, so the sum waits for that pin, and a load on the carry pin delays the sum. A Liberty arc cannot depend on another pin's load, and char/characterise.tcl loads only the measured output, so the S tables hold for an unloaded carry pin. signoff's arcs check loads the other output from 0 to 300 fF in its own runs and reports the spread. On CI to S, rising, of apsis_faeven_1 at 18.6 ps and 180 fF at ss, the table gives 1693 ps and ngspice 1692 to 4957 ps over that spread. In a chain the carry pin drives one carry input of the other cell (5.4 fF for CI_N of apsis_faodd_1 at tt) and its wiring, so STA's sum delays of the pair are optimistic by the delay that this load adds to the carry. The ripple measurement on the routed adders (``unbuilt:study:ripple``) will show its size. apsis_famir_1 and apsis_fa28_1 do not have this dependence, because their carry pin is driven by an inverter from the node that the sum gate reads.
+Each cell's sum gate takes its own carry pin as an input, so the sum waits for that pin, and a load on the carry pin delays the sum. A Liberty arc cannot depend on another pin's load, and char/characterise.tcl loads only the measured output, so the S tables hold for an unloaded carry pin. signoff's arcs check loads the other output from 0 to 300 fF in its own runs and reports the spread. On CI to S, rising, of apsis_faeven_1 at 18.6 ps and 180 fF at ss, the table gives 1693 ps and ngspice 1692 to 4957 ps over that spread. In a chain the carry pin drives one carry input of the other cell (5.4 fF for CI_N of apsis_faodd_1 at tt) and its wiring, so STA's sum delays of the pair are optimistic by the delay that this load adds to the carry. On the routed adder_fapair the ripple decks of doc/ripple.rst leave the last cell's CO unloaded, as the table does, so they do not show it. apsis_famir_1 and apsis_fa28_1 do not have this dependence, because their carry pin is driven by an inverter from the node that the sum gate reads.

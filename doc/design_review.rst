@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed once before any design work, and a second review of the plan followed. This table holds every finding with the case that fails, the fix taken and the test or run that shows the fix. A finding whose part is not built yet names the test that will cover it, and that part stands in signoff/pending under the key given.
+The architecture was reviewed once before any design work, and three more reviews of the plan followed. This table holds every finding with the case that fails, the fix taken and the test or run that shows the fix. A finding whose part is not built yet names the test that will cover it, and that part stands in signoff/pending under the key given.
 
 First review
 ------------
@@ -19,7 +19,7 @@ First review
      - The characterisation budget assumed 30 to 60 ms per transient, and kit compositions took 0.11 to 0.51 s, so CI would run more than an hour.
      - high
      - 5x5 grids from the kit's index, side states searched at three grid points, ``alter`` on the load and the PWL source, scaled stop time and step held to 1% or 1 ps of a ten times finer run, one thread per ngspice process.
-     - Built. char/characterise.tcl follows the fix, tests/characterise.test holds the scaled steps to 1% or 1 ps of a ten times finer step at the four grid corners, and doc/characterisation.rst gives the cost measured on the extracted apsis_famir_1 and the CI budget that follows from it.
+     - Built. char/characterise.tcl follows the fix, tests/characterise.test holds the scaled steps to 1% or 1 ps of a ten times finer step at the four grid corners, and doc/characterisation.rst gives the cost measured on the extracted apsis_famir_1 and the CI budget that follows from it. Commit 750b9e4 added the loads 0.004 and 0.01 pF to the kit's five, because the routed carry nets lie between 0.001 and 0.0234 pF (doc/characterisation.rst, section Load index), so the tables are 5x7 and the five cells took 6356 transients in its CI run, against 4576 in the CI run of commit bf6a32e.
    * - 2
      - The Manchester data arcs have no falling edge, because nothing recharges a node while CLK is low.
      - high
@@ -29,7 +29,7 @@ First review
      - adder_kit with sg13g2_dfrbp_1 arrives at 2.11 to 2.62 ns at the slow corner, against a 2.0 ns period.
      - high
      - 3.0 ns period at the slow corner with the slow Liberty in the flow, 2.0 ns reported at the typical corner, noise benches stepped every 6.0 ns.
-     - Built for the first six adders (adder_famir, adder_fa28, adder_fatg, adder_fapair, adder_kit and adder_synth). block/constraint.sdc sets the 3.0 ns clock, the flow runs with the slow Liberty, and block/timing.tcl fails ``make block`` when setup or hold at ss is negative. On commit c9ad103 the routed block met setup by 0.036 ns (adder_fa28's path) and hold by 0.324 ns at ss, and adder_kit's own path met setup by 0.433 ns. At tt with 2.0 ns the setup slack was 0.174 ns (doc/block.rst). With adder_fatg added, the CI run of commit 76020b0 met setup by 0.022 ns (adder_fatg's path) and hold by 0.234 ns at ss, and setup by 0.179 ns at tt. With adder_fapair added, the die grew to 190 um and block/io.tcl placed the pins in bit order, and the CI run of commit bf6a32e met setup by 0.031 ns (adder_fatg's path) and hold by 0.281 ns at ss, and setup by 0.197 ns at tt. The ripple comparison stays open (``unbuilt:study:ripple``).
+     - Built for the first six adders (adder_famir, adder_fa28, adder_fatg, adder_fapair, adder_kit and adder_synth). block/constraint.sdc sets the 3.0 ns clock, the flow runs with the slow Liberty, and block/timing.tcl fails ``make block`` when setup or hold at ss is negative. On commit c9ad103 the routed block met setup by 0.036 ns (adder_fa28's path) and hold by 0.324 ns at ss, and adder_kit's own path met setup by 0.433 ns. At tt with 2.0 ns the setup slack was 0.174 ns (doc/block.rst). With adder_fatg added, the CI run of commit 76020b0 met setup by 0.022 ns (adder_fatg's path) and hold by 0.234 ns at ss, and setup by 0.179 ns at tt. With adder_fapair added, the die grew to 190 um and block/io.tcl placed the pins in bit order, and the CI run of commit bf6a32e met setup by 0.031 ns (adder_fatg's path) and hold by 0.281 ns at ss, and setup by 0.197 ns at tt. With the load index of commit 750b9e4 that placement missed setup at ss by up to 0.120 ns (adder_fatg), and block/placement.tcl now places each structural adder as a column. The CI run of commit 750b9e4 met setup by 0.035 ns (adder_fatg's path) and hold by 0.267 ns at ss, and setup by 0.234 ns at tt (doc/block.rst). The ripple comparison is built (doc/ripple.rst).
    * - 4
      - The contacted gate pitch is 0.51 um, not the 0.48 um site, so a 28-transistor adder cannot meet a 16-site binding row.
      - high
@@ -64,7 +64,7 @@ First review
      - Two Liberty files at the kit's format come to about 1.2 MB.
      - low
      - The budget states about 1 MB with 5x5 tables, still small enough to commit.
-     - The committed Liberty holds one cell in 34.6 kB per corner, so eleven cells of this size come to about 0.76 MB for both corners (doc/characterisation.rst).
+     - In commit 750b9e4 the committed Liberty holds five cells in 197 kB per corner on 5x7 tables, about 39.5 kB a cell, so eleven cells come to about 0.87 MB for both corners.
    * - 11
      - Input drivers fed from sources on global ground return their current through both rail inductors, and both rails ring by about 120 mV at the ripple step.
      - high
@@ -74,7 +74,7 @@ First review
 Second review
 -------------
 
-The six cases were found by reading the plan, and each holds for it. Each rule below is the description that the part is built to, and each case is a row of signoff/pending until its part exists and shows it. Case 4 is built with the routed block. The others concern parts not built yet.
+The six cases were found by reading the plan, and each holds for it. Each rule below is the description that the part is built to, and each case is a row of signoff/pending until its part exists and shows it. Cases 2, 3 and 4 are built. Cases 1, 5 and 6 concern the Manchester section, which is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -91,7 +91,7 @@ The six cases were found by reading the plan, and each holds for it. Each rule b
    * - 2
      - block/ripple.tcl compares STA's path with a sum from the same Liberty tables at the same slews and loads, so a table 20% low would not show.
      - The ripple of each routed adder is measured in ngspice on its extracted cells with the SPEF wiring, and compared with (N-1) t_carry + t_sum at a stated slew and load.
-     - Built. ``make ripple`` measures every structural adder in ngspice on the deck of OpenSTA's write_path_spice, with the extracted cells, the block's SPEF and the pattern of Example 7.1, at tt and ss on both edges, and prints the Liberty sum and STA's path beside it with every miss. doc/ripple.rst gives the table of the CI run of commit c2a51cf (2026-12-23, 8 cores), in which the Liberty sum misses the measurement by up to 7.4% (adder_fatg, ss, falling).
+     - Built. ``make ripple`` measures every structural adder in ngspice on the deck of OpenSTA's write_path_spice, with the extracted cells, the block's SPEF and the pattern of Example 7.1, at tt and ss on both edges, and prints the Liberty sum and STA's path beside it with every miss. doc/ripple.rst gives the table of the CI run of commit c2a51cf (2026-12-23, 8 cores), in which the Liberty sum misses the measurement by up to 7.4% (adder_fatg, ss, falling). The stage table of commit 750b9e4 traced that to the decks' temperature (27 C at ss) and to the load index, and in the CI run of that commit no library adder's sum falls short by more than 3.4% (adder_fapair, tt, falling), which the pair's input edges explain (doc/ripple.rst, section Where the shortfall lay).
    * - 3
      - Only the chain's current sense is measured, so the charge that the bench drivers put into the input gates of apsis_famir_1 is free while apsis_faodd_1 pays for its own input inverters.
      - Current, di/dt, charge and energy are taken from the sum of the chain and driver senses, with the same drivers in every chain, and the bounce replay uses that sum.
@@ -108,3 +108,87 @@ The six cases were found by reading the plan, and each holds for it. Each rule b
      - chain_mcc is ranked by its delay from CLK falling, which leaves out the P and G generation and the precharge wait that the static chains' A0 to S7 includes.
      - The ranking delay of chain_mcc runs from A0 changing through the earliest CLK fall that precharge and P and G setup allow to S7, and CLK to S7 stays a column of its own.
      - ``unbuilt:case:mcc_ranking_delay``
+
+Third review
+------------
+
+The third review read the plan of the ripple measurement and the noise benches, and the repairs of the earlier findings. It graded none of its findings, and each is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 32 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 12
+     - The path through u_kit.fa0.xp/A, which block/timing.tcl reports for adder_kit, is sensitised only with CI at 1. Under the pattern of Example 7.1 (A0 = B0 = 1, CI = 0) the A0 edge stops in the XOR, and the deck holds the nand of A and B, where the pattern generates the carry, at a constant level, so S7 never switches.
+     - not graded
+     - adder_kit's measured path, STA's path and the Liberty sum run through the bit-0 nand of A and B. A path that the pattern leaves still fails the run with the adder and the path named. The pair chain takes the true pattern at its ports.
+     - Built. block/ripple.tcl measures adder_kit from u_kit.fa0.ng/A through u_kit.fa0.nc/Y to u_kit.fa7.xs/X, and tests/ripple.test shows that the first three stages of this path are u_kit.fa0.ng, u_kit.fa0.nc and u_kit.fa1.nt, and that the path through u_kit.fa0.xp/A fails, naming the adder and the path. A deck input held at a constant level that follows A0 under the pattern also fails the run. The input registers of adder_fapair take the same pattern as those of every other adder, and the CI run of commit c2a51cf measured all five structural adders on both edges at tt and ss (doc/ripple.rst).
+   * - 13
+     - chain_kit_errors is a binding row (max 0), and signoff refuses a binding row on a bench that holds kit cells only, so the row can never pass and the noise table's reference figures never reach spec/values.csv.
+     - not graded
+     - chain_kit_errors is a stretch row, and bench/noise_table.tcl fails when chain_kit.errors is missing or not 0. No library cell is put into the kit bench.
+     - Built. signoff/apsis_carry.limits.toml holds chain_kit_errors as a stretch row with max 0 since commit db4494a, and tests/noise.test shows that the noise table fails with a chain_kit.errors of 1 and with a values file that lacks it. bench/chain_kit.sp holds kit cells only, and the CI run of commit 31338bf gave no error in chain_kit at either corner (doc/noise_study.rst).
+   * - 14
+     - A chain bench takes 3 to 5 minutes a run on one core at reltol 1e-4 and a 2 ps step, so five chains at two corners take 15 to 25 minutes on two cores of a 25-minute stage that also holds the checks of eleven cells. A bounce replay written as a bench of its own cannot read another run's current, because signoff runs benches side by side and empties its folder.
+     - not graded
+     - One chain run at ss must take about 90 s on one core, with its step held to a run at a ten times finer step outside CI. The replay runs in the post script of the run whose current it replays, and the ripple decks get a budget line of their own (3 minutes).
+     - Built for the static chains. At the 20 ps maximum step chain_famir at ss took 43 s on one core, against 327 s at 2 ps with every figure within 1.9%, and each chain took 41 s to 59 s at ss under ``signoff sim`` (doc/noise_study.rst). signoff/apsis_carry.toml runs the replay in the post script of chain_famir (bench/noise_post.tcl with --replay). .ci/run times the ripple decks as a stage of their own, and ``make ripple`` took 38.6 s held to two cores (doc/ripple.rst).
+   * - 15
+     - ripple_ps taken on the step back from the ripple pattern, where every bit kills its own carry, reads about two stages (about 0.4 ns against 1.48 ns at tt for adder_famir), and nothing compares it. The charge sum covers one ripple step while q_add_fc is the mean over about twenty steps, most of which switch one bit-0 input, so a 30% check fails on every run.
+     - not graded
+     - ripple_ps is measured on the forward steps only and held within 25% of the routed adder's ripple. The bench prints q_ripple_fc, the net charge of the forward ripple step, and the charge sum is held to it.
+     - Built. bench/noise_post.tcl takes ripple_ps as the larger of the forward steps of the ripple pattern and of its inverse and prints q_ripple_fc. Every chain's post script holds the sum of bench/charge_sum.tcl to q_ripple_fc within 30% at tt, and bench/noise_table.tcl holds each chain's ripple_ps at tt within 25% of the forward ripple that ``make ripple`` measures on the routed adder. tests/noise.test holds the choice of the forward step, the limits of the second calculations and the 25% limit. In the CI run of commit 31338bf the ripple ratios ran from 0.90 (chain_kit) to 1.11 (chain_fa28) (doc/noise_study.rst).
+   * - 16
+     - The ripple target measures adder_fatg and adder_fapair and fails on a missing adder, so taken before those cells are in the block it can neither pass nor skip them.
+     - not graded
+     - The ripple measurement and the noise benches are taken after apsis_fatg_1 and the pair have landed.
+     - Built in that order. apsis_fatg_1 came with commit 76020b0 and the pair with commit bf6a32e, before the ripple measurement (commit c2a51cf) and the noise benches (commit 31338bf). tests/ripple.test shows that an adder that the block does not hold fails, naming it.
+
+The third review also noted that block/dont_touch.tcl used the Verilog reader of block/netlist_check.tcl. Both moved to the Yosys description of block/structure.tcl in commit 0378fb4, and tests/block.test checks the marks that dont_touch.tcl sets.
+
+Fourth review
+-------------
+
+The fourth review worked the Manchester section, the Elmore model and its bench, adder_mcc and chain_mcc through cases at ss. Its rows concern apsis_mcc4_1, chain_mcc and the bench elmore with model/elmore.tcl, none of which is built yet, so each names the pending row that holds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 32 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 17
+     - With the precharge PMOS of node 2 removed, a discharged node 2 is recharged through the pass transistor of node 3 when P3 = 1 and then pulled to VDD by the keeper, or from node 1 when P2 = 1, so CO2 stays correct. Only P2 = P3 = G2 = 0 after a discharge shows the fault (64 of 512 code pairs), and from a DC start with CLK high node 2 sits at VDD.
+     - high
+     - mcc4_cut_precharge cuts carry node 2 in two, with its pass transistors and G pull-down on one side and its precharge PMOS, keeper and inverter on the other, so every code that should raise CO2 fails. If signoff's logic check still does not catch it, the fault stays in as a listed miss, and the smallest check of the project's own stands in.
+     - signoff's logic check on the fault (``unbuilt:fault:mcc4_cut_precharge``).
+   * - 18
+     - The inverse pattern (A = 11111110, B = 10000000, CI = 1) gives P0 = G0 = 0, so no carry node below bit 7 discharges. S7 falls in precharge about 1 ns before CLK falls, and a measurement from CLK falling to S7 finds no edge or the edge of a later step.
+     - medium
+     - chain_mcc runs a carry-in ripple (CI = 1, A = 01111111, B = 00000000) in place of the inverse pattern. Its ripple_ps still runs from CLK falling to S7 (row 8), and ranking_ps, from A0 through the earliest allowed CLK fall to S7, is a stretch row of its own by which chain_mcc is ranked.
+     - chain_mcc in signoff (``unbuilt:bench:chain_mcc``, ``apsis_carry:spec:chain_mcc_errors``) and the ranking delay (``unbuilt:case:mcc_ranking_delay``). signoff/apsis_carry.limits.toml already holds chain_mcc_ripple and chain_mcc_ranking as stretch rows.
+   * - 19
+     - The capacitors of the extracted netlist hold the wiring only (row 7), well under 1 fF on a carry node, while the devices of a probe section put 4.6 fF on node 1 at ss. The model's delay then comes out several times short, and mcc_ratio measures the missing device charge.
+     - medium
+     - Each C_i is the charge over the swing on that carry node of the extracted netlist in ngspice, devices and wiring together, and the ngspice delay is taken to the 50% point of carry node 3, without the CO3 inverter.
+     - The bench elmore at both corners (``unbuilt:bench:mcc_elmore``, ``unbuilt:bench:elmore``), whose mcc_elmore_ratio is a stretch row.
+   * - 20
+     - With CLK low and every data input low, the DC operating point at ss puts node 0 at 0.46 V and CO0 at 1.06 V, a wrong output, and draws 1.70 uA against 24.5 nA in the same state reached through a precharge. Half of the section's 1,024 states have CLK low.
+     - low
+     - The leakage of a dynamic cell is read in each state at the end of a precharge and an evaluation, and a reading whose outputs disagree with the function is refused.
+     - ``unbuilt:case:mcc_dynamic_leakage``, with the Liberty of apsis_mcc4_1 (``apsis_carry:liberty:apsis_mcc4_1/*``). char/characterise.tcl still reads the leakage of every state at a DC operating point, as it does for the static cells.
+   * - 21
+     - Nine setup_falling tables on a 4 by 4 grid at about ten bisection steps a point add 1,440 transients a corner to the section's 800. That takes 8 to 25 minutes on two cores against the 10-minute line, and at the upper end CI runs about 68 minutes.
+     - low
+     - The constraint runs are counted, their grid and the bisection's start (the neighbouring point's result) are chosen to fit the stage, and the first characterisation of the section times them.
+     - ``unbuilt:case:mcc_constraint_budget``, with the characterisation of apsis_mcc4_1 (``apsis_carry:liberty:apsis_mcc4_1/*``). char/characterise.tcl has no constraint runs yet, and the count in doc/characterisation.rst holds 800 transients a corner for the section without them.
+
+The fourth review also noted two points for parts not built yet. A setup_falling constraint can be negative (P0 may fall 0.12 to 0.15 ns after CLK falls at ss in its probe), so bench/mcc_setup.sp moves the edge later by 30% of the constraint's magnitude and never multiplies it (``unbuilt:bench:mcc_setup``). OpenSTA marks the CO pins, the upper CI, the sum XOR outputs and the sum registers' D pins of adder_mcc as clock network, so block/timing.tcl must report those paths with -format full_clock_expanded (``unbuilt:adder:adder_mcc``).
