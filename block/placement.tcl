@@ -1,8 +1,7 @@
-# Each structural adder is placed as a column, one bit to a row with bit 0
-# lowest, so that every carry net spans a row's height. The pins spread the
-# bits of a chain over the die's height, and left to global placement each
-# carry net ran 10 to 40 um, which cost adder_fatg 0.15 ns at ss. The cells
-# are FIRM, so placement, repair and the router leave them where they are.
+# Each structural adder stands as a column, one bit to a row with bit 0
+# lowest, so that every carry net spans about a row. Left to global placement
+# between pins in bit order, carry nets ran up to 45 um and adder_fatg lost
+# 0.15 ns at ss. FIRM keeps placement, repair and the router off these cells.
 source [file join [file dirname [info script]] structure.tcl]
 
 set description [structure::describe [file join [file dirname [info script]] apsis_adders.v] \

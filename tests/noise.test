@@ -233,7 +233,7 @@ test states-pattern {the pattern set walks bit 0 through eight codes and back, t
 
 source [file join $root bench noise_table.tcl]
 
-# values of every chain: the kit's are 1, the others 2 with bounce set apart
+# values of every chain: the kit's are 1000, the others 2000, errors 0, and changes set apart
 proc values_csv {path {skip ""} {changes {}}} {
     set lines [list row,where,value,unit,netlist]
     foreach chain {kit famir fa28 fatg fapair} {
