@@ -2,6 +2,7 @@
 # usage: tclsh char/characterise.tcl list CELL...
 #        tclsh char/characterise.tcl run CORNER/CELL/GROUP
 #        tclsh char/characterise.tcl count CORNER...
+#        tclsh char/characterise.tcl probe CORNER CELL GROUP SLEW_NS LOAD_PF
 
 namespace eval char {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -424,6 +425,70 @@ proc char::points_deck {cellname cell corner groupname netlist points fineness {
     }
     lappend lines "echo DONE" ".endc" ".end"
     return [join $lines \n]\n
+}
+
+# one two-edge transient of every side state of a group at any slew and load,
+# between the grid's points; per state {d1 s1 d2 s2} in ns
+proc char::probe {corner cellname groupname slew load folder} {
+    variable slews
+    variable loads
+    set where "$cellname $corner $groupname at $slew ns and $load pF"
+    set cell [cell [read_cells] $cellname]
+    if {![dict exists $cell groups $groupname]} {
+        fail $where "no such timing group in cells.tcl"
+    }
+    set group [dict get $cell groups $groupname]
+    set netlist [file join $::char::root build extracted $cellname.spice]
+    set saved [list $slews $loads]
+    set slews [list $slew]
+    set loads [list $load]
+    try {
+        settle $cell
+        set lines [deck_header $cellname $cell $corner $netlist "$cellname $groupname $corner, probe" [dict get $group pin]]
+        lappend lines "cload [dict get $group output] 0 1f" ".control" "set num_threads=1" "set rndseed=1"
+        set states [side_states $cell $group]
+        set k 0
+        foreach state $states {
+            lappend lines {*}[transient_lines $corner $group $state {0 0} $k]
+            incr k
+        }
+        lappend lines "echo DONE" ".endc" ".end"
+        set output [run_spice $folder [join $lines \n]\n]
+    } finally {
+        lassign $saved slews loads
+    }
+    set parsed [parse_group_lines $output $where [llength $states]]
+    set result {}
+    foreach state $states entry $parsed {
+        dict set result $state [lmap name {d1 s1 d2 s2} {expr {[dict get $entry $name] * 1e9}}]
+    }
+    return $result
+}
+
+# the R lines of a deck in state order, each a dict of the measure names
+proc char::parse_group_lines {text where count} {
+    variable measure_names
+    set entries {}
+    set done 0
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        check_line $line $where "probe"
+        if {[regexp {^R } $line]} {
+            set fields [fields $line [expr {4 + [llength $measure_names]}] [llength $measure_names] $where "probe"]
+            set entry {}
+            foreach name $measure_names value [lrange $fields 4 end] {
+                dict set entry $name $value
+            }
+            lappend entries $entry
+        }
+        if {$line eq "DONE"} {
+            set done 1
+        }
+    }
+    if {!$done || [llength $entries] != $count} {
+        fail $where "ngspice gave [llength $entries] of $count measurements"
+    }
+    return $entries
 }
 
 # measurement lines of a points deck, by point, and the analysis time after each
@@ -902,6 +967,14 @@ proc char::main {argv} {
             }
             run {*}$parts
         }
+        probe {
+            lassign [lrange $argv 1 end] corner cellname groupname slew load
+            dict for {state values} [probe $corner $cellname $groupname $slew $load \
+                    [file join $::char::root build probe $corner $cellname $groupname]] {
+                puts [format "%s: first %.1f ps (slew %.1f), second %.1f ps (slew %.1f)" $state \
+                    {*}[lmap value $values {expr {$value * 1e3}}]]
+            }
+        }
         count {
             set total 0
             set seconds 0
@@ -915,7 +988,7 @@ proc char::main {argv} {
             puts [format "characterisation: %d transients, %.1f s of ngspice runs" $total $seconds]
         }
         default {
-            error "usage: characterise.tcl list CELL... | run CORNER/CELL/GROUP | count CORNER..."
+            error "usage: characterise.tcl list CELL... | run CORNER/CELL/GROUP | count CORNER... | probe CORNER CELL GROUP SLEW_NS LOAD_PF"
         }
     }
 }

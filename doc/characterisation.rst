@@ -124,7 +124,7 @@ Load index
 
 The first tables held the kit's five loads. In the CI run of commit 4781974 the ripple comparison on the routed adders (doc/ripple.rst) found every library adder's Liberty sum short of ngspice at ss, by up to 7.4%. Part of it was the ripple decks' temperature, and the rest was the load index. With the decks at 125 C, every carry stage of adder_famir's back edge took 11 to 15 ps longer in ngspice than STA's arc, while the slews that STA handed from stage to stage agreed with ngspice's within 2% and the pattern's side state (A low, B high) was within 1.2 ps of the slowest state that the table takes. The carry nets carried 5.8 to 11.3 fF, and each lookup fell between the loads 0.001 and 0.0234 pF. A transient of the characteriser at u_famir.fa3's place (CI falling at 0.1068 ns into a lumped 10.4 fF at ss) gave 313.2 ps for CO, where the table gave 300.8 ps.
 
-Below 0.0234 pF a drive-1 output's delay rises faster at light load than a straight line between the index points. For CI to CO falling of apsis_famir_1 at ss with a 0.1 ns input, ngspice gave the delays below, and the straight line from 1 to 23.4 fF falls 12 ps short at 10 fF. These sweeps were run with the characteriser's own transients on the working tree before commit 750b9e4.
+Below 0.0234 pF a drive-1 output's delay rises faster at light load than a straight line between the index points. For CI to CO falling of apsis_famir_1 at ss with a 0.1 ns input, ngspice gave the delays below, and the straight line from 1 to 23.4 fF falls 12 ps short at 10 fF. These sweeps were run with the characteriser's own transients on the working tree before commit 750b9e4. ``tclsh char/characterise.tcl probe ss apsis_famir_1 CI_CO 0.1068 0.0104`` runs one such transient in every side state of a group at any slew and load, and gives 312.0 and 313.2 ps for the falling CO in the two states.
 
 .. list-table::
    :header-rows: 1

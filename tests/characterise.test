@@ -435,37 +435,25 @@ proc without_loads {table loads} {
 
 # the slowest side state's falling delay in ngspice at one slew and load, in ns
 proc carry_fall_spice {slew load} {
-    set saved [list $char::slews $char::loads]
-    set char::slews [list $slew]
-    set char::loads [list $load]
-    try {
-        set group [dict get $::famir groups CI_CO]
-        char::settle $::famir
-        set netlist [file join $::root build extracted apsis_famir_1.spice]
-        set lines [char::deck_header apsis_famir_1 $::famir ss $netlist "apsis_famir_1 CI_CO ss between grid points" CI]
-        lappend lines "cload CO 0 1f" ".control" "set num_threads=1" "set rndseed=1" "save v(ci) v(co) i(vvdd)"
-        set k 0
-        foreach state [char::side_states $::famir $group] {
-            lappend lines {*}[char::transient_lines ss $group $state {0 0} $k]
-            incr k
-        }
-        lappend lines "echo DONE" ".endc" ".end"
-        set output [char::run_spice [file join $::scratch between] [join $lines \n]\n]
-    } finally {
-        lassign $saved char::slews char::loads
-    }
-    set worst 0.0
-    foreach line [split $output \n] {
-        if {[regexp {^R } $line]} {
-            set fields [char::fields $line 15 11 between "state"]
-            set worst [expr {max($worst, [lindex $fields 8] * 1e9)}]
-        }
-    }
-    if {$worst == 0.0} {
-        error "no falling delay measured between grid points"
-    }
-    return $worst
+    set probe [char::probe ss apsis_famir_1 CI_CO $slew $load [file join $::scratch between]]
+    tcl::mathfunc::max {*}[lmap values [dict values $probe] {lindex $values 2}]
 }
+
+test probe-group-missing {a probe of a group that cells.tcl does not hold fails} -body {
+    char::probe ss apsis_famir_1 CI_S 0.1 0.01 [file join $::scratch probe]
+} -returnCodes error -match glob -result {*apsis_famir_1 ss CI_S at 0.1 ns and 0.01 pF: no such timing group*}
+
+test probe-short {probe output with one state's measurement missing fails} -body {
+    char::parse_group_lines "R 0 0 0 [string repeat {1e-10 } 11]\nDONE\n" case 2
+} -returnCodes error -match glob -result {*ngspice gave 1 of 2 measurements}
+
+test probe-garbled {a garbled probe measurement fails} -body {
+    char::parse_group_lines "R 0 0 0 [string repeat {1e-10 } 10]fast\nDONE\n" case 1
+} -returnCodes error -match glob -result {*garbled measurement line*}
+
+test probe-stopped {probe output that ends before DONE fails} -body {
+    char::parse_group_lines "R 0 0 0 [string repeat {1e-10 } 11]\n" case 1
+} -returnCodes error -match glob -result {*ngspice gave 1 of 1 measurements}
 
 test between-points {between grid points the table lies within 1% of ngspice, and without the loads 0.004 and 0.01 pF it falls more than 3% short} -body {
     set measured [carry_fall_spice 0.1068 0.0104]

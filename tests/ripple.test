@@ -193,35 +193,11 @@ proc stage_of {corner adder edge instance} {
     error "no stage $instance in $adder $edge"
 }
 
-proc lumped_transient {corner cellname groupname state slew load} {
-    set saved [list $char::slews $char::loads]
-    set char::slews [list $slew]
-    set char::loads [list $load]
-    try {
-        set cell [char::cell [char::read_cells] $cellname]
-        char::settle $cell
-        set group [dict get $cell groups $groupname]
-        set netlist [file join $char::root build extracted $cellname.spice]
-        set lines [char::deck_header $cellname $cell $corner $netlist "$cellname $groupname $corner, one stage of a ripple deck" [dict get $group pin]]
-        lappend lines "cload [dict get $group output] 0 1f" ".control" "set num_threads=1" "set rndseed=1" \
-            {*}[char::transient_lines $corner $group $state {0 0} 0] "echo DONE" ".endc" ".end"
-        set output [char::run_spice [file join $::scratch lumped] [join $lines \n]\n]
-    } finally {
-        lassign $saved char::slews char::loads
-    }
-    set line [lsearch -inline -regexp [split $output \n] {^R }]
-    if {$line eq ""} {
-        error "the lumped transient gave no measurement"
-    }
-    lassign [char::fields $line 15 11 lumped state] - - - - d1 s1 - - d2 s2
-    return [list [expr {$d1 * 1e9}] [expr {$s1 * 1e9}] [expr {$d2 * 1e9}] [expr {$s2 * 1e9}]]
-}
-
 test stage-second-simulation {a stage's ngspice delay lies within 1% and its slew within 6% of a lumped transient at STA's slew and load, and the other edge's delay more than 3% away} -body {
     lassign [stage_of ss adder_famir back u_famir.fa3] stage pair
     lassign $stage instance cell input output delay input_edge output_edge input_slew output_slew load
     lassign $pair measured measured_slew
-    lassign [lumped_transient ss apsis_famir_1 CI_CO {A 0 B 1} $input_slew $load] rise rise_slew fall fall_slew
+    lassign [dict get [char::probe ss apsis_famir_1 CI_CO $input_slew $load [file join $scratch lumped]] {A 0 B 1}] rise rise_slew fall fall_slew
     list $input_edge $output_edge [expr {abs($fall / $measured - 1) < 0.01}] [expr {abs($fall_slew / $measured_slew - 1) < 0.06}] \
         [expr {abs($rise / $measured - 1) > 0.03}]
 } -result {fall fall 1 1 1}

@@ -46,7 +46,7 @@ A design on the ihp-sg13g2 platform takes the library's LEF, GDS and Liberty thr
 | cdl/ | hand-written schematics |
 | cells.mk | the list of drawn cells, read by the Makefile and by block/config.mk |
 | cells.tcl | the cell table: pins, Liberty functions and timing groups of every cell |
-| char/ | the characteriser (characterise.tcl), the Liberty and Verilog writers (liberty.tcl, verilog.tcl) and the step study (step_study.tcl) |
+| char/ | the characteriser (characterise.tcl, whose `probe` command runs one transient of every side state of a group at any slew and load), the Liberty and Verilog writers (liberty.tcl, verilog.tcl) and the step study (step_study.tcl) |
 | lef/ | committed LEF, written by Magic's `lef write` |
 | liberty/ | committed Liberty at tt (1.20 V, 25 C) and ss (1.08 V, 125 C), written by char/liberty.tcl |
 | verilog/ | models with specify delays, written by char/verilog.tcl |
