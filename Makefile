@@ -125,7 +125,7 @@ views: cells liberty
 	cp $(VERILOG) verilog/
 
 TESTS := tests/template.test tests/layout.test tests/sizing.test tests/characterise.test tests/adders.test tests/block.test \
-	tests/usage.test tests/patterns.test tests/ripple.test tests/noise.test
+	tests/usage.test tests/patterns.test tests/ripple.test tests/noise.test tests/elmore.test tests/manchester.test
 
 # every suite runs, so that one failing suite does not hide the others
 test: cells extract block ripple

@@ -4,7 +4,9 @@
 # inputs and outputs are in the schematic's port order. Each timing group is
 # one ngspice run: related pin, output, Liberty sense and when (empty: every
 # state that makes the output follow the pin). A group with edges {rise} has
-# rise tables only, and a cell with a precharge pin is dynamic.
+# rise tables only, and a cell with a precharge pin is dynamic. A constraint
+# holds an input against a related clock pin, with the Liberty timing type
+# and the input edges it constrains.
 
 # the full adders share one table: pins, functions and timing groups
 set full_adder {
@@ -68,10 +70,42 @@ set full_adder_odd {
     }
 }
 
+# the four-bit Manchester section (Digital Integrated Circuits, Section 7.3.2,
+# Fig. 7.11): CO_k = !CLK & (G_k | P_k & C_k-1) with C_-1 = CI. CO falls only
+# through CLK, so the data arcs rise from a freshly precharged node, and only
+# a falling P, G or CI can corrupt an evaluation.
+set carry CI
+set manchester_function {}
+set manchester_groups {}
+set manchester_constraints {}
+for {set bit 0} {$bit < 4} {incr bit} {
+    set carry "(G$bit|(P$bit&$carry))"
+    dict set manchester_function CO$bit "!CLK&$carry"
+    dict set manchester_groups CLK_CO$bit [list pin CLK output CO$bit sense negative_unate when {}]
+    dict set manchester_groups CI_CO$bit [list pin CI output CO$bit sense positive_unate when {} edges {rise}]
+    for {set below 0} {$below <= $bit} {incr below} {
+        foreach pin [list P$below G$below] {
+            dict set manchester_groups ${pin}_CO$bit [list pin $pin output CO$bit sense positive_unate when {} edges {rise}]
+        }
+    }
+}
+foreach pin {CI P0 P1 P2 P3 G0 G1 G2 G3} {
+    dict set manchester_constraints ${pin}_setup [list pin $pin related CLK type setup_falling edges {fall}]
+}
+set manchester [dict create \
+    inputs {CLK CI P0 P1 P2 P3 G0 G1 G2 G3} \
+    outputs {CO0 CO1 CO2 CO3} \
+    precharge CLK \
+    function $manchester_function \
+    groups $manchester_groups \
+    constraints $manchester_constraints \
+]
+
 set cells [dict create \
     apsis_fa28_1 $full_adder \
     apsis_famir_1 $full_adder \
     apsis_fatg_1 $full_adder \
     apsis_faeven_1 $full_adder_even \
     apsis_faodd_1 $full_adder_odd \
+    apsis_mcc4_1 $manchester \
 ]
