@@ -24,7 +24,7 @@ First review
      - The Manchester data arcs have no falling edge, because nothing recharges a node while CLK is low.
      - high
      - P, G and CI to CO are combinational_rise from a freshly precharged node, CO falls only through the CLK arc, and cells.tcl marks the single-edge groups.
-     - signoff's liberty and arcs checks on apsis_mcc4_1 (``unbuilt:cell:apsis_mcc4_1``). cells.tcl has the ``edges`` key for single-edge groups and char/liberty.tcl writes them as combinational_rise with rise tables only, but no cell uses it yet.
+     - signoff's liberty and arcs checks on apsis_mcc4_1 (``unbuilt:cell:apsis_mcc4_1``). cells.tcl has the ``edges`` key for single-edge groups and char/liberty.tcl writes them as combinational_rise with rise tables only. The row of apsis_mcc4_1 gives its P, G and CI arcs rise edges alone, and the cell is not characterised yet.
    * - 3
      - adder_kit with sg13g2_dfrbp_1 arrives at 2.11 to 2.62 ns at the slow corner, against a 2.0 ns period.
      - high
@@ -74,7 +74,7 @@ First review
 Second review
 -------------
 
-The six cases were found by reading the plan, and each holds for it. Each rule below is the description that the part is built to, and each case is a row of signoff/pending until its part exists and shows it. Cases 2, 3 and 4 are built. Cases 1, 5 and 6 concern the Manchester section, which is not built yet.
+The six cases were found by reading the plan, and each holds for it. Each rule below is the description that the part is built to, and each case is a row of signoff/pending until its part exists and shows it. Cases 2, 3 and 4 are built. Case 1 is shown on the schematic of apsis_mcc4_1, and cases 5 and 6 wait for its layout and for chain_mcc.
 
 .. list-table::
    :header-rows: 1
@@ -87,7 +87,7 @@ The six cases were found by reading the plan, and each holds for it. Each rule b
    * - 1
      - With P1 = G1 = 1 in apsis_mcc4_1, G1 discharges node 1 and the P1 pass transistor then discharges node 0, so CO0 rises although G0 | P0 & CI is 0.
      - Each pass transistor is driven by P_k and not G_k inside the cell, so the stated function holds for every input, and a logic case with P1 = G1 = 1 shows CO0 low.
-     - ``unbuilt:case:mcc4_backward_conduction``
+     - Built on the schematic. cdl/apsis_mcc4_1.cdl drives each pass transistor with T_k = P_k & !G_k, and the schematic bench (``tclsh bench/manchester.tcl schematic``) checks every CO against the function in a cycle with P1 = G1 = 1 and CO0 low and in every P and G code of each bit, at tt and ss. tests/manchester.test runs it and shows that a copy whose pass transistors are driven by P_k itself fails in that cycle (doc/manchester.rst). The logic check on the extracted cell comes with the layout.
    * - 2
      - block/ripple.tcl compares STA's path with a sum from the same Liberty tables at the same slews and loads, so a table 20% low would not show.
      - The ripple of each routed adder is measured in ngspice on its extracted cells with the SPEF wiring, and compared with (N-1) t_carry + t_sum at a stated slew and load.
@@ -154,7 +154,7 @@ The third review also noted that block/dont_touch.tcl used the Verilog reader of
 Fourth review
 -------------
 
-The fourth review worked the Manchester section, the Elmore model and its bench, adder_mcc and chain_mcc through cases at ss. Its rows concern apsis_mcc4_1, chain_mcc and the bench elmore with model/elmore.tcl, none of which is built yet, so each names the pending row that holds it.
+The fourth review worked the Manchester section, the Elmore model and its bench, adder_mcc and chain_mcc through cases at ss. Its rows concern the layout and characterisation of apsis_mcc4_1, chain_mcc and the bench elmore, none of which is built yet, so each names the pending row that holds it. model/elmore.tcl and the schematic of apsis_mcc4_1 are built (doc/manchester.rst).
 
 .. list-table::
    :header-rows: 1
@@ -179,7 +179,7 @@ The fourth review worked the Manchester section, the Elmore model and its bench,
      - The capacitors of the extracted netlist hold the wiring only (row 7), well under 1 fF on a carry node, while the devices of a probe section put 4.6 fF on node 1 at ss. The model's delay then comes out several times short, and mcc_ratio measures the missing device charge.
      - medium
      - Each C_i is the charge over the swing on that carry node of the extracted netlist in ngspice, devices and wiring together, and the ngspice delay is taken to the 50% point of carry node 3, without the CO3 inverter.
-     - The bench elmore at both corners (``unbuilt:bench:mcc_elmore``, ``unbuilt:bench:elmore``), whose mcc_elmore_ratio is a stretch row.
+     - The bench elmore at both corners (``unbuilt:bench:elmore``), whose mcc_elmore_ratio is a stretch row. On the schematic, the model with device capacitances from ngspice gives 227.4 ps from CI to carry node 3 at ss against 453.5 ps from ngspice (doc/manchester.rst).
    * - 20
      - With CLK low and every data input low, the DC operating point at ss puts node 0 at 0.46 V and CO0 at 1.06 V, a wrong output, and draws 1.70 uA against 24.5 nA in the same state reached through a precharge. Half of the section's 1,024 states have CLK low.
      - low
