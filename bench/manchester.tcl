@@ -727,7 +727,7 @@ proc manchester::model {corners run} {
     set lines {}
     foreach corner $corners {
         set figures [devices $corner [file join $run $corner]]
-        lappend lines "corner $corner"
+        lappend lines "corner: $corner"
         dict for {name value} $figures {
             lappend lines [format "%s = %.4g" $name $value]
         }
@@ -787,7 +787,7 @@ proc manchester::main {argv} {
     switch -- $command {
         devices {
             foreach corner $chosen {
-                puts "corner = $corner"
+                puts "corner: $corner"
                 dict for {name value} [devices $corner [file join $run devices $corner]] {
                     puts [format "%s = %.4g" $name $value]
                 }
@@ -800,9 +800,13 @@ proc manchester::main {argv} {
             set status 0
             foreach corner $chosen {
                 lassign [schematic $corner [file join $run schematic $corner]] figures failures
-                puts "corner = $corner"
+                puts "corner: $corner"
                 foreach {name value} $figures {
-                    if {[string is double -strict $value] && ![string is integer -strict $value]} {
+                    if {[string match *_at $name]} {
+                        puts "where: [string range $name 0 end-3] at $value"
+                        continue
+                    }
+                    if {![string is integer -strict $value]} {
                         set value [format %.4g $value]
                     }
                     puts "$name = $value"
