@@ -61,6 +61,25 @@ proc ripple::kit_cdl {} {
     return [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell cdl sg13g2_stdcell.cdl]
 }
 
+# the drawn cells as cells.mk lists them; cells.tcl also holds rows of cells
+# that are not drawn yet, which have no extracted netlist
+proc ripple::library_cells {{path {}}} {
+    if {$path eq {}} {
+        set path [file join $char::root cells.mk]
+    }
+    set text [char::read_file $path "ripple: the list of drawn cells"]
+    if {![regexp -line {^CELLS\s*:=\s*(.*)$} $text -> names] || [llength $names] == 0} {
+        fail "$path has no CELLS := line naming the drawn cells"
+    }
+    set table [char::read_cells]
+    foreach name $names {
+        if {![dict exists $table $name]} {
+            fail "$name of $path has no row in cells.tcl"
+        }
+    }
+    return $names
+}
+
 # the .subckt line of every cell, which is all that write_path_spice reads
 proc ripple::subckt_lines {path cells} {
     set lines {}
@@ -87,7 +106,7 @@ proc ripple::prepare {corner directory} {
     file delete -force $directory
     file mkdir $directory
     set subckt [file join $directory subckt_lines.sp]
-    subckt_lines $subckt [dict keys [char::read_cells]]
+    subckt_lines $subckt [library_cells]
     set request [list "set corner $corner" [list set root $char::root] [list set libraries [libraries $corner]] [list set subckt_lines $subckt] \
         [list set adders $adders] [list set pattern [register_values [patterns::chosen]]]]
     char::write_file [file join $directory request.tcl] [join $request \n]\n
@@ -315,7 +334,7 @@ proc ripple::prepare_corner {corner} {
     prepare $corner $directory
     run_sta $directory
     set sta [read_sta [file join $directory sta.txt]]
-    set cells [dict keys [char::read_cells]]
+    set cells [library_cells]
     set edited {}
     set kit {}
     dict for {adder path} $adders {

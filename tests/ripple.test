@@ -149,6 +149,27 @@ test deck-side-missing {a side input that STA gave no value for fails, naming it
 
 # stage measurements
 
+# the drawn cells, which alone have extracted netlists
+test library-cells {the library's cells on a path are those of cells.mk, without rows of undrawn cells} -body {
+    set drawn [ripple::library_cells]
+    set handle [open [file join $root cells.mk]]
+    regexp -line {^CELLS\s*:=\s*(.*)$} [read $handle] -> listed
+    close $handle
+    list [expr {$drawn eq $listed}] [expr {"apsis_mcc4_1" in $drawn}]
+} -result {1 0}
+
+test library-cells-no-list {a cells.mk without its CELLS line fails} -body {
+    ripple::library_cells [file join $cases cells_no_list.mk]
+} -returnCodes error -match glob -result {ripple: *cells_no_list.mk has no CELLS := line naming the drawn cells}
+
+test library-cells-unknown {a drawn cell without a row in cells.tcl fails} -body {
+    ripple::library_cells [file join $cases cells_unknown.mk]
+} -returnCodes error -match glob -result {ripple: apsis_unknown_1 of *cells_unknown.mk has no row in cells.tcl}
+
+test library-cells-missing {a missing cells.mk fails} -body {
+    ripple::library_cells [file join $cases none.mk]
+} -returnCodes error -match glob -result {ripple: the list of drawn cells *none.mk not found}
+
 test stage-read {the stage delays and slews are read in ns, stage by stage} -body {
     ripple::stage_measurements "stage_delay_0 = 2.8e-10 targ= 1e-9\nstage_slew_0 = 1.0e-10\nstage_delay_1 = 3.1e-10\nstage_slew_1 = 9.5e-11\n" 2 case
 } -result {{0.28 0.1} {0.31 0.095}}
