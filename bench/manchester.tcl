@@ -10,7 +10,8 @@
 #   point or late precharge
 
 package require Tcl 8.6
-source [file join [file dirname [file dirname [file normalize [info script]]]] model elmore.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] char characterise.tcl]
+source [file join $char::root model elmore.tcl]
 
 namespace eval manchester {
     variable bench [file dirname [file normalize [info script]]]
@@ -20,11 +21,8 @@ namespace eval manchester {
     variable ports {CLK CI P0 P1 P2 P3 G0 G1 G2 G3 CO0 CO1 CO2 CO3 VDD VSS}
     variable inputs {CI P0 P1 P2 P3 G0 G1 G2 G3}
     variable nodes {NI N0 N1 N2 N3}
-
-    # corner: model section, temperature, supply
-    variable corners {
-        tt {mos_tt 25 1.2}
-        ss {mos_ss 125 1.08}
+    if {![info exists ::env(PDK_ROOT)]} {
+        set ::env(PDK_ROOT) /opt/pdk
     }
 
     # the block's clock (ns): CLK high for the first 1.2 ns of 3.0 ns. Inputs
@@ -58,12 +56,13 @@ namespace eval manchester {
     variable step_ratio 2.0
 }
 
+# model section, temperature and supply of a corner of the characteriser
 proc manchester::corner {name} {
-    variable corners
-    if {![dict exists $corners $name]} {
-        error "manchester: no corner $name (corners: [dict keys $corners])"
+    if {![dict exists $char::corners $name]} {
+        error "manchester: no corner $name (corners: [dict keys $char::corners])"
     }
-    return [dict get $corners $name]
+    set corner [dict get $char::corners $name]
+    return [list [dict get $corner section] [dict get $corner temp] [dict get $corner vdd]]
 }
 
 # ngspice's name = value lines; every required name must be there and a number
@@ -95,43 +94,14 @@ proc manchester::substitute {text pattern replacement} {
     return $text
 }
 
+# the deck at a corner, with the kit's models by their full path as the
+# characteriser's decks take them
 proc manchester::set_corner {deck corner} {
     lassign [corner $corner] section temp vdd
-    set deck [substitute $deck {^\.lib cornerMOSlv\.lib mos_tt$} ".lib cornerMOSlv.lib $section"]
+    set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models cornerMOSlv.lib]
+    set deck [substitute $deck {^\.lib cornerMOSlv\.lib mos_tt$} ".lib $models $section"]
     set deck [substitute $deck {^\.temp .*$} ".temp $temp"]
     return [substitute $deck {^\.param vdd=.*$} ".param vdd=$vdd"]
-}
-
-proc manchester::prepare {run} {
-    global env
-    file mkdir $run
-    if {![info exists env(PDK_ROOT)]} { set env(PDK_ROOT) /opt/pdk }
-    set env(PDK) ihp-sg13g2
-    set env(OMP_NUM_THREADS) 1
-    file copy -force [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $run
-}
-
-proc manchester::write {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
-
-proc manchester::read {path} {
-    if {[catch {open $path} handle]} {
-        error "manchester: no file $path"
-    }
-    set text [::read $handle]
-    close $handle
-    return $text
-}
-
-proc manchester::ngspice {run deck} {
-    if {[catch {exec sh -c "cd '$run' && ngspice -b $deck 2>&1"} log]} {
-        error "manchester: ngspice failed on $run/$deck: [string range $log end-400 end]"
-    }
-    write [file join $run [file rootname $deck].out] $log
-    return $log
 }
 
 # device figures
@@ -172,12 +142,10 @@ proc manchester::device_figures {result vdd} {
 proc manchester::devices {corner run} {
     variable bench
     lassign [corner $corner] section temp vdd
-    prepare $run
-    set deck [set_corner [read [file join $bench mcc_devices.sp]] $corner]
+    set deck [set_corner [char::read_file [file join $bench mcc_devices.sp] "manchester: deck"] $corner]
     set deck [substitute $deck {^dc Vdrain .*$} \
         "dc Vdrain [expr {$vdd / 2}] $vdd [expr {$vdd / 120}]"]
-    write [file join $run devices.sp] $deck
-    set log [ngspice $run devices.sp]
+    set log [char::run_spice $run $deck]
     set result [parse $log {r_mean q_n_off q_n_on q_p_off q_inv t_rc t_sunk} "devices $corner"]
     return [device_figures $result $vdd]
 }
@@ -188,7 +156,7 @@ proc manchester::devices {corner run} {
 proc manchester::read_cdl {path} {
     variable cell
     variable ports
-    set text [read $path]
+    set text [char::read_file $path "manchester: schematic"]
     set pattern "(?wi)^\\.subckt\\s+$cell\\s+(\[^\\n\]*)\\n(.*?)^\\.ends"
     if {![regexp -indices $pattern $text -> pins_at body_at]} {
         error "$path has no complete .SUBCKT $cell"
@@ -575,18 +543,41 @@ proc manchester::schematic {corner run} {
     variable bench
     variable schematic
     lassign [corner $corner] section temp vdd
-    prepare $run
     lassign [read_cdl $schematic] devices spice
-    write [file join $run cell.sp] "$spice\n[switching $devices]\n"
+    char::write_file [file join $run cell.sp] "$spice\n[switching $devices]\n"
     set cycles [cycles]
-    write [file join $run stimulus.sp] "[stimulus $cycles $vdd]\n"
-    write [file join $run schematic.sp] [set_corner [read [file join $bench mcc_schematic.sp]] $corner]
-    set log [ngspice $run schematic.sp]
+    char::write_file [file join $run stimulus.sp] "[stimulus $cycles $vdd]\n"
+    set deck [set_corner [char::read_file [file join $bench mcc_schematic.sp] "manchester: deck"] $corner]
+    set log [char::run_spice $run $deck]
     set result [parse $log [required $cycles] "schematic $corner"]
     return [judge $cycles $result $vdd]
 }
 
 # model
+# a sized device of the chain as {part power}: its width is the minimum
+# device at carry node 3 times k to that power. Pass transistor and G
+# pull-down of bit b take 3 - b, the CI pull-down 4 and the foot 5. Any
+# other device keeps its width and gives {}.
+proc manchester::role {device} {
+    lassign $device name d g s b model
+    if {$model ne "sg13_lv_nmos"} {
+        return {}
+    }
+    if {$d eq "FOOT" && $g eq "CLKN"} {
+        return {foot 5}
+    }
+    if {$d eq "NI" && $g eq "CI"} {
+        return {ci 4}
+    }
+    if {[regexp {^T(\d)$} $g -> bit]} {
+        return [list pass$bit [expr {3 - $bit}]]
+    }
+    if {$s eq "FOOT" && [regexp {^G(\d)$} $g -> bit]} {
+        return [list generate$bit [expr {3 - $bit}]]
+    }
+    return {}
+}
+
 # the Elmore chain from CI to carry node 3 while CLK is low and every P is
 # high: the foot and CI pull-down, then the pass transistors of bits 0 to
 # 3. Each node's C sums, per micron, one side of each on NMOS, each off NMOS
@@ -600,14 +591,7 @@ proc manchester::chain {devices figures} {
     foreach device $devices {
         lassign $device name d g s b model w
         set nmos [expr {$model eq "sg13_lv_nmos"}]
-        set part {}
-        if {$nmos && $d eq "FOOT" && $g eq "CLKN"} {
-            set part foot
-        } elseif {$nmos && $d eq "NI" && $g eq "CI"} {
-            set part ci
-        } elseif {$nmos && [regexp {^T(\d)$} $g -> bit]} {
-            set part pass$bit
-        }
+        set part [lindex [role $device] 0]
         if {$part ne {}} {
             set sum [expr {[dict exists $width $part] ? [dict get $width $part] : 0.0}]
             dict set width $part [expr {$sum + $w}]
@@ -646,36 +630,23 @@ proc manchester::model_delay {devices figures} {
     return [elmore::delay {*}[chain $devices $figures]]
 }
 
-# the schematic's devices with the chain sized by k from the minimum device
-# at carry node 3: pass transistor and G pull-down of bit b k^(3-b), the CI
-# pull-down k^4 and the foot k^5; wide devices split in the CDL are joined
+# the schematic's devices with the chain sized by k; a device split in two
+# in the CDL becomes one of the whole width
 proc manchester::resized {devices k} {
     variable minimum_width
     set result {}
     set seen {}
     foreach device $devices {
-        lassign $device name d g s b model w l
-        set scale {}
-        if {$model eq "sg13_lv_nmos" && $d eq "FOOT" && $g eq "CLKN"} {
-            set scale 5
-            set key foot
-        } elseif {$model eq "sg13_lv_nmos" && $d eq "NI" && $g eq "CI"} {
-            set scale 4
-            set key ci
-        } elseif {$model eq "sg13_lv_nmos" && [regexp {^T(\d)$} $g -> bit]} {
-            set scale [expr {3 - $bit}]
-            set key pass$bit
-        } elseif {$model eq "sg13_lv_nmos" && $s eq "FOOT" && [regexp {^G(\d)$} $g -> bit]} {
-            set scale [expr {3 - $bit}]
-            set key generate$bit
-        }
-        if {$scale eq {}} {
+        set role [role $device]
+        if {$role eq {}} {
             lappend result $device
             continue
         }
-        if {$key in $seen} continue
-        lappend seen $key
-        lappend result [list $name $d $g $s $b $model [expr {$minimum_width * pow($k, $scale)}] $l]
+        lassign $role part power
+        if {$part in $seen} continue
+        lappend seen $part
+        lset device 6 [expr {$minimum_width * pow($k, $power)}]
+        lappend result $device
     }
     return $result
 }
@@ -760,7 +731,6 @@ proc manchester::model {corners run} {
 
 proc manchester::main {argv} {
     variable root
-    variable corners
     variable schematic
     set command [lindex $argv 0]
     set run [file join $root build manchester]
@@ -783,7 +753,7 @@ proc manchester::main {argv} {
             default { lappend chosen $option }
         }
     }
-    if {$chosen eq {}} { set chosen [dict keys $corners] }
+    if {$chosen eq {}} { set chosen [dict keys $char::corners] }
     switch -- $command {
         devices {
             foreach corner $chosen {

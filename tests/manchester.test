@@ -365,7 +365,7 @@ test cdl-garbled {a device line without its length fails, naming the line} -body
 
 test cdl-missing {a missing schematic fails} -body {
     manchester::read_cdl [file join $scratch none.cdl]
-} -returnCodes error -match glob -result {manchester: no file *none.cdl}
+} -returnCodes error -match glob -result {manchester: schematic *none.cdl not found}
 
 test cdl-switching {the switching-point copy takes the CO3 inverter's widths} -body {
     lassign [manchester::read_cdl [file join $root cdl apsis_mcc4_1.cdl]] devices spice
@@ -400,6 +400,17 @@ test model-delay-hand {the model's delay on the schematic equals the hand sum} -
     lassign [manchester::read_cdl [file join $root cdl apsis_mcc4_1.cdl]] devices spice
     format %.2f [manchester::model_delay $devices {r_kohm_um 1.0 c_n_on 1.0 c_n_off 0.0 c_p_off 0.0 c_gate 0.0}]
 } -result [format %.2f [expr {0.69 * 19.083}]]
+
+test model-role {each sized device takes its power of k, and the rest none} -body {
+    lmap device {
+        {MN1 FOOT CLKN VSS VSS sg13_lv_nmos 0.81 0.13}
+        {MN3 NI CI FOOT VSS sg13_lv_nmos 0.58 0.13}
+        {MN5 N0 T0 NI VSS sg13_lv_nmos 0.82 0.13}
+        {MN10 N1 G1 FOOT VSS sg13_lv_nmos 0.59 0.13}
+        {MN25 CO0 N0 VSS VSS sg13_lv_nmos 0.30 0.13}
+        {MP30 N0 CO0 VDD VDD sg13_lv_pmos 0.15 0.50}
+    } {manchester::role $device}
+} -result {{foot 5} {ci 4} {pass0 3} {generate1 2} {} {}}
 
 test model-resized-equal {at k = 1 every scaled device is the minimum width} -body {
     lassign [manchester::read_cdl [file join $root cdl apsis_mcc4_1.cdl]] devices spice
