@@ -70,6 +70,39 @@ set full_adder_odd {
     }
 }
 
+# the transmission-gate XOR2 and the half adder, each sum arc split by the
+# state of the other pin
+set xor2 {
+    inputs {A B}
+    outputs {X}
+    function {
+        X {A^B}
+    }
+    groups {
+        A_X_pos {pin A output X sense positive_unate when {!B}}
+        A_X_neg {pin A output X sense negative_unate when {B}}
+        B_X_pos {pin B output X sense positive_unate when {!A}}
+        B_X_neg {pin B output X sense negative_unate when {A}}
+    }
+}
+
+set half_adder {
+    inputs {A B}
+    outputs {S CO}
+    function {
+        S {A^B}
+        CO {A&B}
+    }
+    groups {
+        A_S_pos {pin A output S sense positive_unate when {!B}}
+        A_S_neg {pin A output S sense negative_unate when {B}}
+        B_S_pos {pin B output S sense positive_unate when {!A}}
+        B_S_neg {pin B output S sense negative_unate when {A}}
+        A_CO {pin A output CO sense positive_unate when {}}
+        B_CO {pin B output CO sense positive_unate when {}}
+    }
+}
+
 # the four-bit Manchester section (Digital Integrated Circuits, Section 7.3.2,
 # Fig. 7.11): CO_k = !CLK & (G_k | P_k & C_k-1) with C_-1 = CI. CO falls only
 # through CLK, so the data arcs rise from a freshly precharged node, and only
@@ -107,5 +140,7 @@ set cells [dict create \
     apsis_fatg_1 $full_adder \
     apsis_faeven_1 $full_adder_even \
     apsis_faodd_1 $full_adder_odd \
+    apsis_xor2tg_1 $xor2 \
+    apsis_ha_1 $half_adder \
     apsis_mcc4_1 $manchester \
 ]

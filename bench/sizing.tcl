@@ -52,7 +52,10 @@ namespace eval sizing {
     # An entry with a chain sizes several cells together on its own deck:
     # chain names each member's subcircuit in the deck and its ports,
     # instances counts the deck's X lines that take the point, and columns
-    # name the measurements printed and required. The inverted-carry pair is sized on
+    # name the measurements printed and required; delay names the
+    # measurement that breaks a near tie of products (t_add8 by default).
+    # A cell with ports other than a full adder's is an entry whose chain
+    # holds the cell alone. The inverted-carry pair is sized on
     # an alternating 8-bit chain, because each carry gate drives the other
     # cell's carry input; the two carry gates share their widths, and the
     # rows of the mirror core hold at most 0.52 um of NMOS and 0.69 um of PMOS.
@@ -120,6 +123,79 @@ namespace eval sizing {
             nodes {AN AA BN CIN CIB P PN SN CON}
             levels {P PN}
             ripple first
+        }
+        apsis_xor2tg_1 {
+            chain {
+                apsis_xor2tg_1 {xor {A B X VDD VSS}}
+            }
+            deck sizing_xor.sp
+            instances 1
+            delay t_xor
+            groups {
+                apsis_xor2tg_1 {
+                    {input inverters} {wfn wfp}
+                    {AA inverter} {wan wap}
+                    {transmission gates} {wtg wtg}
+                    {output inverter} {win wip}
+                }
+            }
+            limits {
+                wfn {0.30 0.50} wfp {0.30 0.65}
+                wan {0.30 0.50} wap {0.30 0.65}
+                wtg {0.30 0.50}
+                win {0.30 0.50} wip {0.30 0.65}
+            }
+            axes {
+                {wfn wfp} {{0.30 0.42} {0.42 0.62} {0.50 0.65}}
+                {wan wap} {{0.30 0.42} {0.42 0.62}}
+                wtg {0.30 0.42 0.50}
+                {win wip} {{0.42 0.62} {0.50 0.65}}
+            }
+            nodes {AN AA BN XN}
+            levels {XN}
+            columns {
+                t_a t_a ps
+                t_b t_b ps
+                t_xor t_xor ps
+                e_edge e_edge fJ
+                edp edp {fJ ns}
+            }
+        }
+        apsis_ha_1 {
+            chain {
+                apsis_ha_1 {ha {A B S CO VDD VSS}}
+            }
+            deck sizing_ha.sp
+            instances 1
+            delay t_ha
+            groups {
+                apsis_ha_1 {
+                    {NAND gate} {wnn wnp}
+                    {carry inverter} {wcn wcp}
+                    {OAI gate} {won wop}
+                    {sum inverter} {win wip}
+                }
+            }
+            limits {
+                wnn {0.30 0.50} wnp {0.30 0.65}
+                wcn {0.30 0.50} wcp {0.30 0.65}
+                won {0.30 0.50} wop {0.30 0.65}
+                win {0.30 0.50} wip {0.30 0.65}
+            }
+            axes {
+                {wnn wnp} {{0.30 0.30} {0.42 0.42} {0.50 0.50}}
+                {wcn wcp} {{0.42 0.62} {0.50 0.65}}
+                {won wop} {{0.30 0.42} {0.42 0.62} {0.50 0.65}}
+                {win wip} {{0.42 0.62} {0.50 0.65}}
+            }
+            nodes {N XN}
+            columns {
+                t_s t_s ps
+                t_co t_co ps
+                t_ha t_ha ps
+                e_edge e_edge fJ
+                edp edp {fJ ns}
+            }
         }
         apsis_fapair {
             chain {
@@ -233,6 +309,14 @@ proc sizing::parameters {groups} {
         }
     }
     return $names
+}
+
+# the measurement that breaks a near tie of products
+proc sizing::delay {cell} {
+    if {[dict exists $cell delay]} {
+        return [dict get $cell delay]
+    }
+    return t_add8
 }
 
 proc sizing::nodes {name} {
@@ -684,7 +768,7 @@ proc sizing::sweep {name run} {
     # the one with the shortest 8-bit ripple is taken. A point whose internal
     # nodes miss the rails at ss is not taken.
     set ranked [lsort -real -index 0 $rows]
-    puts "\nlowest add8 x e_edge at tt"
+    puts "\nlowest edp (delay x e_edge) at tt"
     puts $heading
     foreach entry [lrange $ranked 0 5] { puts [row [lindex $entry 1] [lindex $entry 2] $columns] }
 
@@ -713,7 +797,7 @@ proc sizing::sweep {name run} {
             }
         }
         if {$keeps} {
-            lappend slow [list [dict get $result edp] $point [dict get $result t_add8]]
+            lappend slow [list [dict get $result edp] $point [dict get $result [delay $cell]]]
         }
         puts $line
     }

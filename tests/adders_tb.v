@@ -1,4 +1,4 @@
-// full adders of the library against A + B + CI on all eight input codes, and the inverted-carry pair as an 8-bit chain
+// full adders of the library against A + B + CI on all eight input codes, the XOR2 and half adder on all four, and the inverted-carry pair as an 8-bit chain
 `timescale 1ns/1ps
 module adders_tb;
 
@@ -8,6 +8,8 @@ module adders_tb;
 	wire fatg_s, fatg_co;
 	wire faeven_s, faeven_co_n;
 	wire faodd_s, faodd_co;
+	wire xor2tg_x;
+	wire ha_s, ha_co;
 	reg [7:0] word_a, word_b;
 	reg word_ci;
 	wire [7:0] chain_s;
@@ -21,6 +23,8 @@ module adders_tb;
 	apsis_fatg_1 fatg (.A(a), .B(b), .CI(ci), .S(fatg_s), .CO(fatg_co));
 	apsis_faeven_1 faeven (.A(a), .B(b), .CI(ci), .S(faeven_s), .CO_N(faeven_co_n));
 	apsis_faodd_1 faodd (.A(a), .B(b), .CI_N(ci_n), .S(faodd_s), .CO(faodd_co));
+	apsis_xor2tg_1 xor2tg (.A(a), .B(b), .X(xor2tg_x));
+	apsis_ha_1 ha (.A(a), .B(b), .S(ha_s), .CO(ha_co));
 
 	// even-odd chain
 	// The carry into an even bit is true and the carry into an odd bit is inverted, so ripple[8] leaves bit 7 true.
@@ -46,6 +50,17 @@ module adders_tb;
 				failed = failed + 1;
 				$display("%0s: A=%b B=%b CI=%b gives CO=%b S=%b, A + B + CI = %0d",
 					name, a, b, ci, co, s, sum);
+			end
+		end
+	endtask
+
+	task check_two(input [8*16-1:0] name, input [1:0] got, input [1:0] expected);
+		begin
+			if (got === expected) begin
+				passed = passed + 1;
+			end else begin
+				failed = failed + 1;
+				$display("%0s: A=%b B=%b gives %b, expected %b", name, a, b, got, expected);
 			end
 		end
 	endtask
@@ -86,6 +101,16 @@ module adders_tb;
 			// 7.3.1, Eq. 7.5)
 			check("apsis_faeven_1", faeven_s, !faeven_co_n);
 			check("apsis_faodd_1", faodd_s, faodd_co);
+		end
+
+		// two-input cells, CI low
+		ci = 1'b0;
+		ci_n = 1'b1;
+		for (code = 0; code < 4; code = code + 1) begin
+			{a, b} = code[1:0];
+			#1;
+			check_two("apsis_xor2tg_1", {1'b0, xor2tg_x}, {1'b0, a ^ b});
+			check_two("apsis_ha_1", {ha_co, ha_s}, a + b);
 		end
 
 		// worst-case ripple (Digital Integrated Circuits, Section 7.3.1, Example 7.1) and its inverse

@@ -352,9 +352,9 @@ test liberty-footprints {every cell of both committed Liberty files carries its 
         }
     }
     list $count $wrong
-} -result {10 {}}
+} -result {14 {}}
 
-test verilog-specify-entries {each specify delay of every cell is the typical table entry at 0.0966 ns and 0.0234 pF (nine arcs in each of five cells)} -body {
+test verilog-specify-entries {each specify delay of every cell is the typical table entry at 0.0966 ns and 0.0234 pF (nine arcs in each of five full adders, four in the XOR2 and six in the half adder)} -body {
     set library [verilog::read_liberty [file join $root liberty apsis_carry_typ_1p20V_25C.lib]]
     set wrong {}
     set count 0
@@ -378,7 +378,7 @@ test verilog-specify-entries {each specify delay of every cell is the typical ta
         }
     }
     list $count $wrong
-} -result {45 {}}
+} -result {55 {}}
 
 test liberty-cut {a Liberty file cut short fails to read} -body {
     set text [read_text [file join $root liberty apsis_carry_typ_1p20V_25C.lib]]

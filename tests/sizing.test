@@ -32,6 +32,35 @@ test parametrise-apsis_fatg_1 {every device of apsis_fatg_1 takes its group's wi
     parameters [sizing::parametrise apsis_fatg_1 [file join $root cdl apsis_fatg_1.cdl]]
 } -result {wbn 1 wbp 1 wcn 1 wcp 1 wfn 4 wfp 4 win 2 wip 2 wtc 4 wtg 8}
 
+test parametrise-apsis_xor2tg_1 {every device of apsis_xor2tg_1 takes its group's width} -body {
+    parameters [sizing::parametrise apsis_xor2tg_1 [file join $root cdl apsis_xor2tg_1.cdl]]
+} -result {wan 1 wap 1 wfn 2 wfp 2 win 1 wip 1 wtg 4}
+
+test parametrise-apsis_ha_1 {every device of apsis_ha_1 takes its group's width} -body {
+    parameters [sizing::parametrise apsis_ha_1 [file join $root cdl apsis_ha_1.cdl]]
+} -result {wcn 1 wcp 1 win 1 wip 1 wnn 2 wnp 2 won 3 wop 3}
+
+test parametrise-xor-subckt {the XOR2 keeps its own ports under its deck name} -body {
+    set text [sizing::parametrise apsis_xor2tg_1 [file join $root cdl apsis_xor2tg_1.cdl]]
+    lrange [lindex [regexp -line -inline {^\.subckt .*$} $text] 0] 0 6
+} -result {.subckt xor A B X VDD VSS}
+
+test xor-widths {the XOR2's widths as a point of its sweep} -body {
+    sizing::widths apsis_xor2tg_1
+} -result {wfn 0.5 wfp 0.65 wan 0.42 wap 0.62 wtg 0.3 win 0.42 wip 0.62}
+
+test delay-default {a full adder breaks near ties by t_add8} -body {
+    sizing::delay [sizing::cell apsis_fa28_1]
+} -result t_add8
+
+test delay-named {the XOR2 and the half adder break near ties by their own delay} -body {
+    list [sizing::delay [sizing::cell apsis_xor2tg_1]] [sizing::delay [sizing::cell apsis_ha_1]]
+} -result {t_xor t_ha}
+
+test ha-bound-past {a width just past the half adder's row bound fails} -body {
+    sizing::check_widths [dict get [sizing::cell apsis_ha_1] limits] {wnn 0.51}
+} -returnCodes error -result {wnn = 0.51 um is off the 0.01 um grid or outside 0.30 to 0.50 um}
+
 # the inverted-carry pair: each cell takes its own groups, and the carry gates
 # share wcn and wcp
 test parametrise-apsis_faeven_1 {every device of apsis_faeven_1 takes its group's width} -body {
@@ -323,6 +352,37 @@ test energy-second-simulation {e_edge of apsis_fa28_1 against its edges one at a
         [expr {$edges * 1e15}] [expr {$estimate * 1e15}] $ratio]
     expr {abs($ratio - 1.0) <= 0.02}
 } -result 1
+
+# second simulation: the slowest edge of the XOR2 and half-adder benches, one
+# transient of eight edges in turn, against four copies of the cell that each
+# toggle one pin with the other held; the two must agree within 3%. Taking the
+# faster instead of the slower edge, or an edge of the wrong sense, moves the
+# figure by more than that.
+foreach {cell deck figures} {
+    apsis_xor2tg_1 xor_edges.sp {t_xor xor_edges}
+    apsis_ha_1 ha_edges.sp {t_s s_edges t_co co_edges}
+} {
+    test edges-second-simulation-$cell "the slowest edges of $cell against its edges one pin at a time" -body {
+        set run [file join $scratch $cell]
+        sizing::prepare $cell $run
+        set estimate [sizing::simulate $run tt [sizing::widths $cell] $cell]
+        file copy -force [file join $cases $deck] $run
+        set log [exec sh -c "cd '$run' && ngspice -b $deck 2>&1"]
+        set agree 1
+        foreach {bench single} $figures {
+            if {![regexp -line "^$single\\s+=\\s+(\\S+)" $log -> value] || ![string is double -strict $value]} {
+                error "$deck gave no $single:\n$log"
+            }
+            set ratio [expr {$value / [dict get $estimate $bench]}]
+            puts [format "%s: %s %.1f ps one pin at a time, %s %.1f ps, ratio %.4f" $cell $single \
+                [expr {$value * 1e12}] $bench [expr {[dict get $estimate $bench] * 1e12}] $ratio]
+            if {abs($ratio - 1.0) > 0.03} {
+                set agree 0
+            }
+        }
+        set agree
+    } -result 1
+}
 
 # ranking by bit 0's A to CO: a cell with ripple "first" takes those figures
 set measured {t_add8 1.0e-9 edp 2.0e-23 t_add8_first 1.3e-9 edp_first 2.6e-23}

@@ -51,7 +51,7 @@ A design on the ihp-sg13g2 platform takes the library's LEF, GDS and Liberty thr
 | lef/ | committed LEF, written by Magic's `lef write` |
 | liberty/ | committed Liberty at tt (1.20 V, 25 C) and ss (1.08 V, 125 C), written by char/liberty.tcl |
 | verilog/ | models with specify delays, written by char/verilog.tcl |
-| bench/ | ngspice benches: the sizing sweep of a full adder on its schematic (`tclsh bench/sizing.tcl CELL`, sizing.sp) or of the inverted-carry pair on an 8-bit chain (`tclsh bench/sizing.tcl apsis_fapair`, sizing_pair.sp), the truth table of the mirror adder, and patterns.tcl, which enumerates the 128 ripple patterns of Example 7.1 (Digital Integrated Circuits, Section 7.3.1) and writes the chosen one and its inverse (`tclsh bench/patterns.tcl [OUT]`), and the supply-noise study: chain.tcl, which writes the chain decks chain_*.sp that signoff runs, noise_post.tcl (their figures, and the bounce replay), charge_sum.tcl (the ripple step's charge from the Liberty) and noise_table.tcl (doc/noise_study_table.rst), and the Manchester section's benches: manchester.tcl with mcc_devices.sp (the device figures of the Elmore model), the model of the section over the sizing factor, and mcc_schematic.sp (logic, delays, keeper, charge sharing and precharge on the schematic; `tclsh bench/manchester.tcl devices|model|schematic`) |
+| bench/ | ngspice benches: the sizing sweep of a full adder on its schematic (`tclsh bench/sizing.tcl CELL`, sizing.sp) or of the inverted-carry pair on an 8-bit chain (`tclsh bench/sizing.tcl apsis_fapair`, sizing_pair.sp), of the transmission-gate XOR2 (`tclsh bench/sizing.tcl apsis_xor2tg_1`, sizing_xor.sp) and of the half adder (`tclsh bench/sizing.tcl apsis_ha_1`, sizing_ha.sp), the truth table of the mirror adder, and patterns.tcl, which enumerates the 128 ripple patterns of Example 7.1 (Digital Integrated Circuits, Section 7.3.1) and writes the chosen one and its inverse (`tclsh bench/patterns.tcl [OUT]`), and the supply-noise study: chain.tcl, which writes the chain decks chain_*.sp that signoff runs, noise_post.tcl (their figures, and the bounce replay), charge_sum.tcl (the ripple step's charge from the Liberty) and noise_table.tcl (doc/noise_study_table.rst), and the Manchester section's benches: manchester.tcl with mcc_devices.sp (the device figures of the Elmore model), the model of the section over the sizing factor, and mcc_schematic.sp (logic, delays, keeper, charge sharing and precharge on the schematic; `tclsh bench/manchester.tcl devices|model|schematic`) |
 | block/ | the routed block: apsis_adders.v, the flow's config.mk and constraint.sdc, dont_touch.tcl, placement.tcl (each structural adder as a column of rows), structure.tcl (the source's structural adders as Yosys reads them), netlist_check.tcl, timing.tcl, slack.tcl, and ripple.tcl with ripple_sta.tcl (the ripple in ngspice from OpenSTA's write_path_spice) |
 | block/usage/ | the probe of doc/orfs.rst: thirty apsis_fa28_1 in a plain design, run through OpenROAD-flow-scripts in six variants (`make -C block/usage VARIANT=footprint WORK_HOME=DIR`) |
 | signoff/ | the sign-off configuration, the specification's locked limits and the pending list |
