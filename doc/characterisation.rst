@@ -633,3 +633,128 @@ Its own windows make apsis_faodd_1 the costliest cell to characterise. char/step
 In the CI run of commit bf6a32e on a clean clone (signoff 1.6c, 2026-12-23), ``signoff run signoff/apsis_carry.toml`` passed the logic, liberty, arcs and rebuilt items of both cells at both corners. Of the 66 delay comparisons of apsis_faeven_1, the largest difference was on A to CO_N, rising, at the second bend (96.6 ps into 1 fF at tt), where the table gives 118.8 ps and ngspice 120.3 ps (1.25%). Of the 60 of apsis_faodd_1, it was on A to CO, falling, at 18.6 ps and 23.4 fF at ss, where the table gives 479.6 ps and ngspice 482 ps (0.5%). The largest differences of the other figures were 19% on the energy of CO from CI_N of apsis_faodd_1 at tt (16.83 fJ against 14.13 fJ), 3.5% on the capacitance of A of apsis_faeven_1 at ss (7.743 fF against 7.444 to 7.479 fF), and none on leakage.
 
 Each cell's sum gate takes its own carry pin as an input, so the sum waits for that pin, and a load on the carry pin delays the sum. A Liberty arc cannot depend on another pin's load, and char/characterise.tcl loads only the measured output, so the S tables hold for an unloaded carry pin. signoff's arcs check loads the other output from 0 to 300 fF in its own runs and reports the spread. On CI to S, rising, of apsis_faeven_1 at 18.6 ps and 180 fF at ss, the table gives 1693 ps and ngspice 1692 to 4957 ps over that spread. In a chain the carry pin drives one carry input of the other cell (5.4 fF for CI_N of apsis_faodd_1 at tt) and its wiring, so STA's sum delays of the pair are optimistic by the delay that this load adds to the carry. On the routed adder_fapair the ripple decks of doc/ripple.rst leave the last cell's CO unloaded, as the table does, so they do not show it. apsis_famir_1 and apsis_fa28_1 do not have this dependence, because their carry pin is driven by an inverter from the node that the sum gate reads.
+
+Results for apsis_xor2tg_1 and apsis_ha_1
+-----------------------------------------
+
+apsis_xor2tg_1 passes AN or AA to XN through two transmission gates under B and BN and drives X from XN with an inverter, so A and B drive gates only. apsis_ha_1 is static: a NAND gate gives N, an inverter gives CO from N, an OAI gate gives XN = !((A + B) N) and an inverter gives S from XN. The transmission-gate XOR with a carry gate beside it would need 16 devices and, by the pitches of layout/row.tcl, 12 sites, whose bounding box would miss the half adder's area bound of 27.22 um2. The static form needs 14 devices in 11 sites. Each cell was sized by bench/sizing.tcl on its schematic (sizing_xor.sp and sizing_ha.sp, 5 fF on each output, the slowest of the eight pin edges), and the schematic's comment lines give the chosen point and its run.
+
+.. list-table:: Size against the kit (LEF SIZE, and the bounding box that signoff measures)
+   :header-rows: 1
+
+   * - cell
+     - sites
+     - LEF area (um2)
+     - bounding box (um2)
+     - kit reference (um2)
+   * - apsis_xor2tg_1
+     - 9
+     - 16.33
+     - 21.07
+     - sg13g2_xor2_1, 14.52
+   * - apsis_ha_1
+     - 11
+     - 19.96
+     - 25.29
+     - sg13g2_xor2_1, sg13g2_nand2_1 and sg13g2_inv_1, 27.22
+
+The table below gives the Liberty delays at the point that the Verilog specify block uses (0.0966 ns, 0.0234 pF), in ps, for the committed Liberty of commit e7df7e5, with the kit's sg13g2_xor2_1 at the same point of its own Liberty. The half adder's kit composition takes A to S through sg13g2_xor2_1 and A to CO through sg13g2_nand2_1 and sg13g2_inv_1. Its CO figures are the nand2 table at the inverter's input capacitance followed by the inverter table at the nand2's output slew, interpolated in the kit's Liberty.
+
+.. list-table::
+   :header-rows: 1
+
+   * - arc
+     - when
+     - tt rise
+     - tt fall
+     - ss rise
+     - ss fall
+   * - apsis_xor2tg_1, A to X
+     - !B
+     - 249
+     - 270
+     - 380
+     - 422
+   * - apsis_xor2tg_1, A to X
+     - B
+     - 282
+     - 285
+     - 435
+     - 451
+   * - apsis_xor2tg_1, B to X
+     - !A
+     - 217
+     - 232
+     - 328
+     - 361
+   * - apsis_xor2tg_1, B to X
+     - A
+     - 261
+     - 265
+     - 397
+     - 416
+   * - sg13g2_xor2_1, A to X
+     - !B
+     - 242
+     - 179
+     - 362
+     - 268
+   * - sg13g2_xor2_1, A to X
+     - B
+     - 224
+     - 176
+     - 331
+     - 264
+   * - apsis_ha_1, A to S
+     - !B
+     - 248
+     - 258
+     - 385
+     - 406
+   * - apsis_ha_1, A to S
+     - B
+     - 302
+     - 257
+     - 463
+     - 407
+   * - apsis_ha_1, A to CO
+     -
+     - 231
+     - 217
+     - 352
+     - 331
+   * - kit composition, A to CO
+     -
+     - 161
+     - 135
+     - 238
+     - 200
+
+.. list-table:: Input capacitance in fF
+   :header-rows: 1
+
+   * - pin
+     - tt
+     - ss
+   * - apsis_xor2tg_1, A
+     - 2.42
+     - 2.33
+   * - apsis_xor2tg_1, B
+     - 4.31
+     - 4.19
+   * - sg13g2_xor2_1, A
+     - 5.75
+     - 5.31
+   * - apsis_ha_1, A
+     - 3.38
+     - 3.26
+   * - apsis_ha_1, B
+     - 3.12
+     - 3.03
+   * - kit composition, A (xor2 and nand2)
+     - 8.64
+     - 8.03
+
+Both cells are slower than the kit's cells into 23.4 fF, by up to 109 ps at tt and 187 ps at ss on the fall of X, because their output inverters (0.42/0.62 um) are smaller than the kit's output stage. Their inputs load a driver less: 2.42 and 4.31 fF for the XOR2 against 5.14 to 5.75 fF, and 3.38 fF for A of the half adder against 8.64 fF for the composition, at tt. In the Manchester adder the half adder's S and CO drive the P and G pins of apsis_mcc4_1 and the XOR drives a sum register, loads near 5 fF, where the sizing benches found 160 ps from A to X and 177 ps from A to S at tt on the schematics.
+
+In the sign-off run of 2026-12-23 on the tree committed as e7df7e5 (signoff 1.6c), ``signoff run signoff/apsis_carry.toml`` passed the drc, abutment, lvs, pex, lef, original, logic, liberty and arcs items of both cells at both corners, and area_apsis_ha_1 at 25.29 um2. Its largest delay difference was 3.0% for apsis_ha_1 (B to S when A, rising, at 1263 ps and 64.8 fF at tt: table 751.4 ps, ngspice 729.3 ps) and 0.5% for apsis_xor2tg_1 (A to X when B, falling, at 18.6 ps and 180 fF at ss: table 1470 ps, ngspice 1477 ps). B of apsis_xor2tg_1 drives the gate of one NMOS and one PMOS of the transmission gates, whose channel charge depends on what the gates pass, and its capacitance differs most: the table gives 4.31 fF at tt and signoff's charge over swing 3.74 fF (15%). Neither cell is in the routed block yet, because the block uses them only in adder_mcc, which waits for apsis_mcc4_1.

@@ -34,7 +34,7 @@ First review
      - The contacted gate pitch is 0.51 um, not the 0.48 um site, so a 28-transistor adder cannot meet a 16-site binding row.
      - high
      - Gates at 0.51 um on the 5 nm grid and cell widths in whole sites. The binding area rows hold each cell to the kit composition it replaces, and the 60% targets are stretch rows.
-     - Built. layout/row.tcl places columns at 0.51 um, tests/template.test holds every built cell to a whole number of sites, and ``signoff run signoff/apsis_carry.toml`` (signoff 1.6c, run of 2026-12-22 on commit 20ae109) passes area_apsis_famir_1 (18 sites, 8.64 um by 3.78 um, 32.66 um2 as the lvs figure, 40.04 um2 at the bounding box that the spec check measures, against 50.80 um2). On commit c9ad103 it passes area_apsis_fa28_1 as well (19 sites, 9.12 um by 3.78 um, 34.47 um2, 42.14 um2 at the bounding box). In the CI run of commit 76020b0 it passes area_apsis_fatg_1 (23 sites, 11.04 um by 3.78 um, 41.73 um2, 50.57 um2 at the bounding box). A first drawing at 27 sites measured 59.00 um2 at the bounding box in a signoff run before that commit, and the cell was redrawn to fit. In the CI run of commit bf6a32e it passes area_apsis_faeven_1 (16 sites, 7.68 um by 3.78 um, 29.03 um2, 35.82 um2 at the bounding box) and area_apsis_faodd_1 (18 sites, 8.64 um by 3.78 um, 32.66 um2, 40.04 um2 at the bounding box). The stretch rows dense_apsis_famir_1, dense_apsis_fa28_1, dense_apsis_fatg_1, dense_apsis_faeven_1 and dense_apsis_faodd_1 (30.48 um2) are missed.
+     - Built. layout/row.tcl places columns at 0.51 um, tests/template.test holds every built cell to a whole number of sites, and ``signoff run signoff/apsis_carry.toml`` (signoff 1.6c, run of 2026-12-22 on commit 20ae109) passes area_apsis_famir_1 (18 sites, 8.64 um by 3.78 um, 32.66 um2 as the lvs figure, 40.04 um2 at the bounding box that the spec check measures, against 50.80 um2). On commit c9ad103 it passes area_apsis_fa28_1 as well (19 sites, 9.12 um by 3.78 um, 34.47 um2, 42.14 um2 at the bounding box). In the CI run of commit 76020b0 it passes area_apsis_fatg_1 (23 sites, 11.04 um by 3.78 um, 41.73 um2, 50.57 um2 at the bounding box). A first drawing at 27 sites measured 59.00 um2 at the bounding box in a signoff run before that commit, and the cell was redrawn to fit. In the CI run of commit bf6a32e it passes area_apsis_faeven_1 (16 sites, 7.68 um by 3.78 um, 29.03 um2, 35.82 um2 at the bounding box) and area_apsis_faodd_1 (18 sites, 8.64 um by 3.78 um, 32.66 um2, 40.04 um2 at the bounding box). The stretch rows dense_apsis_famir_1, dense_apsis_fa28_1, dense_apsis_fatg_1, dense_apsis_faeven_1 and dense_apsis_faodd_1 (30.48 um2) are missed. In the sign-off run of 2026-12-23 on the tree of commit e7df7e5 it passes area_apsis_ha_1 (11 sites, 5.28 um by 3.78 um, 19.96 um2, 25.29 um2 at the bounding box, against 27.22 um2), which set the half adder's static form (doc/characterisation.rst). The stretch rows dense_apsis_ha_1 (16.33 um2) and dense_apsis_xor2tg_1 (14.52 um2, 9 sites, 21.07 um2 at the bounding box) are missed.
    * - 5
      - A set_data_check from CLK falling cannot hold on the upper section's CI, and OpenSTA paired its edges a cycle apart.
      - high
