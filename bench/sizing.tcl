@@ -765,7 +765,8 @@ proc sizing::sweep {name run} {
     # the six best products at tt are rerun at ss, because the block is timed
     # at the slow corner. The products near the least differ by less than the
     # bench can tell, so of the points within 1% of the least product at ss
-    # the one with the shortest 8-bit ripple is taken. A point whose internal
+    # the one with the shortest delay (the 8-bit ripple of a full adder) is
+    # taken. A point whose internal
     # nodes miss the rails at ss is not taken.
     set ranked [lsort -real -index 0 $rows]
     puts "\nlowest edp (delay x e_edge) at tt"

@@ -55,8 +55,8 @@ set pad [expr {[row::rule Cnt_a] / 2.0 + [row::rule Cnt_d]}]
 # pitches: contacted; a split gate with a Via1 keeps M1.b from the strap
 # beside it
 set half [expr {[row::pitch] / 2.0}]
-set wide [expr {0.105 + [row::rule M1_b] + [row::rule Cnt_a] / 2.0}]
-set edge [expr {[row::rule Cnt_a] / 2.0 + [row::rule Cnt_c]}]
+set wide [row::split_pitch]
+set edge [row::edge]
 set break [row::rule Act_b]
 # Via1 moved off a strap into the break beside it, clear of the pin
 set aside 0.145

@@ -35,7 +35,7 @@ set track_a 2.04
 # pitches; the gate contacts of N and XN stand beside their columns, clear
 # of the straps
 set half [expr {[row::pitch] / 2.0}]
-set edge [expr {[row::rule Cnt_a] / 2.0 + [row::rule Cnt_c]}]
+set edge [row::edge]
 set break [row::rule Act_b]
 set beside 0.10
 

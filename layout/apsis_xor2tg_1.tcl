@@ -41,8 +41,8 @@ set pad [expr {[row::rule Cnt_a] / 2.0 + [row::rule Cnt_d]}]
 
 # pitches: contacted, and wide beside a split gate that carries a Via1
 set half [expr {[row::pitch] / 2.0}]
-set wide [expr {0.105 + [row::rule M1_b] + [row::rule Cnt_a] / 2.0}]
-set edge [expr {[row::rule Cnt_a] / 2.0 + [row::rule Cnt_c]}]
+set wide [row::split_pitch]
+set edge [row::edge]
 
 # columns
 set x_bn 0.27

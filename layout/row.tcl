@@ -160,6 +160,17 @@ proc row::pitch {} {
     return [expr {[rule Gat_a] + 2 * [rule Cnt_f] + [rule Cnt_a]}]
 }
 
+# node to gate beside a split gate whose pad carries a Via1: the landing's
+# half width, M1.b and the node strap's half width
+proc row::split_pitch {} {
+    return [expr {0.105 + [rule M1_b] + [rule Cnt_a] / 2.0}]
+}
+
+# diffusion past the centre of its last contact
+proc row::edge {} {
+    return [expr {[rule Cnt_a] / 2.0 + [rule Cnt_c]}]
+}
+
 # gate centres of a column run with shared contacts, from the first at x
 proc row::columns {x count} {
     set pitch [pitch]
