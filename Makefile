@@ -119,19 +119,25 @@ build/ripple/stages_%.txt: $(call RIPPLE_RUNS,%)
 	tclsh block/ripple.tcl stages $* > $@.part || { cat $@.part; exit 1; }
 	@mv $@.part $@
 
+# the deck of the bench mcc_setup from the committed Liberty, beside bench/mcc_setup.sp
+build/bench/mcc_setup.sp: bench/mcc_setup.tcl char/verilog.tcl char/characterise.tcl cells.tcl \
+		liberty/apsis_carry_typ_1p20V_25C.lib liberty/apsis_carry_slow_1p08V_125C.lib
+	tclsh bench/mcc_setup.tcl liberty $@
+
 views: cells liberty
 	cp $(LEF) lef/
 	cp $(TYP_LIB) $(SLOW_LIB) liberty/
 	cp $(VERILOG) verilog/
 
 TESTS := tests/template.test tests/layout.test tests/sizing.test tests/characterise.test tests/adders.test tests/block.test \
-	tests/usage.test tests/patterns.test tests/ripple.test tests/noise.test tests/elmore.test tests/manchester.test
+	tests/usage.test tests/patterns.test tests/ripple.test tests/noise.test tests/elmore.test tests/manchester.test \
+	tests/mcc_setup.test
 
 # every suite runs, so that one failing suite does not hide the others
 test: cells extract block ripple
 	@status=0; for suite in $(TESTS); do echo "tclsh $$suite"; tclsh $$suite || status=1; done; exit $$status
 
-signoff: cells extract liberty block
+signoff: cells extract liberty block build/bench/mcc_setup.sp
 	signoff run $(CONFIG)
 
 # the noise table from the signoff run's values, with the ripple checks

@@ -107,6 +107,37 @@ set half_adder {
 # Fig. 7.11): CO_k = !CLK & (G_k | P_k & C_k-1) with C_-1 = CI. CO falls only
 # through CLK, so the data arcs rise from a freshly precharged node, and only
 # a falling P, G or CI can corrupt an evaluation.
+#
+# Its side states are listed, never enumerated: each is the list of inputs
+# held high, every other input low, and CLK low for a data arc or a
+# constraint. A CLK arc keeps the discharge paths that bound it (the node's
+# own G, G0 with P1 to P_k, CI with P0 to P_k), a data arc the shortest and
+# longest way its carry arrives. Every state of an arc to CO0 to CO2 is also
+# run with the propagates above the output high, because a node then
+# discharges the nodes above it through their pass transistors, which made
+# CLK to CO0 15% slower at ss in a probe of the schematic.
+proc span {name first last} {
+    set pins {}
+    for {set bit $first} {$bit <= $last} {incr bit} {
+        lappend pins $name$bit
+    }
+    return $pins
+}
+
+proc loaded {states bit} {
+    set above [span P [expr {$bit + 1}] 3]
+    set result {}
+    foreach state $states {
+        foreach extra [list {} $above] {
+            set high [lsort -unique [concat $state $extra]]
+            if {$high ni $result} {
+                lappend result $high
+            }
+        }
+    }
+    return $result
+}
+
 set carry CI
 set manchester_function {}
 set manchester_groups {}
@@ -114,21 +145,47 @@ set manchester_constraints {}
 for {set bit 0} {$bit < 4} {incr bit} {
     set carry "(G$bit|(P$bit&$carry))"
     dict set manchester_function CO$bit "!CLK&$carry"
-    dict set manchester_groups CLK_CO$bit [list pin CLK output CO$bit sense negative_unate when {}]
-    dict set manchester_groups CI_CO$bit [list pin CI output CO$bit sense positive_unate when {} edges {rise}]
+
+    set paths [list [list G$bit] [concat G0 [span P 1 $bit]] [concat CI [span P 0 $bit]]]
+    dict set manchester_groups CLK_CO$bit [list pin CLK output CO$bit sense negative_unate when {} \
+        states [loaded $paths $bit]]
+    dict set manchester_groups CI_CO$bit [list pin CI output CO$bit sense positive_unate when {} edges {rise} \
+        states [loaded [list [span P 0 $bit]] $bit]]
     for {set below 0} {$below <= $bit} {incr below} {
-        foreach pin [list P$below G$below] {
-            dict set manchester_groups ${pin}_CO$bit [list pin $pin output CO$bit sense positive_unate when {} edges {rise}]
+        set through [span P [expr {$below + 1}] $bit]
+        if {$below == 0} {
+            set arrivals {CI}
+        } else {
+            set arrivals [list [concat CI [span P 0 [expr {$below - 1}]]] [list G[expr {$below - 1}]]]
         }
+        set states [lmap arrival $arrivals {concat $arrival $through}]
+        dict set manchester_groups P${below}_CO$bit [list pin P$below output CO$bit sense positive_unate when {} \
+            edges {rise} states [loaded $states $bit]]
+        set states [list $through [concat [span P 0 $below] $through]]
+        dict set manchester_groups G${below}_CO$bit [list pin G$below output CO$bit sense positive_unate when {} \
+            edges {rise} states [loaded $states $bit]]
     }
 }
-foreach pin {CI P0 P1 P2 P3 G0 G1 G2 G3} {
-    dict set manchester_constraints ${pin}_setup [list pin $pin related CLK type setup_falling edges {fall}]
+
+# each constraint in the state where its pin, still high, discharges a node
+# fastest; every CO that must stay low is watched
+dict set manchester_constraints CI_setup {pin CI related CLK type setup_falling edges {fall} states {{P0}}}
+dict set manchester_constraints P0_setup {pin P0 related CLK type setup_falling edges {fall} states {{CI}}}
+for {set bit 1} {$bit < 4} {incr bit} {
+    dict set manchester_constraints P${bit}_setup [list pin P$bit related CLK type setup_falling edges {fall} \
+        states [list [list G[expr {$bit - 1}]]]]
 }
+for {set bit 0} {$bit < 4} {incr bit} {
+    dict set manchester_constraints G${bit}_setup [list pin G$bit related CLK type setup_falling edges {fall} \
+        states {{}}]
+}
+# CLK to CO3 on the whole chain takes about 0.8 ns at ss before the output
+# moves, so the section's windows get a longer margin
 set manchester [dict create \
     inputs {CLK CI P0 P1 P2 P3 G0 G1 G2 G3} \
     outputs {CO0 CO1 CO2 CO3} \
     precharge CLK \
+    margin_ns {tt 1.0 ss 1.6} \
     function $manchester_function \
     groups $manchester_groups \
     constraints $manchester_constraints \

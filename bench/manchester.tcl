@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# usage: tclsh bench/manchester.tcl devices|model|schematic [-cdl PATH] [-run DIR] [CORNER ...]
+# usage: tclsh bench/manchester.tcl devices|model|schematic [-cdl PATH] [-netlist PATH] [-run DIR] [CORNER ...]
 #
 # devices: on-resistance and node capacitance of sg13_lv_nmos and
 #   sg13_lv_pmos per micron (bench/mcc_devices.sp)
@@ -18,6 +18,7 @@ namespace eval manchester {
     variable root [file dirname $bench]
     variable cell apsis_mcc4_1
     variable schematic [file join $root cdl apsis_mcc4_1.cdl]
+    variable netlist ""
     variable ports {CLK CI P0 P1 P2 P3 G0 G1 G2 G3 CO0 CO1 CO2 CO3 VDD VSS}
     variable inputs {CI P0 P1 P2 P3 G0 G1 G2 G3}
     variable nodes {NI N0 N1 N2 N3}
@@ -542,8 +543,14 @@ proc manchester::judge {cycles result vdd} {
 proc manchester::schematic {corner run} {
     variable bench
     variable schematic
+    variable netlist
     lassign [corner $corner] section temp vdd
     lassign [read_cdl $schematic] devices spice
+    # the extracted section in place of the schematic's, the inverter copy
+    # still from the schematic
+    if {$netlist ne ""} {
+        set spice [char::read_file $netlist "manchester: netlist"]
+    }
     char::write_file [file join $run cell.sp] "$spice\n[switching $devices]\n"
     set cycles [cycles]
     char::write_file [file join $run stimulus.sp] "[stimulus $cycles $vdd]\n"
@@ -732,6 +739,7 @@ proc manchester::model {corners run} {
 proc manchester::main {argv} {
     variable root
     variable schematic
+    variable netlist
     set command [lindex $argv 0]
     set run [file join $root build manchester]
     set chosen {}
@@ -739,13 +747,15 @@ proc manchester::main {argv} {
     while {[llength $arguments] > 0} {
         set arguments [lassign $arguments option]
         switch -- $option {
-            -cdl - -run {
+            -cdl - -run - -netlist {
                 if {[llength $arguments] == 0} {
                     error "manchester: $option needs a value"
                 }
                 set arguments [lassign $arguments value]
                 if {$option eq "-cdl"} {
                     set schematic [file normalize $value]
+                } elseif {$option eq "-netlist"} {
+                    set netlist [file normalize $value]
                 } else {
                     set run [file normalize $value]
                 }

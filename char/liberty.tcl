@@ -22,11 +22,15 @@ proc liberty::template {kind} {
     return ${kind}_[llength $char::slews]x[llength $char::loads]
 }
 
-proc liberty::table {indent name template rows} {
+proc liberty::table {indent name template rows {index_1 {}} {index_2 {}}} {
+    if {$index_1 eq ""} {
+        set index_1 $char::slews
+        set index_2 $char::loads
+    }
     set pad [string repeat " " $indent]
     set lines [list "$pad$name ($template) \{" \
-        "$pad  index_1 ([row $char::slews]);" \
-        "$pad  index_2 ([row $char::loads]);" \
+        "$pad  index_1 ([row $index_1]);" \
+        "$pad  index_2 ([row $index_2]);" \
         "$pad  values ( \\"]
     set count [llength $rows]
     set n 0
@@ -125,6 +129,33 @@ proc liberty::check_grid {result path} {
     }
 }
 
+proc liberty::constraint_template {} {
+    set size [llength $char::constraint_slews]
+    return CONSTRAINT_${size}x$size
+}
+
+# a constraint result must hold the constraint grid
+proc liberty::check_constraint {result path} {
+    set size [llength $char::constraint_slews]
+    if {![dict exists $result constraint_slews] || [dict get $result constraint_slews] ne $char::constraint_slews} {
+        error "liberty: $path is not on the constraint grid $char::constraint_slews"
+    }
+    set rows [dict get $result values]
+    if {[llength $rows] != $size} {
+        error "liberty: $path has [llength $rows] rows of constraints"
+    }
+    foreach values $rows {
+        if {[llength $values] != $size} {
+            error "liberty: $path has a row of [llength $values] constraints"
+        }
+        foreach value $values {
+            if {![string is double -strict $value]} {
+                error "liberty: $path holds '$value'"
+            }
+        }
+    }
+}
+
 proc liberty::load_result {corner cellname group} {
     set path [char::result_path $corner $cellname $group]
     set result [char::read_result $path]
@@ -137,6 +168,9 @@ proc liberty::load_result {corner cellname group} {
         error "liberty: $path holds [dict get $result cell] [dict get $result corner] [dict get $result group]"
     }
     check_grid $result $path
+    if {[dict exists $result constraint]} {
+        check_constraint $result $path
+    }
     return $result
 }
 
@@ -168,7 +202,21 @@ proc liberty::cell_lines {corner cellname cell footprint} {
             "      rise_capacitance : [number [mean $rise]];" \
             "      rise_capacitance_range ([number [min $rise]], [number [max $rise]]);" \
             "      fall_capacitance : [number [mean $fall]];" \
-            "      fall_capacitance_range ([number [min $fall]], [number [max $fall]]);" "    \}"
+            "      fall_capacitance_range ([number [min $fall]], [number [max $fall]]);"
+        if {[dict exists $cell constraints]} {
+            dict for {name constraint} [dict get $cell constraints] {
+                if {[dict get $constraint pin] ne $pin} continue
+                set result [load_result $corner $cellname $name]
+                lappend lines "      timing () \{" "        related_pin : \"[dict get $constraint related]\";" \
+                    "        timing_type : [dict get $constraint type];"
+                foreach edge [dict get $constraint edges] {
+                    lappend lines {*}[table 8 ${edge}_constraint [constraint_template] [dict get $result values] \
+                        $char::constraint_slews $char::constraint_slews]
+                }
+                lappend lines "      \}"
+            }
+        }
+        lappend lines "    \}"
     }
 
     foreach output [dict get $cell outputs] {
@@ -258,7 +306,10 @@ proc liberty::write {corner cellnames} {
         "    index_2 ([row $char::loads]);" "  \}" \
         "  power_lut_template ([template POWER]) \{" "    variable_1 : input_transition_time;" \
         "    variable_2 : total_output_net_capacitance;" "    index_1 ([row $char::slews]);" \
-        "    index_2 ([row $char::loads]);" "  \}"
+        "    index_2 ([row $char::loads]);" "  \}" \
+        "  lu_table_template ([constraint_template]) \{" "    variable_1 : constrained_pin_transition;" \
+        "    variable_2 : related_pin_transition;" "    index_1 ([row $char::constraint_slews]);" \
+        "    index_2 ([row $char::constraint_slews]);" "  \}"
     foreach cellname $cellnames {
         lappend lines {*}[cell_lines $corner $cellname [char::cell $cells $cellname] [dict get $footprints $cellname]]
     }

@@ -3,7 +3,8 @@
 #
 # cost of one two-edge transient at the smallest, middle and largest grid
 # points, and the error of each step setting against a ten times finer step
-# at the four corners of the grid, at tt and ss
+# at the four corners of the grid, at tt and ss; for a setup constraint, the
+# whole search at its time step against a ten times finer one
 
 source [file join [file dirname [file normalize [info script]]] characterise.tcl]
 
@@ -21,6 +22,16 @@ if {$folder eq ""} {
 set cell [char::cell [char::read_cells] $cellname]
 char::settle $cell
 set netlist [file join $char::root build extracted $cellname.spice]
+
+# a setup constraint: its searches at the time step against a ten times finer one
+if {[dict exists $cell constraints $groupname]} {
+    foreach corner {tt ss} {
+        set check [char::constraint_step_check $cellname $cell $corner $groupname $netlist [file join $folder $corner]]
+        puts [format "constraint %s %s: %.3f s at %g ns, largest difference %.2f ps (%s)" $corner $groupname \
+            [dict get $check seconds] $char::constraint_time_step [expr {[dict get $check worst] * 1e3}] [dict get $check where]]
+    }
+    exit 0
+}
 set diagonal $char::search_points
 
 # candidate settings, coarsest first: steps per window, steps per edge

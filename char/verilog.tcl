@@ -139,6 +139,55 @@ proc verilog::entry {table slew load} {
     return $value
 }
 
+# a constraint table between its points, by both indices
+proc verilog::interpolate {table first second} {
+    set index_1 [split [string map {" " ""} [join [attribute $table index_1] ,]] ,]
+    set index_2 [split [string map {" " ""} [join [attribute $table index_2] ,]] ,]
+    set rows {}
+    foreach row [attribute $table values] {
+        set values [split [string map {" " ""} $row] ,]
+        foreach value $values {
+            if {![string is double -strict $value]} {
+                error "table [lindex $table 0] holds '$value'"
+            }
+        }
+        lappend rows $values
+    }
+    lassign [bracket $index_1 $first] i u
+    lassign [bracket $index_2 $second] j v
+    set a [lindex $rows $i $j]
+    set b [lindex $rows $i [expr {$j + 1}]]
+    set c [lindex $rows [expr {$i + 1}] $j]
+    set d [lindex $rows [expr {$i + 1}] [expr {$j + 1}]]
+    if {$a eq "" || $b eq "" || $c eq "" || $d eq ""} {
+        error "table [lindex $table 0] is smaller than its index"
+    }
+    return [expr {(1 - $u) * ((1 - $v) * $a + $v * $b) + $u * ((1 - $v) * $c + $v * $d)}]
+}
+
+# the index interval that holds a value, and the value's place in it
+proc verilog::bracket {index value} {
+    if {[llength $index] < 2} {
+        error "an index of [llength $index] points cannot be interpolated"
+    }
+    for {set i 0} {$i < [llength $index] - 1} {incr i} {
+        set low [lindex $index $i]
+        set high [lindex $index [expr {$i + 1}]]
+        if {$value >= $low && $value <= $high} {
+            return [list $i [expr {($value - $low) / ($high - $low)}]]
+        }
+    }
+    error "$value lies outside the index $index"
+}
+
+proc verilog::pin_group {cell cellname name path} {
+    set pin [child $cell pin $name]
+    if {$pin eq ""} {
+        error "verilog: $cellname has no pin $name in $path"
+    }
+    return $pin
+}
+
 # Liberty function to a fully bracketed Verilog expression
 proc verilog::expression {function} {
     set tokens [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*|[!&|^+()01]} $function]
@@ -222,16 +271,17 @@ proc verilog::write {cellname} {
     }
     lappend lines "" "\tspecify"
     foreach output $outputs {
-        set pin [child $found pin $output]
-        if {$pin eq ""} {
-            error "verilog: $cellname has no pin $output in $path"
-        }
+        set pin [pin_group $found $cellname $output $path]
         foreach timing [children $pin timing] {
             set related [attribute $timing related_pin]
             set when [attribute $timing when]
             set delays {}
             foreach edge {rise fall} {
                 set tables [children $timing cell_$edge]
+                if {$edge eq "fall" && [llength $tables] == 0 && [attribute $timing timing_type] eq "combinational_rise"} {
+                    lappend delays [lindex $delays 0]
+                    continue
+                }
                 if {[llength $tables] != 1} {
                     error "verilog: $cellname $related to $output has [llength $tables] cell_$edge tables"
                 }
@@ -243,6 +293,21 @@ proc verilog::write {cellname} {
             } else {
                 lappend lines "\t\t$path_text"
             }
+        }
+    }
+    foreach input $inputs {
+        set pin [pin_group $found $cellname $input $path]
+        foreach timing [children $pin timing] {
+            set type [attribute $timing timing_type]
+            if {$type ne "setup_falling"} {
+                error "verilog: $cellname $input has a $type check, which this writer does not know"
+            }
+            set tables [children $timing fall_constraint]
+            if {[llength $tables] != 1 || [llength [children $timing rise_constraint]] != 0} {
+                error "verilog: $cellname $input setup_falling holds no single fall_constraint"
+            }
+            set value [interpolate [lindex $tables 0] $slew $slew]
+            lappend lines "\t\t\$setup(negedge $input, negedge [attribute $timing related_pin], [format %.3f $value]);"
         }
     }
     lappend lines "\tendspecify" "" "endmodule" "`endcelldefine"

@@ -62,6 +62,10 @@ Timing groups
 
 Each group of cells.tcl names its related pin, output, sense and ``when``. The side states of a group are the states of the other inputs that its ``when`` allows and in which the output follows the pin with the group's sense. One ngspice process runs each state at the smallest, middle and largest grid points (0.0186 ns and 0.001 pF, 0.3294 ns and 0.0234 pF, 2.5074 ns and 0.3 pF). A state that is slowest in either output edge at any of these three points is then run over the whole grid, and each table entry is the slowest of those states, with the slew and energy of the same state. Each transient moves the input up and then down, so it measures both output edges. A group marked ``edges {rise}`` keeps its rise tables only and is written as combinational_rise in a cell with a precharge pin.
 
+A group may list its side states in cells.tcl (``states``, each the inputs held high), and then they are run as listed and not enumerated. A listed state that the ``when`` refuses or that does not make the output follow the pin with the group's sense fails the run, and so does a state listed twice. A cell with a precharge pin must list the states of every group, because enumerating the sensitising states of apsis_mcc4_1 gives 2,674 of them (fifth review, row 22). Its 28 groups list 83: the discharge paths that bound each arc, each also with the propagates above the output high, because a node then discharges the nodes above it through their pass transistors.
+
+A transient of a cell with a precharge pin starts from a DC point with CLK high, where every node is precharged, so no node starts from the floating DC point of a state with CLK low. A clock arc's CLK falls at the first edge (evaluation, the output rises) and rises at the second (precharge, the output falls). A data arc's CLK falls with a 0.0186 ns edge the cell's margin before the data pin rises (1.0 ns at tt and 1.6 ns at ss for apsis_mcc4_1, set in cells.tcl with ``margin_ns``), so the side state has evaluated and the node under test is still precharged and held by its keeper. A first run with CLK falling 0.2 ns before the pin measured P3 to CO3 with the chain below still evaluating, 38% above signoff's re-simulation at ss.
+
 The load and the input waveform are changed between transients with ``alter``, so the models are loaded once per process. Each edge has a window of the ramp, a margin (0.5 ns at tt, 0.8 ns at ss) and the load times 25 kOhm at tt or 40 kOhm at ss. The output must lie within 2% of its rail at the end of each window, or the run fails. A cell whose pins are driven through series devices rather than by an inverter gives its own resistance in cells.tcl (``settle_kohm``): 60 and 100 kOhm for apsis_faeven_1, whose CO_N comes from the mirror carry gate, and 200 and 320 kOhm for apsis_faodd_1, whose S comes from the mirror sum gate through three series devices. The own resistance lengthens the windows only. The step stays that of the default resistance.
 
 .. list-table::
@@ -75,6 +79,10 @@ The load and the input waveform are changed between transients with ``alter``, s
      - charge from the pin's source over a ramp of 0.0966 ns, over the swing, in every state of the other inputs with no output load; the mean of all is ``capacitance``, and the rise and fall means and ranges are given apart
    * - leakage
      - static power from every source, the inputs' gate leakage included, in each input state; ``cell_leakage_power`` is the mean of the states
+   * - pin capacitance of a dynamic cell
+     - as above, in the states that the groups of the pin list, a data pin driven after CLK fell
+   * - leakage of a dynamic cell
+     - in every state that a group lists and with every input low, the mean over the last 0.5 ns of a 1.2 ns precharge and of the 4.0 ns evaluation that follows, each read with CLK at its level; a reading whose outputs lie on the wrong side of 10% or 90% of the supply is refused
 
 A missing netlist, an ngspice error or warning line, a measurement that fails, a line that cannot be read, a run that ends before its last line and a flag that disagrees with the search results each fail the run, naming the cell, corner, group and grid point. A result file is written only when its run is whole, and the Liberty writer refuses a result whose grid differs from the template.
 
@@ -220,6 +228,15 @@ The Liberty sums of the routed adders against ngspice, in the CI run of commit 4
      - +2.9%
 
 No adder's sum falls short by more than 5% at either corner now. adder_fapair's back edge remains 3.4% short at tt and 3.0% at ss. Each of its cells takes its input from the other cell's carry gate, which drives the pin through series devices with no inverter, so the edge has a longer tail above 80% of the swing than the straight ramp of the characterisation, and the cell takes longer to answer it (doc/ripple.rst, section Where the shortfall lay). The Liberty lies 0.1% to 3.4% above the measurement elsewhere. signoff's arcs check passed every item of the five drawn cells at both corners on the new tables (580 items) in the CI run of commit 750b9e4.
+
+Setup constraints
+-----------------
+
+A cell table entry may hold constraints of an input against the precharge pin. apsis_mcc4_1 has a setup_falling constraint on each of CI, P0 to P3 and G0 to G3, in one listed state each: the state in which the pin, still high, discharges a node fastest (P0 in CI's, CI in P0's, G_k-1 in P_k's, and none in a G's). One ngspice process runs each constraint at a corner. In each transient CLK and the pin start high, so the section precharges, and the pin falls with its 50% point the setup before CLK's. The setup passes when every CO whose function is 0 with the pin low stays below 10% of the supply from CLK's 50% point through 1.8 ns of evaluation, the criterion of the bench mcc_setup and of the second review's case 5.
+
+The grid is 3 by 3, the pin's slew by CLK's slew, 0.0186, 0.3294 and 2.5074 ns on both (``CONSTRAINT_3x3``), which keeps the index's end points. The search walks the grid row by row and back, so that each point starts from its neighbour's result (the first from 0). From there it steps away by 10 ps, doubling, until the verdict changes, and then halves the bracket down to 1 ps, all in ngspice's control language, at most 30 transients a point. The table takes the least passing setup plus 1 ps. A point whose search finds no boundary, ends wider than 1 ps, or gives a result that its own transients do not bear out fails the run, naming the point.
+
+The time step is 10 ps. ``tclsh char/step_study.tcl apsis_mcc4_1 P1_setup`` runs a constraint's searches at this step and at a ten times finer one. On a netlist written from the schematic (2026-12-23) P1 at ss and G2 at tt moved by 0.6 ps at most at any grid point, and a 5 ps step agreed with 1 ps within 0.1 ps. The 1 ps added to each entry covers that difference, because the bench mcc_setup runs at a 2 ps step and checks each constraint exactly at its value.
 
 Cost and CI budget
 ------------------

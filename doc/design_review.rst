@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed once before any design work, and three more reviews of the plan followed. This table holds every finding with the case that fails, the fix taken and the test or run that shows the fix. A finding whose part is not built yet names the test that will cover it, and that part stands in signoff/pending under the key given.
+The architecture was reviewed once before any design work, and four more reviews of the plan followed. This table holds every finding with the case that fails, the fix taken and the test or run that shows the fix. A finding whose part is not built yet names the test that will cover it, and that part stands in signoff/pending under the key given.
 
 First review
 ------------
@@ -24,7 +24,7 @@ First review
      - The Manchester data arcs have no falling edge, because nothing recharges a node while CLK is low.
      - high
      - P, G and CI to CO are combinational_rise from a freshly precharged node, CO falls only through the CLK arc, and cells.tcl marks the single-edge groups.
-     - signoff's liberty and arcs checks on apsis_mcc4_1 (``unbuilt:cell:apsis_mcc4_1``). cells.tcl has the ``edges`` key for single-edge groups and char/liberty.tcl writes them as combinational_rise with rise tables only. The row of apsis_mcc4_1 gives its P, G and CI arcs rise edges alone, and the cell is not characterised yet.
+     - Built. char/characterise.tcl measures each data arc of apsis_mcc4_1 as one rising edge after CLK fell and the side state evaluated, and char/liberty.tcl writes it as combinational_rise with rise tables only. signoff's liberty check passes the section at both corners, and its arcs check re-simulates every data arc within 5% or 2 ps (doc/characterisation.rst, section Results for apsis_mcc4_1).
    * - 3
      - adder_kit with sg13g2_dfrbp_1 arrives at 2.11 to 2.62 ns at the slow corner, against a 2.0 ns period.
      - high
@@ -39,7 +39,7 @@ First review
      - A set_data_check from CLK falling cannot hold on the upper section's CI, and OpenSTA paired its edges a cycle apart.
      - high
      - No set_data_check. setup_falling on the falling edge of P, G and CI only, the evaluation timed as a half-cycle path through the CLK arcs, and an OpenSTA probe of the same-cycle pairing. If signoff cannot judge it, set_max_delay stands in under a 'tool:' row.
-     - bench/mcc_setup.sp at both corners and the probe in the routed block (``unbuilt:bench:mcc_setup``, ``unbuilt:adder:adder_mcc``).
+     - Built for the cell. The Liberty carries setup_falling fall_constraint tables on the nine pins, signoff notes them as not simulated, and the bench mcc_setup checks each at both corners with mcc_setup_misses at 0 (doc/manchester.rst). The OpenSTA probe comes with the routed block (``unbuilt:adder:adder_mcc``).
    * - 6
      - With 10 pF of decoupling on the chain side, R I + L di/dt is 5 to 27 times the simulated bounce, the loop rings across 2.0 ns steps and 1 mV sits at the default reltol.
      - medium
@@ -74,7 +74,7 @@ First review
 Second review
 -------------
 
-The six cases were found by reading the plan, and each holds for it. Each rule below is the description that the part is built to, and each case is a row of signoff/pending until its part exists and shows it. Cases 2, 3 and 4 are built. Case 1 is shown on the schematic of apsis_mcc4_1, and cases 5 and 6 wait for its layout and for chain_mcc.
+The six cases were found by reading the plan, and each holds for it. Each rule below is the description that the part is built to, and each case is a row of signoff/pending until its part exists and shows it. Cases 1 to 5 are built, and case 6 waits for chain_mcc.
 
 .. list-table::
    :header-rows: 1
@@ -87,7 +87,7 @@ The six cases were found by reading the plan, and each holds for it. Each rule b
    * - 1
      - With P1 = G1 = 1 in apsis_mcc4_1, G1 discharges node 1 and the P1 pass transistor then discharges node 0, so CO0 rises although G0 | P0 & CI is 0.
      - Each pass transistor is driven by P_k and not G_k inside the cell, so the stated function holds for every input, and a logic case with P1 = G1 = 1 shows CO0 low.
-     - Built on the schematic. cdl/apsis_mcc4_1.cdl drives each pass transistor with T_k = P_k & !G_k, and the schematic bench (``tclsh bench/manchester.tcl schematic``) checks every CO against the function in a cycle with P1 = G1 = 1 and CO0 low and in every P and G code of each bit, at tt and ss. tests/manchester.test runs it and shows that a copy whose pass transistors are driven by P_k itself fails in that cycle (doc/manchester.rst). The logic check on the extracted cell comes with the layout.
+     - Built on the schematic. cdl/apsis_mcc4_1.cdl drives each pass transistor with T_k = P_k & !G_k, and the schematic bench (``tclsh bench/manchester.tcl schematic``) checks every CO against the function in a cycle with P1 = G1 = 1 and CO0 low and in every P and G code of each bit, at tt and ss. tests/manchester.test runs it and shows that a copy whose pass transistors are driven by P_k itself fails in that cycle (doc/manchester.rst). signoff's logic check passes the extracted cell at both corners but runs on a sample of the input vectors, so tests/manchester.test also runs the same bench on the extracted netlist at tt and ss (``-netlist``), with no wrong output in cycle p1g1 or any other.
    * - 2
      - block/ripple.tcl compares STA's path with a sum from the same Liberty tables at the same slews and loads, so a table 20% low would not show.
      - The ripple of each routed adder is measured in ngspice on its extracted cells with the SPEF wiring, and compared with (N-1) t_carry + t_sum at a stated slew and load.
@@ -103,7 +103,7 @@ The six cases were found by reading the plan, and each holds for it. Each rule b
    * - 5
      - A G3 falling at the setup_falling limit can lift the lower CO3 to about half the supply and discharge the upper section's node 0 for good, although the section's own result is right.
      - The limit is the latest fall for which every CO that should stay low remains below 10% of the supply throughout evaluation, and bench/mcc_setup.sp uses the same criterion.
-     - ``unbuilt:case:mcc_setup_glitch``, ``unbuilt:bench:mcc_setup``
+     - Built. The characteriser's search and the bench mcc_setup judge a constraint by the same criterion, the bench at and 30% past each constraint at both corners, and mcc_setup_misses is 0 (doc/manchester.rst, section Setup bench).
    * - 6
      - chain_mcc is ranked by its delay from CLK falling, which leaves out the P and G generation and the precharge wait that the static chains' A0 to S7 includes.
      - The ranking delay of chain_mcc runs from A0 changing through the earliest CLK fall that precharge and P and G setup allow to S7, and CLK to S7 stays a column of its own.
@@ -154,7 +154,7 @@ The third review also noted that block/dont_touch.tcl used the Verilog reader of
 Fourth review
 -------------
 
-The fourth review worked the Manchester section, the Elmore model and its bench, adder_mcc and chain_mcc through cases at ss. Its rows concern the layout and characterisation of apsis_mcc4_1, chain_mcc and the bench elmore, none of which is built yet, so each names the pending row that holds it. model/elmore.tcl and the schematic of apsis_mcc4_1 are built (doc/manchester.rst).
+The fourth review worked the Manchester section, the Elmore model and its bench, adder_mcc and chain_mcc through cases at ss. Rows 17, 19, 20 and 21 are built with the section, and row 18 waits for chain_mcc.
 
 .. list-table::
    :header-rows: 1
@@ -169,7 +169,7 @@ The fourth review worked the Manchester section, the Elmore model and its bench,
      - With the precharge PMOS of node 2 removed, a discharged node 2 is recharged through the pass transistor of node 3 when P3 = 1 and then pulled to VDD by the keeper, or from node 1 when P2 = 1, so CO2 stays correct. Only P2 = P3 = G2 = 0 after a discharge shows the fault (64 of 512 code pairs), and from a DC start with CLK high node 2 sits at VDD.
      - high
      - mcc4_cut_precharge cuts carry node 2 in two, with its pass transistors and G pull-down on one side and its precharge PMOS, keeper and inverter on the other, so every code that should raise CO2 fails. If signoff's logic check still does not catch it, the fault stays in as a listed miss, and the smallest check of the project's own stands in.
-     - signoff's logic check on the fault (``unbuilt:fault:mcc4_cut_precharge``).
+     - Built. tests/faults/mcc4_cut_precharge.patch splits N2 into N2 and N2X in the schematic and the layout alike, the faulty cell passes LVS, and signoff's faults check reports the logic check catching it (doc/manchester.rst, section Faults).
    * - 18
      - The inverse pattern (A = 11111110, B = 10000000, CI = 1) gives P0 = G0 = 0, so no carry node below bit 7 discharges. S7 falls in precharge about 1 ns before CLK falls, and a measurement from CLK falling to S7 finds no edge or the edge of a later step.
      - medium
@@ -179,16 +179,51 @@ The fourth review worked the Manchester section, the Elmore model and its bench,
      - The capacitors of the extracted netlist hold the wiring only (row 7), well under 1 fF on a carry node, while the devices of a probe section put 4.6 fF on node 1 at ss. The model's delay then comes out several times short, and mcc_ratio measures the missing device charge.
      - medium
      - Each C_i is the charge over the swing on that carry node of the extracted netlist in ngspice, devices and wiring together, and the ngspice delay is taken to the 50% point of carry node 3, without the CO3 inverter.
-     - The bench elmore at both corners (``unbuilt:bench:elmore``), whose mcc_elmore_ratio is a stretch row. On the schematic, the model with device capacitances from ngspice gives 227.4 ps from CI to carry node 3 at ss against 453.5 ps from ngspice (doc/manchester.rst).
+     - Built. The bench elmore measures each node's capacitance as charge over swing on the extracted cell and the delay to N3's 50% point, at both corners, and prints mcc_elmore_ratio as a stretch row (doc/manchester.rst, section Elmore bench).
    * - 20
      - With CLK low and every data input low, the DC operating point at ss puts node 0 at 0.46 V and CO0 at 1.06 V, a wrong output, and draws 1.70 uA against 24.5 nA in the same state reached through a precharge. Half of the section's 1,024 states have CLK low.
      - low
      - The leakage of a dynamic cell is read in each state at the end of a precharge and an evaluation, and a reading whose outputs disagree with the function is refused.
-     - ``unbuilt:case:mcc_dynamic_leakage``, with the Liberty of apsis_mcc4_1 (``apsis_carry:liberty:apsis_mcc4_1/*``). char/characterise.tcl still reads the leakage of every state at a DC operating point, as it does for the static cells.
+     - Built. char/characterise.tcl reads each listed state of apsis_mcc4_1 as the mean over the last 0.5 ns of a 1.2 ns precharge and of a 4.0 ns evaluation, and refuses a reading whose outputs disagree with the function (tests/characterise.test, leakage-refused). A first reading at the end of a 1.8 ns evaluation was still falling at ss, because CLK's fall lifts the precharged nodes over the supply and the keepers return that charge slowly, and signoff's arcs check failed it; at 4.0 ns every leakage item passes (doc/characterisation.rst).
    * - 21
      - Nine setup_falling tables on a 4 by 4 grid at about ten bisection steps a point add 1,440 transients a corner to the section's 800. That takes 8 to 25 minutes on two cores against the 10-minute line, and at the upper end CI runs about 68 minutes.
      - low
      - The constraint runs are counted, their grid and the bisection's start (the neighbouring point's result) are chosen to fit the stage, and the first characterisation of the section times them.
-     - ``unbuilt:case:mcc_constraint_budget``, with the characterisation of apsis_mcc4_1 (``apsis_carry:liberty:apsis_mcc4_1/*``). char/characterise.tcl has no constraint runs yet, and the count in doc/characterisation.rst holds 800 transients a corner for the section without them.
+     - Built. The constraints take a 3 by 3 grid (0.0186, 0.3294 and 2.5074 ns on both pins), walked so that each search starts from its neighbour's result, at a 10 ps step and 1 ps resolution. doc/characterisation.rst (section Cost and CI budget) gives their transient count and time beside the stage's line.
 
-The fourth review also noted two points for parts not built yet. A setup_falling constraint can be negative (P0 may fall 0.12 to 0.15 ns after CLK falls at ss in its probe), so bench/mcc_setup.sp moves the edge later by 30% of the constraint's magnitude and never multiplies it (``unbuilt:bench:mcc_setup``). OpenSTA marks the CO pins, the upper CI, the sum XOR outputs and the sum registers' D pins of adder_mcc as clock network, so block/timing.tcl must report those paths with -format full_clock_expanded (``unbuilt:adder:adder_mcc``).
+The fourth review also noted two points. A setup_falling constraint can be negative (P0 may fall 0.12 to 0.15 ns after CLK falls at ss in its probe), so bench/mcc_setup.sp moves the edge later by 30% of the constraint's magnitude and never multiplies it. Every constraint of the extracted section is negative at the bench's point (doc/manchester.rst). OpenSTA marks the CO pins, the upper CI, the sum XOR outputs and the sum registers' D pins of adder_mcc as clock network, so block/timing.tcl must report those paths with -format full_clock_expanded (``unbuilt:adder:adder_mcc``).
+
+Fifth review
+------------
+
+The fifth review worked adder_mcc, chain_mcc, the drive-2 chains, the datasheets and the budget against the project as built at commit 3c4ca50. Row 22 is built with apsis_mcc4_1, and rows 23 to 25 wait for chain_mcc and adder_mcc.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 32 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 22
+     - Enumerating every sensitising state of apsis_mcc4_1's 28 groups gives 2,674 states, 8,022 search transients a corner before the grid, and the CI run would take about 84 minutes.
+     - high
+     - cells.tcl lists each group's side states, with the pins outside the output's logic low and the discharge paths that bound each arc, and pin capacitance and leakage take the same lists.
+     - Built. cells.tcl lists 83 states over the 28 groups, and char/characterise.tcl refuses a dynamic group without a list and a listed state that does not sensitise its arc (tests/characterise.test, listed-*). Each state of an arc to CO0 to CO2 is also listed with the propagates above the output high, because a probe of the schematic showed CLK to CO0 15% slower at ss with P1 to P3 high, which the review's list alone would have left out of the tables. The stage's time on two cores is in doc/characterisation.rst.
+   * - 23
+     - chain_mcc drops the step into all ones, which sets the largest bounce of every static chain and discharges every node of the section.
+     - high
+     - chain_mcc runs every input state of the static chains and adds the carry-in ripple and its step back.
+     - ``unbuilt:bench:chain_mcc``
+   * - 24
+     - chain_mcc's charge check adds the precharge of the forward step's discharged nodes to the forward step, where it is drawn in the step back.
+     - medium
+     - The check compares the forward step and the step back together, with both steps' Liberty charge, the clock pins' charge for both and the node term once.
+     - ``unbuilt:bench:chain_mcc``
+   * - 25
+     - chain_mcc's ranking delay and adder_mcc's disagree, and neither bounds the adder.
+     - medium
+     - One definition for both, from A0 to the later of the precharge of a fully discharged section to 90% and the last P or G to settle plus its setup_falling constraint, plus the ripple from CLK falling to S7.
+     - ``unbuilt:case:mcc_ranking_delay``, ``unbuilt:adder:adder_mcc``

@@ -213,6 +213,46 @@ proc row::cut {x wn wp n_end p_start} {
     gate $x $p_start $top
 }
 
+# a gate over the NMOS row alone, from its end cap below the row up to top
+proc row::n_half {x wn top} {
+    set bottom [expr {[lindex [n_span $wn] 0] - [rule Gat_c]}]
+    set low [expr {[spec sub_tie activ_y1] + [rule Gat_d]}]
+    if {$bottom < $low - 1e-6} {
+        error [format "gate at x %g starts at %g um, below %g um (Gat.d to the tie)" $x $bottom $low]
+    }
+    gate $x $bottom $top
+}
+
+# a gate over the PMOS row alone, from bottom up to its end cap above the
+# row, of the given length (by default Gat.a)
+proc row::p_half {x wp bottom {length {}}} {
+    set top [expr {[lindex [p_span $wp] 1] + [rule Gat_c]}]
+    set high [expr {[spec well_tie activ_y0] - [rule Gat_d]}]
+    if {$top > $high + 1e-6} {
+        error [format "gate at x %g ends at %g um, above %g um (Gat.d to the tie)" $x $top $high]
+    }
+    if {$length eq ""} {
+        set length [rule Gat_a]
+    }
+    set half [expr {$length / 2.0}]
+    rect poly [expr {$x - $half}] $bottom [expr {$x + $half}] $top
+}
+
+# contact centre to the edge of a gate over a neck: the contact's diffusion
+# stops Gat.d short of the poly, which runs on past the neck's side
+proc row::neck_reach {} {
+    return [expr {[rule Cnt_a] / 2.0 + [rule Cnt_c] + [rule Gat_d]}]
+}
+
+# a neck of diffusion narrower than a contact, between the contact regions
+# that end at x0 and start at x1
+proc row::neck {kind x0 x1 width} {
+    if {$width < [rule Act_a] - 1e-6} {
+        error [format "neck from x %g to %g is %g um wide, under Act.a" $x0 $x1 $width]
+    }
+    diffusion $kind $x0 $x1 {*}[${kind}_span $width]
+}
+
 # a poly bar between the rows that joins gates or split halves
 proc row::bar {x0 x1 y} {
     set half [expr {[rule Gat_a] / 2.0}]

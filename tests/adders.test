@@ -23,9 +23,9 @@ proc run_bench {folder} {
     return [list $passed $failed]
 }
 
-test models {the five full adders add on all eight codes each (40 checks), the XOR2 and the half adder on all four codes each (8 checks), and the even-odd chain on 11 words} -body {
+test models {the five full adders add on all eight codes each (40 checks), the XOR2 and the half adder on all four codes each (8 checks), the even-odd chain on 11 words, and the Manchester section on all 512 codes of CI, P and G in precharge and in evaluation (1024 checks)} -body {
     run_bench [file join $::root verilog]
-} -result {59 0}
+} -result {1083 0}
 
 foreach patch [lsort [glob [file join $cases *.patch]]] {
     set name [file rootname [file tail $patch]]

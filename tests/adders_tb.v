@@ -1,4 +1,4 @@
-// full adders of the library against A + B + CI on all eight input codes, the XOR2 and half adder on all four, and the inverted-carry pair as an 8-bit chain
+// full adders of the library against A + B + CI on all eight input codes, the XOR2 and half adder on all four, the inverted-carry pair as an 8-bit chain, and the Manchester section in precharge and evaluation
 `timescale 1ns/1ps
 module adders_tb;
 
@@ -14,6 +14,10 @@ module adders_tb;
 	reg word_ci;
 	wire [7:0] chain_s;
 	wire [8:0] ripple;
+	reg clk;
+	reg [3:0] mcc_p, mcc_g;
+	reg mcc_ci;
+	wire [3:0] mcc_co;
 	integer code;
 	integer passed;
 	integer failed;
@@ -25,6 +29,9 @@ module adders_tb;
 	apsis_faodd_1 faodd (.A(a), .B(b), .CI_N(ci_n), .S(faodd_s), .CO(faodd_co));
 	apsis_xor2tg_1 xor2tg (.A(a), .B(b), .X(xor2tg_x));
 	apsis_ha_1 ha (.A(a), .B(b), .S(ha_s), .CO(ha_co));
+	apsis_mcc4_1 mcc (.CLK(clk), .CI(mcc_ci), .P0(mcc_p[0]), .P1(mcc_p[1]), .P2(mcc_p[2]), .P3(mcc_p[3]),
+		.G0(mcc_g[0]), .G1(mcc_g[1]), .G2(mcc_g[2]), .G3(mcc_g[3]),
+		.CO0(mcc_co[0]), .CO1(mcc_co[1]), .CO2(mcc_co[2]), .CO3(mcc_co[3]));
 
 	// even-odd chain
 	// The carry into an even bit is true and the carry into an odd bit is inverted, so ripple[8] leaves bit 7 true.
@@ -84,6 +91,38 @@ module adders_tb;
 		end
 	endtask
 
+	// one cycle of the section: P, G and CI settle while CLK is high, where
+	// every CO must be low, and CO_k = G_k | P_k C_k-1 after CLK falls
+	task check_mcc(input [8:0] inputs);
+		reg [3:0] carries;
+		reg carry;
+		integer bit;
+		begin
+			clk = 1'b1;
+			{mcc_ci, mcc_p, mcc_g} = inputs;
+			#2;
+			if (mcc_co === 4'b0000) begin
+				passed = passed + 1;
+			end else begin
+				failed = failed + 1;
+				$display("apsis_mcc4_1 in precharge: CI=%b P=%b G=%b gives CO=%b, expected 0000", mcc_ci, mcc_p, mcc_g, mcc_co);
+			end
+			carry = mcc_ci;
+			for (bit = 0; bit < 4; bit = bit + 1) begin
+				carry = mcc_g[bit] | (mcc_p[bit] & carry);
+				carries[bit] = carry;
+			end
+			clk = 1'b0;
+			#2;
+			if (mcc_co === carries) begin
+				passed = passed + 1;
+			end else begin
+				failed = failed + 1;
+				$display("apsis_mcc4_1 in evaluation: CI=%b P=%b G=%b gives CO=%b, expected %b", mcc_ci, mcc_p, mcc_g, mcc_co, carries);
+			end
+		end
+	endtask
+
 	initial begin
 		passed = 0;
 		failed = 0;
@@ -129,6 +168,11 @@ module adders_tb;
 		check_chain(8'h0f, 8'hf1, 1'b1);
 		check_chain(8'haa, 8'haa, 1'b0);
 		check_chain(8'h55, 8'h55, 1'b1);
+
+		// the Manchester section on every code of CI, P and G, in both phases
+		for (code = 0; code < 512; code = code + 1) begin
+			check_mcc(code[8:0]);
+		end
 
 		$display("adders_tb: %0d passed, %0d failed", passed, failed);
 		$finish;

@@ -185,6 +185,18 @@ test settle-missing-corner {a settling resistance without ss fails} -body {
     char::settle {settle_kohm {tt 200}}
 } -returnCodes error -result {settle_kohm 'tt 200' gives no resistance for ss}
 
+test margin-own {a cell's own margin lengthens its windows and keeps the default step} -body {
+    char::settle {margin_ns {tt 1.0 ss 1.6}}
+    set long [char::window ss 0.0186 0.001]
+    char::settle {inputs {A}}
+    set short [char::window ss 0.0186 0.001]
+    list [format %.3f [expr {[dict get $long t2] - [dict get $short t2]}]] [expr {[dict get $long step] == [dict get $short step]}]
+} -result {0.800 1}
+
+test margin-missing-corner {a margin without ss fails} -body {
+    char::settle {margin_ns {tt 1.0}}
+} -returnCodes error -result {margin_ns 'tt 1.0' gives no margin for ss}
+
 test settle-garbled {a settling resistance that is not a number fails} -body {
     char::settle {settle_kohm {tt 200 ss fast}}
 } -returnCodes error -result {settle_kohm 'tt 200 ss fast' gives no resistance for ss}
@@ -336,6 +348,245 @@ test side-states-carry {A to CO is sensitised only where B and CI differ} -body 
     char::side_states $famir [dict get $famir groups A_CO]
 } -result {{B 0 CI 1} {B 1 CI 0}}
 
+# the Manchester section: listed side states, dynamic transients, setup
+# searches and leakage read after precharge and evaluation
+
+set mcc [char::cell $cells apsis_mcc4_1]
+set setup_output [read_text [file join $cases mcc_P1_setup_tt.out]]
+set pins_output [read_text [file join $cases mcc_pins_tt.out]]
+
+proc highs {states} {
+    lmap state $states {
+        set high {}
+        dict for {pin level} $state {
+            if {$level} {
+                lappend high $pin
+            }
+        }
+        set high
+    }
+}
+
+proc mcc_group {name args} {
+    set group [dict get $::mcc groups $name]
+    foreach {key value} $args {
+        dict set group $key $value
+    }
+    return $group
+}
+
+test listed-states {CLK to CO0 takes its four listed states, not the enumeration} -body {
+    highs [char::side_states $mcc [dict get $mcc groups CLK_CO0]]
+} -result {G0 {P1 P2 P3 G0} {CI P0} {CI P0 P1 P2 P3}}
+
+test listed-states-data {a data arc's listed states hold CLK low} -body {
+    dict get [lindex [char::side_states $mcc [dict get $mcc groups P1_CO2]] 0] CLK
+} -result 0
+
+test listed-state-wrong {a listed state that does not sensitise the arc fails} -body {
+    char::side_states $mcc [mcc_group CLK_CO0 states {{G1}}]
+} -returnCodes error -result {CLK to CO0: the listed state {G1} does not make CO0 follow CLK as negative_unate}
+
+test listed-state-unknown {a listed state naming a pin that is not a side input fails} -body {
+    char::side_states $mcc [mcc_group CLK_CO0 states {{G0 G7}}]
+} -returnCodes error -match glob -result {*names G7, which is not a side input}
+
+test listed-state-twice {a state listed twice fails} -body {
+    char::side_states $mcc [mcc_group CLK_CO0 states {{G0} {G0}}]
+} -returnCodes error -match glob -result {*the state {G0} is listed twice}
+
+test listed-none {a dynamic cell's group without a list of states fails} -body {
+    char::side_states $mcc [dict remove [dict get $mcc groups CLK_CO0] states]
+} -returnCodes error -result {CLK to CO0 of a dynamic cell lists no side states}
+
+test listed-count {the section's 28 groups list 83 states} -body {
+    set count 0
+    dict for {name group} [dict get $mcc groups] {
+        incr count [llength [char::side_states $mcc $group]]
+    }
+    list [dict size [dict get $mcc groups]] $count
+} -result {28 83}
+
+test dynamic-edges {the clock falls then rises, a data pin rises once} -body {
+    list [char::transient_edges $mcc [dict get $mcc groups CLK_CO0]] [char::transient_edges $mcc [dict get $mcc groups P0_CO3]] \
+        [char::transient_edges $famir [dict get $famir groups CI_CO]]
+} -result {{{fall rise} {rise fall}} {rise rise} {{rise fall} {rise fall}}}
+
+test dynamic-two-edges {a data arc of a dynamic cell with a falling edge fails} -body {
+    char::transient_edges $mcc [mcc_group P0_CO3 edges {rise fall}]
+} -returnCodes error -match glob -result {P0 to CO3 of a dynamic cell must be positive_unate with edges {rise}}
+
+test dynamic-deck-clock {a data arc's deck drops CLK the cell's margin before the pin rises, and precharges from a DC point with CLK high} -body {
+    char::settle $mcc
+    set lines [char::dynamic_lines tt $mcc [dict get $mcc groups P0_CO0] [lindex [char::side_states $mcc [dict get $mcc groups P0_CO0]] 0] {0 0} 0]
+    set clock [lsearch -inline -glob $lines "alter @v_CLK*"]
+    set pin [lsearch -inline -glob $lines "alter @v_P0*"]
+    regexp {\[ 0 1.2 (\S+)n 1.2 (\S+)n 0 \]} $clock -> clock_start clock_end
+    regexp {\[ 0 0 (\S+)n 0 (\S+)n 1.2 \]} $pin -> pin_start pin_end
+    list [expr {$clock_end < $pin_start}] [expr {abs($pin_start - $clock_end - 1.0) < 1e-6}]
+} -result {1 1}
+
+# setup searches
+
+test setup-parse {the P1 search at tt gives each point the least passing setup of its S line and 1 ps} -body {
+    set rows [char::parse_constraint $setup_output case 1]
+    list [llength $rows] [format %.5f [lindex $rows 0 0]] [format %.5f [lindex $rows 2 1]]
+} -result {3 -0.08025 0.00225}
+
+test setup-garbled {a garbled search line fails, naming the transient} -body {
+    char::parse_constraint [regsub -line {^(T 0 1 1 \S+) \S+} $setup_output {\1 0.0x}] case 1
+} -returnCodes error -match glob -result {*slew 0.3294 ns of the pin, 0.3294 ns of the clock: garbled measurement line*}
+
+test setup-mismatch {a result that is not among its passing transients fails} -body {
+    char::parse_constraint [string map {"S 0 0 0 -8.125E-11" "S 0 0 0 -8.1E-11"} $setup_output] case 1
+} -returnCodes error -match glob -result {*the result does not match its transients}
+
+test setup-unbounded {a search that found no failing setup fails} -body {
+    char::parse_constraint [regsub -line {^S 0 1 1 (\S+) (\S+) 1 1} $setup_output {S 0 1 1 \1 \2 0 1}] case 1
+} -returnCodes error -match glob -result {*no boundary between passing and failing*}
+
+test setup-wide {a search that stopped 2 ps short of its resolution fails} -body {
+    char::parse_constraint [string map {"S 0 0 0 -8.125E-11 -8.1875E-11" "S 0 0 0 -8.125E-11 -8.325E-11"} $setup_output] case 1
+} -returnCodes error -match glob -result {*ps between a failing and a passing setup}
+
+test setup-not-monotonic {a failing setup above a passing one fails} -body {
+    set first [lindex [regexp -all -inline -line {^T 0 0 0 \S+ \S+ 1$} $setup_output] 0]
+    char::parse_constraint [string map [list $first "[string range $first 0 end-1]0"] $setup_output] case 1
+} -returnCodes error -match glob -result {*failed above one that passed*}
+
+test setup-missing-point {a point without its result fails} -body {
+    char::parse_constraint [regsub -line {^S 0 2 2 .*$} $setup_output {}] case 1
+} -returnCodes error -match glob -result {*no result for state 0 at slew 2.5074 ns of the pin, 2.5074 ns of the clock}
+
+test setup-truncated {output that ends before DONE fails} -body {
+    char::parse_constraint [string range $setup_output 0 [string first "S 0 1 1" $setup_output]-1] case 1
+} -returnCodes error -match glob -result {*ngspice stopped early*}
+
+# two states at every point, 50 and 80 ps, in both orders
+proc two_searches {first second} {
+    set text ""
+    foreach point [char::constraint_walk] {
+        lassign $point i j
+        foreach k {0 1} value [list $first $second] {
+            set hi [expr {$value * 1e-12}]
+            set lo [expr {$hi - 0.5e-12}]
+            append text "P 0 $i $j\nT $k $i $j $hi 0.01 1\nP 1 $i $j\nT $k $i $j $lo 0.5 0\nS $k $i $j $hi $lo 1 1 2\n"
+        }
+    }
+    return "${text}DONE\n"
+}
+
+test setup-worst-both-orders {the larger of two states' setups is taken, in both orders} -body {
+    list [lindex [char::parse_constraint [two_searches 50 80] case 2] 1 1] [lindex [char::parse_constraint [two_searches 80 50] case 2] 1 1]
+} -result {0.081 0.081}
+
+test setup-watched {P1 falling late from G0 is watched on CO1 to CO3} -body {
+    char::constraint_states $mcc P1_setup
+} -result {{{CI 0 P0 0 P2 0 P3 0 G0 1 G1 0 G2 0 G3 0} {CO1 CO2 CO3}}}
+
+test setup-harmless {a listed state in which the pin raises no output fails} -body {
+    set cell $mcc
+    dict set cell constraints P1_setup states {{}}
+    char::constraint_states $cell P1_setup
+} -returnCodes error -match glob -result {*with P1 high the state {} raises no output*}
+
+test setup-walk {the searches walk the grid from point to neighbouring point} -body {
+    set walk [char::constraint_walk]
+    set far {}
+    foreach a [lrange $walk 0 end-1] b [lrange $walk 1 end] {
+        if {abs([lindex $a 0] - [lindex $b 0]) + abs([lindex $a 1] - [lindex $b 1]) != 1} {
+            lappend far "$a $b"
+        }
+    }
+    list [llength $walk] $far
+} -result {9 {}}
+
+test setup-grid {a constraint result off the grid fails the Liberty writer} -body {
+    liberty::check_constraint [dict create constraint_slews {0.0186 0.3294} values {{0 0} {0 0}}] case
+} -returnCodes error -match glob -result {*is not on the constraint grid*}
+
+test setup-interpolation {the specify setup lies between the table's points, as by hand} -body {
+    set table [list fall_constraint CONSTRAINT_3x3 [dict create index_1 {{0.0186, 0.3294, 2.5074}} \
+        index_2 {{0.0186, 0.3294, 2.5074}} values {{1, 2, 9} {3, 5, 9} {9, 9, 9}}] {}]
+    set u [expr {(0.0966 - 0.0186) / (0.3294 - 0.0186)}]
+    set hand [expr {(1 - $u) * ((1 - $u) * 1 + $u * 2) + $u * ((1 - $u) * 3 + $u * 5)}]
+    expr {abs([verilog::interpolate $table 0.0966 0.0966] - $hand) < 1e-12}
+} -result 1
+
+test setup-outside {a point outside the constraint index fails} -body {
+    verilog::bracket {0.0186 0.3294 2.5074} 3.0
+} -returnCodes error -match glob -result {3.0 lies outside the index*}
+
+# leakage of the section: 34 listed sets, each read after a precharge and an evaluation
+
+proc mcc_pins {text} {
+    set expected [dict create leakage {} capacitance {}]
+    set deck [char::dynamic_pins_deck apsis_mcc4_1 $::mcc tt [file join $::root cdl apsis_mcc4_1.cdl]]
+    char::parse_dynamic_pins $text case $::mcc 1.2 [dict get $deck expected]
+}
+
+test leakage-read {every listed state gives a reading after precharge and after evaluation} -body {
+    set result [mcc_pins $pins_output]
+    set first [lindex [dict get $result leakage] 0]
+    list [llength [dict get $result leakage]] [highs [list [lindex $first 0]]] [format %.3f [lindex $first 1]]
+} -result {68 CLK 425.312}
+
+# state 1 holds G0 high: CO0 must be high after evaluation, the others low
+proc level_case {level} {
+    regsub -line {^L 1 0 (\S+) (\S+) (\S+)} $::pins_output "L 1 0 \\1 \\2 $level" text
+    mcc_pins $text
+}
+
+test leakage-refused {a reading with CO1 at 10.1% of the supply, whose function is 0, is refused} -body {
+    level_case [expr {0.101 * 1.2}]
+} -returnCodes error -match glob -result {*leakage state {G0}: CO1 is 0.121 V, the function gives 0, so the reading is refused}
+
+test leakage-accepted {a reading with CO1 at 9.9% of the supply is kept} -body {
+    llength [dict get [level_case [expr {0.099 * 1.2}]] leakage]
+} -result 68
+
+test leakage-missing {a missing reading fails} -body {
+    mcc_pins [regsub -line {^L 3 0 .*$} $pins_output {}]
+} -returnCodes error -match glob -result {*leakage measured in 67 of 68 input states}
+
+test leakage-garbled {a garbled reading fails} -body {
+    mcc_pins [regsub -line {^(L 2 1 \S+ \S+) \S+} $pins_output {\1 high}]
+} -returnCodes error -match glob -result {*garbled measurement line*}
+
+# signoff's arcs check takes one side state as the slowest of a CLK arc of
+# apsis_mcc4_1, and a state that cells.tcl lists is slower; each such item
+# is re-simulated here: the table must lie within 5% or 2 ps of the slowest
+# listed state, signoff's state must give signoff's figure, and the listed
+# state must be slower than signoff's by more than 5%
+
+source [file join $cases mcc_arcs_sampled.tcl]
+
+foreach item $sampled {
+    lassign $item corner group kind edge slew load table theirs state
+    test sampled-$corner-$group-$kind-$edge "$group $kind $edge at $corner: the table holds the slowest listed state, which signoff's sampling missed" -body {
+        set probe [char::probe $corner apsis_mcc4_1 $group $slew $load [file join $scratch sampled] [list $state]]
+        set index [expr {($kind eq "delay" ? 0 : 1) + ($edge eq "rise" ? 0 : 2)}]
+        set delay [expr {$edge eq "rise" ? 0 : 2}]
+        set listed [char::side_states $mcc [dict get $mcc groups $group]]
+        set slowest ""
+        foreach listed_state $listed {
+            set values [dict get $probe $listed_state]
+            if {$slowest eq "" || [lindex $values $delay] > [lindex [dict get $probe $slowest] $delay]} {
+                set slowest $listed_state
+            }
+        }
+        set ours [expr {[lindex [dict get $probe $slowest] $index] * 1e3}]
+        set other ""
+        dict for {probed values} $probe {
+            if {$probed ni $listed} {
+                set other [expr {[lindex $values $index] * 1e3}]
+            }
+        }
+        list [expr {abs($table - $ours) <= max(0.05 * $ours, 2.0)}] [expr {abs($other - $theirs) <= max(0.05 * $theirs, 2.0)}] \
+            [expr {$ours > 1.05 * $other}]
+    } -result {1 1 1}
+}
+
 # committed views
 
 test liberty-footprints {every cell of both committed Liberty files carries its topology's footprint} -body {
@@ -352,9 +603,9 @@ test liberty-footprints {every cell of both committed Liberty files carries its 
         }
     }
     list $count $wrong
-} -result {14 {}}
+} -result {16 {}}
 
-test verilog-specify-entries {each specify delay of every cell is the typical table entry at 0.0966 ns and 0.0234 pF (nine arcs in each of five full adders, four in the XOR2 and six in the half adder)} -body {
+test verilog-specify-entries {each specify delay of every cell is the typical table entry at 0.0966 ns and 0.0234 pF (nine arcs in each of five full adders, four in the XOR2, six in the half adder and 28 in the Manchester section, whose data arcs give their rise for both)} -body {
     set library [verilog::read_liberty [file join $root liberty apsis_carry_typ_1p20V_25C.lib]]
     set wrong {}
     set count 0
@@ -362,10 +613,15 @@ test verilog-specify-entries {each specify delay of every cell is the typical ta
         set text [read_text [file join $root verilog [lindex $cell 1].v]]
         foreach pin [verilog::children $cell pin] {
             foreach timing [verilog::children $pin timing] {
+                if {[verilog::attribute $timing timing_type] eq "setup_falling"} continue
                 set related [verilog::attribute $timing related_pin]
                 set when [verilog::attribute $timing when]
                 set rise [format %.3f [verilog::entry [lindex [verilog::children $timing cell_rise] 0] 0.0966 0.0234]]
-                set fall [format %.3f [verilog::entry [lindex [verilog::children $timing cell_fall] 0] 0.0966 0.0234]]
+                if {[verilog::attribute $timing timing_type] eq "combinational_rise"} {
+                    set fall $rise
+                } else {
+                    set fall [format %.3f [verilog::entry [lindex [verilog::children $timing cell_fall] 0] 0.0966 0.0234]]
+                }
                 set line "($related => [lindex $pin 1]) = ($rise, $fall);"
                 if {$when ne ""} {
                     set line "if ([verilog::expression $when]) $line"
@@ -378,7 +634,27 @@ test verilog-specify-entries {each specify delay of every cell is the typical ta
         }
     }
     list $count $wrong
-} -result {55 {}}
+} -result {83 {}}
+
+test verilog-setup-entries {each setup of the Manchester section is its typical table between the grid's points at 0.0966 ns on both pins} -body {
+    set library [verilog::read_liberty [file join $root liberty apsis_carry_typ_1p20V_25C.lib]]
+    set cell [verilog::child $library cell apsis_mcc4_1]
+    set text [read_text [file join $root verilog apsis_mcc4_1.v]]
+    set wrong {}
+    set count 0
+    foreach pin [verilog::children $cell pin] {
+        foreach timing [verilog::children $pin timing] {
+            if {[verilog::attribute $timing timing_type] ne "setup_falling"} continue
+            set value [format %.3f [verilog::interpolate [lindex [verilog::children $timing fall_constraint] 0] 0.0966 0.0966]]
+            set line "\$setup(negedge [lindex $pin 1], negedge CLK, $value);"
+            if {[string first $line $text] < 0} {
+                lappend wrong $line
+            }
+            incr count
+        }
+    }
+    list $count $wrong
+} -result {9 {}}
 
 test liberty-cut {a Liberty file cut short fails to read} -body {
     set text [read_text [file join $root liberty apsis_carry_typ_1p20V_25C.lib]]

@@ -125,6 +125,26 @@ test layout-case-at-limits {an input pin and a gate exactly at their limits buil
     list $code $left
 } -result {0 {gds mag lef}}
 
+test layout-case-half-low {an NMOS-only gate starting 5 nm inside Gat.d of the substrate tie fails} -body {
+    lassign [build_case apsis_case_half_low] code output left
+    list [expr {$code != 0}] [regexp {layout apsis_case_half_low: gate at x 0.72 starts at 0.215 um, below 0.22 um} $output] $left
+} -result {1 1 {}}
+
+test layout-case-half-high {a long PMOS-only gate ending 5 nm inside Gat.d of the well tie fails} -body {
+    lassign [build_case apsis_case_half_high] code output left
+    list [expr {$code != 0}] [regexp {layout apsis_case_half_high: gate at x 0.72 ends at 3.565 um, above 3.56 um} $output] $left
+} -result {1 1 {}}
+
+test layout-case-narrow-neck {a neck of diffusion 5 nm under Act.a fails} -body {
+    lassign [build_case apsis_case_narrow_neck] code output left
+    list [expr {$code != 0}] [regexp {layout apsis_case_narrow_neck: neck from x 0.4 to 0.9 is 0.145 um wide, under Act.a} $output] $left
+} -result {1 1 {}}
+
+test layout-case-half-at-limits {one-row gates and a neck exactly at their limits build} -body {
+    lassign [build_case apsis_case_half_at_limits] code output left
+    list $code $left
+} -result {0 {gds mag lef}}
+
 file delete -force $scratch
 set passed $::tcltest::numTests(Passed)
 set failed $::tcltest::numTests(Failed)

@@ -449,6 +449,26 @@ test schematic-run {the schematic evaluates correctly at tt and ss, with every m
     set out
 } -result {0 {} 0 {}}
 
+# the same bench on the extracted cell, which holds case 1 (P1 = G1 = 1 with
+# CO0 low) for the logic check, whose vectors signoff samples
+test extracted-run {the extracted section evaluates correctly at tt and ss, case 1 included, with every margin held} -body {
+    set manchester::netlist [file join $root build extracted apsis_mcc4_1.spice]
+    set out {}
+    foreach corner {tt ss} {
+        lassign [manchester::schematic $corner [file join $scratch extracted $corner]] figures failures
+        lappend out [dict get $figures logic_errors] $failures
+    }
+    set manchester::netlist ""
+    set out
+} -result {0 {} 0 {}}
+
+test extracted-missing {a missing extracted netlist fails} -body {
+    set manchester::netlist [file join $scratch none.spice]
+    set code [catch {manchester::schematic tt [file join $scratch none]} message]
+    set manchester::netlist ""
+    list $code $message
+} -match glob -result {1 {*netlist*not found*}}
+
 test schematic-backward-conduction {pass transistors driven by P itself fail, with the cycle of case 1 named} -body {
     set copy [file join $scratch backward]
     file mkdir [file join $copy cdl]

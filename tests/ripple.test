@@ -150,13 +150,13 @@ test deck-side-missing {a side input that STA gave no value for fails, naming it
 # stage measurements
 
 # the drawn cells, which alone have extracted netlists
-test library-cells {the library's cells on a path are those of cells.mk, without rows of undrawn cells} -body {
+test library-cells {the library's cells on a path are those of cells.mk, and a list shorter than cells.tcl's rows is kept as it is} -body {
     set drawn [ripple::library_cells]
     set handle [open [file join $root cells.mk]]
     regexp -line {^CELLS\s*:=\s*(.*)$} [read $handle] -> listed
     close $handle
-    list [expr {$drawn eq $listed}] [expr {"apsis_mcc4_1" in $drawn}]
-} -result {1 0}
+    list [expr {$drawn eq $listed}] [ripple::library_cells [file join $cases cells_subset.mk]]
+} -result {1 {apsis_famir_1 apsis_fa28_1}}
 
 test library-cells-no-list {a cells.mk without its CELLS line fails} -body {
     ripple::library_cells [file join $cases cells_no_list.mk]

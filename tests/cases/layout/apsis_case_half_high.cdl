@@ -1,0 +1,4 @@
+* schematic for the layout case apsis_case_half_high (ports only; the case never reaches LVS)
+.SUBCKT apsis_case_half_high A Y VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+.ENDS

@@ -46,16 +46,16 @@ A design on the ihp-sg13g2 platform takes the library's LEF, GDS and Liberty thr
 | cdl/ | hand-written schematics |
 | model/ | elmore.tcl, the Elmore delay of an RC chain (Eq. 7.7, Digital Integrated Circuits, Section 7.3.2) with the table of Example 7.4 (`tclsh model/elmore.tcl`) |
 | cells.mk | the list of drawn cells, read by the Makefile and by block/config.mk |
-| cells.tcl | the cell table: pins, Liberty functions and timing groups of every cell |
-| char/ | the characteriser (characterise.tcl, whose `probe` command runs one transient of every side state of a group at any slew and load), the Liberty and Verilog writers (liberty.tcl, verilog.tcl) and the step study (step_study.tcl) |
+| cells.tcl | the cell table: pins, Liberty functions and timing groups of every cell, and for apsis_mcc4_1 the listed side states of each group and its setup_falling constraints |
+| char/ | the characteriser (characterise.tcl, whose `probe` command runs one transient of every side state of a group at any slew and load), the Liberty and Verilog writers (liberty.tcl, verilog.tcl) and the step study (step_study.tcl, which also holds a setup constraint's search to a ten times finer time step) |
 | lef/ | committed LEF, written by Magic's `lef write` |
 | liberty/ | committed Liberty at tt (1.20 V, 25 C) and ss (1.08 V, 125 C), written by char/liberty.tcl |
 | verilog/ | models with specify delays, written by char/verilog.tcl |
-| bench/ | ngspice benches: the sizing sweep of a full adder on its schematic (`tclsh bench/sizing.tcl CELL`, sizing.sp) or of the inverted-carry pair on an 8-bit chain (`tclsh bench/sizing.tcl apsis_fapair`, sizing_pair.sp), of the transmission-gate XOR2 (`tclsh bench/sizing.tcl apsis_xor2tg_1`, sizing_xor.sp) and of the half adder (`tclsh bench/sizing.tcl apsis_ha_1`, sizing_ha.sp), the truth table of the mirror adder, and patterns.tcl, which enumerates the 128 ripple patterns of Example 7.1 (Digital Integrated Circuits, Section 7.3.1) and writes the chosen one and its inverse (`tclsh bench/patterns.tcl [OUT]`), and the supply-noise study: chain.tcl, which writes the chain decks chain_*.sp that signoff runs, noise_post.tcl (their figures, and the bounce replay), charge_sum.tcl (the ripple step's charge from the Liberty) and noise_table.tcl (doc/noise_study_table.rst), and the Manchester section's benches: manchester.tcl with mcc_devices.sp (the device figures of the Elmore model), the model of the section over the sizing factor, and mcc_schematic.sp (logic, delays, keeper, charge sharing and precharge on the schematic; `tclsh bench/manchester.tcl devices|model|schematic`) |
+| bench/ | ngspice benches: the sizing sweep of a full adder on its schematic (`tclsh bench/sizing.tcl CELL`, sizing.sp) or of the inverted-carry pair on an 8-bit chain (`tclsh bench/sizing.tcl apsis_fapair`, sizing_pair.sp), of the transmission-gate XOR2 (`tclsh bench/sizing.tcl apsis_xor2tg_1`, sizing_xor.sp) and of the half adder (`tclsh bench/sizing.tcl apsis_ha_1`, sizing_ha.sp), the truth table of the mirror adder, and patterns.tcl, which enumerates the 128 ripple patterns of Example 7.1 (Digital Integrated Circuits, Section 7.3.1) and writes the chosen one and its inverse (`tclsh bench/patterns.tcl [OUT]`), and the supply-noise study: chain.tcl, which writes the chain decks chain_*.sp that signoff runs, noise_post.tcl (their figures, and the bounce replay), charge_sum.tcl (the ripple step's charge from the Liberty) and noise_table.tcl (doc/noise_study_table.rst), and the Manchester section's benches: manchester.tcl with mcc_devices.sp (the device figures of the Elmore model), the model of the section over the sizing factor, and mcc_schematic.sp (logic, delays, keeper, charge sharing and precharge on the schematic; `tclsh bench/manchester.tcl devices|model|schematic`), and the two benches that signoff runs on the extracted section: elmore.sp with elmore_post.tcl (the Elmore model beside ngspice) and mcc_setup.sp with mcc_setup_post.tcl (each setup_falling constraint at and 30% past its value), whose deck mcc_setup.tcl writes from the committed Liberty (`tclsh bench/mcc_setup.tcl liberty bench/mcc_setup.sp`) |
 | block/ | the routed block: apsis_adders.v, the flow's config.mk and constraint.sdc, dont_touch.tcl, placement.tcl (each structural adder as a column of rows), structure.tcl (the source's structural adders as Yosys reads them), netlist_check.tcl, timing.tcl, slack.tcl, and ripple.tcl with ripple_sta.tcl (the ripple in ngspice from OpenSTA's write_path_spice) |
 | block/usage/ | the probe of doc/orfs.rst: thirty apsis_fa28_1 in a plain design, run through OpenROAD-flow-scripts in six variants (`make -C block/usage VARIANT=footprint WORK_HOME=DIR`) |
 | signoff/ | the sign-off configuration, the specification's locked limits and the pending list |
 | doc/ | the review table of the architecture, the characterisation manual, the routed block, the ripple of its adders, the supply-noise study, the Manchester section and its Elmore model (manchester.rst) and the use of the cells in OpenROAD-flow-scripts (orfs.rst) |
-| tests/ | tcltest suites (template.test, layout.test, sizing.test, characterise.test, adders.test, block.test, usage.test, patterns.test, ripple.test, noise.test, elmore.test, manchester.test) and the Icarus testbench adders_tb.v, with the project's own inputs in tests/cases, the faults that signoff plants in tests/faults, and files taken from elsewhere in tests/fixtures |
+| tests/ | tcltest suites (template.test, layout.test, sizing.test, characterise.test, adders.test, block.test, usage.test, patterns.test, ripple.test, noise.test, elmore.test, manchester.test, mcc_setup.test) and the Icarus testbench adders_tb.v, with the project's own inputs in tests/cases, the faults that signoff plants in tests/faults, and files taken from elsewhere in tests/fixtures |
 
 GDS, .mag files, extraction output, waveforms and the routed block are build products under build/ and are never committed.
