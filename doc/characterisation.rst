@@ -276,18 +276,20 @@ Because the step follows the window, the cost hardly changes across the grid. Th
    * - apsis_ha_1 (6 groups of 1 state, 4 pin transients)
      - 154
      - 308
-   * - apsis_mcc4_1 (the architecture's estimate)
-     - 800
-     - 1,600
+   * - apsis_mcc4_1 (28 groups of 83 listed states, 87 pin transients, nine constraints), measured
+     - 2,426 at tt, 2,480 at ss
+     - 4,906
    * - total
      -
-     - 8,792
+     - 12,098
 
-At 0.111 s each the library needs 976 core-seconds, which is 8.1 minutes on 2 cores and within the 10 minutes of the characterisation stage. The count is higher than the architecture's 5,800, because a full adder's groups keep both side states. Nothing was cut. CI prints the stage time and the transient count of each run, and the stage estimate is checked against them as cells are added.
+At 0.111 s each the static cells need 798 core-seconds. The Manchester section's transients are longer and took 0.23 s each in its first run (below), 1133 core-seconds, so the library comes to about 32 core-minutes, 16 minutes on 2 cores, within the characterisation stage's line of 22 minutes. The count is higher than the architecture's first estimate of 5,800, because a full adder's groups keep both side states. Nothing was cut. CI prints the stage time and the transient count of each run, and the stage estimate is checked against them as cells are added.
 
 In the CI run of commit bf6a32e (2026-12-23, 8 cores) the five drawn cells took 4576 transients and 709.6 s of ngspice processes, and the stage 99 s of wall time. apsis_faodd_1 alone took 281 s of them and apsis_faeven_1 128 s, against 94 to 104 s for each of the other three, because their own windows are longer. In the CI run of commit ec36495 held to two cores (``taskset -c 0,1``, 2026-12-23), the stage took 342 s, within its 10 minutes, and the whole of .ci/run 732 s. apsis_faodd_2 will add about as much as apsis_faodd_1.
 
 The load index of commit 750b9e4 runs each flagged state on 35 grid points instead of 25. In the CI run of that commit (8 cores) the five cells took 6356 transients, against 4576 before, and 1014.8 s of ngspice processes, and the stage 140 s of wall time. A CI run of the same commit held to two cores (``taskset -c 0,1``, 2026-12-23) took 457 s for the stage and 902.2 s of ngspice processes, within its 10 minutes. At the same cost per cell, apsis_famir_2 and apsis_faodd_2 bring the seven full adders to about 12 minutes on two cores, above the 10-minute line before the two-input cells and the Manchester section are counted, so the stage's line must be set again when those cells come.
+
+The first characterisation of apsis_mcc4_1 was timed in a CI run of commit e5a4a56 on a clean clone held to two cores (``taskset -c 0,1``, 2026-12-23). The eight drawn cells took 11,978 transients and 2103 s of ngspice processes, and the stage 1068 s of wall time. The section took 4,906 transients and 1133 s of them: 2,720 transients in 576 s for its 28 timing groups and its pins, and 2,186 in 557 s for its nine constraints at two corners, about 13.5 transients a grid point. That is about 9.6 minutes of the stage on two cores for the section, against the architecture's estimate of about 9, and 17.8 minutes for the stage, against its line of 22 minutes for eleven cells. apsis_xnor2tg_1 and the two drive-2 cells, about 4 minutes more by the same counts, would bring the stage to its line. The whole of .ci/run took 37.2 minutes in that run (characterisation 1068 s, block 226 s, ripple 27 s, tests 200 s, signoff 706 s). The neighbour's start saves little here: the first point of each search, started from zero, took 12 to 14 transients, and the other eight points 13.5 on average, because neighbouring points of the grid lie 78 to 529 ps apart and the search doubles from 10 ps before it halves.
 
 The Liberty of one cell took 34.6 kB per corner on 5x5 tables. On 5x7 tables the five cells take 197 kB per corner in commit 750b9e4, about 39.5 kB a cell, so eleven cells of this size come to about 0.87 MB for both corners.
 
@@ -775,3 +777,127 @@ The table below gives the Liberty delays at the point that the Verilog specify b
 Both cells are slower than the kit's cells into 23.4 fF, by up to 109 ps at tt and 187 ps at ss on the fall of X, because their output inverters (0.42/0.62 um) are smaller than the kit's output stage. Their inputs load a driver less: 2.42 and 4.31 fF for the XOR2 against 5.14 to 5.75 fF, and 3.38 fF for A of the half adder against 8.64 fF for the composition, at tt. In the Manchester adder the half adder's S and CO drive the P and G pins of apsis_mcc4_1 and the XOR drives a sum register, loads near 5 fF, where the sizing benches found 160 ps from A to X and 177 ps from A to S at tt on the schematics.
 
 In the sign-off run of 2026-12-23 on the tree committed as e7df7e5 (signoff 1.6c), ``signoff run signoff/apsis_carry.toml`` passed the drc, abutment, lvs, pex, lef, original, logic, liberty and arcs items of both cells at both corners, and area_apsis_ha_1 at 25.29 um2. Its largest delay difference was 3.0% for apsis_ha_1 (B to S when A, rising, at 1263 ps and 64.8 fF at tt: table 751.4 ps, ngspice 729.3 ps) and 0.5% for apsis_xor2tg_1 (A to X when B, falling, at 18.6 ps and 180 fF at ss: table 1470 ps, ngspice 1477 ps). B of apsis_xor2tg_1 drives the gate of one NMOS and one PMOS of the transmission gates, whose channel charge depends on what the gates pass, and its capacitance differs most: the table gives 4.31 fF at tt and signoff's charge over swing 3.74 fF (15%). Neither cell is in the routed block yet, because the block uses them only in adder_mcc, which waits for apsis_mcc4_1.
+
+Results for apsis_mcc4_1
+------------------------
+
+apsis_mcc4_1 is the dynamic four-bit Manchester section (doc/manchester.rst). It is 45 sites wide, 81.65 um2 by its LEF SIZE and 96.93 um2 at the bounding box, against 50.80 um2 for four sg13g2_a21o_1. The table gives the committed Liberty of commit e5a4a56 at the specify point (0.0966 ns, 0.0234 pF), in ps. A data arc rises only, and CO falls only through CLK.
+
+.. list-table::
+   :header-rows: 1
+
+   * - arc
+     - tt rise
+     - tt fall
+     - ss rise
+     - ss fall
+   * - CLK to CO0
+     - 399.9
+     - 469.6
+     - 616.7
+     - 754.2
+   * - CLK to CO1
+     - 493.7
+     - 456.1
+     - 769.2
+     - 731.5
+   * - CLK to CO2
+     - 606.0
+     - 443.5
+     - 955.2
+     - 709.9
+   * - CLK to CO3
+     - 671.9
+     - 420.1
+     - 1065.3
+     - 669.4
+   * - CI to CO3
+     - 579.6
+     -
+     - 925.4
+     -
+   * - P0 to CO3
+     - 672.0
+     -
+     - 1072.3
+     -
+   * - G0 to CO3
+     - 501.6
+     -
+     - 790.8
+     -
+   * - P3 to CO3
+     - 384.0
+     -
+     - 601.4
+     -
+   * - G3 to CO3
+     - 223.6
+     -
+     - 332.3
+     -
+
+CLK to CO_k rises after CLK falls with the slowest listed discharge path, which for CO3 is CI through P0 to P3, and falls after CLK rises, when the node precharges together with FOOT through the on G device. Each CO is driven by a 0.30/0.62 um inverter, against 0.74/1.12 um in sg13g2_inv_1, because a larger inverter loads its carry node (doc/manchester.rst, section Sizes chosen by probes).
+
+.. list-table:: setup_falling at 0.3294 ns on both pins, and pin capacitance
+   :header-rows: 1
+
+   * - pin
+     - setup tt (ns)
+     - setup ss (ns)
+     - capacitance tt (fF)
+     - capacitance ss (fF)
+   * - CLK
+     -
+     -
+     - 2.32
+     - 2.25
+   * - CI
+     - -0.344
+     - -0.463
+     - 2.25
+     - 2.16
+   * - P0
+     - -0.138
+     - -0.185
+     - 1.86
+     - 1.81
+   * - P1
+     - -0.164
+     - -0.224
+     - 1.87
+     - 1.82
+   * - P2
+     - -0.179
+     - -0.249
+     - 1.87
+     - 1.81
+   * - P3
+     - -0.195
+     - -0.275
+     - 1.87
+     - 1.81
+   * - G0
+     - -0.333
+     - -0.445
+     - 3.29
+     - 3.18
+   * - G1
+     - -0.352
+     - -0.466
+     - 3.00
+     - 2.91
+   * - G2
+     - -0.372
+     - -0.490
+     - 2.74
+     - 2.65
+   * - G3
+     - -0.385
+     - -0.505
+     - 2.56
+     - 2.47
+
+Every setup at the middle point is negative, so each input may fall that long after CLK falls. The tables grow positive only for a slow data edge against a fast CLK (P0 at ss: 0.188 ns at 2.5074 ns of the pin and 0.0186 ns of CLK). The mean leakage is 475.9 pW at tt and 2447 pW at ss.
+
+In the sign-off run of 2026-12-23 on the tree committed as e5a4a56 (signoff 1.6c), signoff passed the section's drc, abutment, lvs, pex, lef, original, logic and liberty items at both corners. Its logic check ran with the precharge pin and on a sample of the input vectors. Its arcs check passed every data arc, every leakage state and every pin capacitance and energy, and noted the nine setup_falling constraints as not simulated. It failed ten items of the CLK arcs, each with the table 7% to 24% above its ngspice run. In each, the state that signoff took as the slowest is faster than a state that cells.tcl lists. For CLK to CO0 falling at tt (0.0186 ns, 23.4 fF), signoff's state G0 = G3 = 1 gives 392.5 ps and the listed state G0 = 1 alone gives 434.4 ps, the table's value, because with G3 high FOOT is charged from N3 as well. tests/characterise.test (``sampled-*``) re-simulates each of the ten items: the table lies within 5% or 2 ps of the slowest listed state, signoff's state gives signoff's figure, and the listed state is slower by more than 5%. The ten items stand in signoff/pending as 'tool:' rows.

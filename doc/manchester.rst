@@ -363,7 +363,7 @@ signoff passes the section's drc, abutment (232 junctions with every drawn cell 
 Schematic bench on the extracted cell
 -------------------------------------
 
-``tclsh bench/manchester.tcl schematic -netlist build/extracted/apsis_mcc4_1.spice`` runs the schematic bench of the section Schematic bench on the extracted cell in place of the schematic, and tests/manchester.test runs it at both corners. signoff's logic check passes the extracted cell at both corners on a sample of the input vectors, so this run holds case 1 of the second review (P1 = G1 = 1 with CO0 low) and every P and G code of each bit on the extracted cell. Its figures, from the run of 2026-12-23 on the layout of this section:
+``tclsh bench/manchester.tcl schematic -netlist build/extracted/apsis_mcc4_1.spice`` runs bench/mcc_schematic.sp (section Schematic bench) on the extracted cell in place of the schematic, and tests/manchester.test runs it at both corners. signoff's logic check passes the extracted cell at both corners on a sample of the input vectors, so this run holds case 1 of the second review (P1 = G1 = 1 with CO0 low) and every P and G code of each bit on the extracted cell. Its figures, from the run of 2026-12-23 on the tree committed as e5a4a56:
 
 .. list-table::
    :header-rows: 1
@@ -448,7 +448,7 @@ The post script prints, as name = number:
 
 The device sum is the second calculation of each capacitance. The post script fails when a node's measured capacitance lies outside 0.8 to 1.6 times its sum or a node is below 90% of the supply when CLK falls, and it fails, naming the measurement, when one is missing or is not a number. The upper bound is the wider because the measurement also holds the wiring and the charge of the keeper's 0.50 um gate, which the sum takes as a drain of minimum length. tests/elmore.test runs the post script on a hand-made output against a hand calculation of the model's delay and the ratio, at and just past each bound, with a measurement missing and garbled, and on a stored output of the schematic at tt with the charge of N1 doubled and halved, both of which must fail.
 
-The figures below are from signoff's run of the bench on the extracted cell (signoff 1.6c, 2026-12-23, on the tree of the commit that draws the section). One run takes about 5 s.
+The figures below are from signoff's run of the bench on the extracted cell (signoff 1.6c, 2026-12-23, on the tree committed as e5a4a56). One run takes about 5 s.
 
 .. list-table::
    :header-rows: 1
@@ -587,7 +587,7 @@ bench/mcc_setup_post.tcl reads run.log in the run's folder and prints:
 
 A line that starts with ``miss:`` names each constraint that does not hold, its end and the output. The script exits with 1, naming the measurement, when one is missing or is not a number, when the deck's late end is not 30% of the constraint's magnitude later, or when the deck took the constraints of another corner.
 
-Every constraint of the extracted section is negative at the bench's point: each input may fall after CLK falls, because the foot opens one clock-inverter delay after CLK falls and a node then takes some time to discharge. The table is signoff's run of the bench on the extracted cell with the committed Liberty (signoff 1.6c, 2026-12-23, on the tree of the commit that draws the section).
+Every constraint of the extracted section is negative at the bench's point: each input may fall after CLK falls, because the foot opens one clock-inverter delay after CLK falls and a node then takes some time to discharge. The table is signoff's run of the bench on the extracted cell with the committed Liberty (signoff 1.6c, 2026-12-23, on the tree committed as e5a4a56).
 
 .. list-table::
    :header-rows: 1
@@ -690,4 +690,4 @@ The three faults of the section are [[fault]] entries of signoff/apsis_carry.tom
      - carry node 2 cut in two: N2 keeps the pass transistors and the G pull-down, and N2X the precharge device, the keeper and the CO2 inverter, with a gap in N2's Metal2 in the layout
      - caught by logic
 
-In the run named above, signoff's faults check passed all four entries of the library (these three and faodd_s_against_co), each turning a passing logic item into a failing one. Exchanging the pin labels moves each pin onto the other's shape, so in the P0 and G0 fault P0 takes G0's long track and G0 P0's standing pin; the faulty cell's LEF is not rebuilt by the fault's build and is not what is judged.
+In the sign-off run of 2026-12-23 on the tree committed as e5a4a56, signoff's faults check passed all four entries of the library (these three and faodd_s_against_co), each turning a passing logic item into a failing one. Exchanging the pin labels moves each pin onto the other's shape, so in the P0 and G0 fault P0 takes G0's long track and G0 P0's standing pin; the faulty cell's LEF is not rebuilt by the fault's build and is not what is judged.
