@@ -42,43 +42,32 @@ proc mcc_setup::late {setup} {
 }
 
 # setup_falling constraints of the section in the order of cells.tcl, each
-# {name pin high watched}: the side inputs held high, and the outputs whose
-# function is 0 with CLK and the pin low
+# {name pin high watched}: the side inputs held high, and the outputs that
+# the characteriser's search watches, those whose function is 0 with CLK
+# and the pin low
 proc mcc_setup::constraints {cells} {
     variable cell
     variable related
     set section [char::cell $cells $cell]
-    set inputs [dict get $section inputs]
     set result {}
     dict for {name constraint} [dict get $section constraints] {
         if {[dict get $constraint type] ne "setup_falling" || [dict get $constraint related] ne $related} {
             continue
         }
-        set pin [dict get $constraint pin]
-        set states [dict get $constraint states]
-        if {[llength $states] != 1} {
-            fail "$name lists [llength $states] side states, and the bench runs exactly one"
+        if {[catch {char::constraint_states $section $name} entries]} {
+            fail $entries
         }
-        set high [lindex $states 0]
-        foreach side $high {
-            if {$side ni $inputs || $side in [list $pin $related]} {
-                fail "$name holds $side high, which is not a side input of $cell"
+        if {[llength $entries] != 1} {
+            fail "$name lists [llength $entries] side states, and the bench runs exactly one"
+        }
+        lassign [lindex $entries 0] state watched
+        set high {}
+        dict for {side level} $state {
+            if {$level} {
+                lappend high $side
             }
         }
-        set values {}
-        foreach input $inputs {
-            dict set values $input [expr {$input in $high}]
-        }
-        set watched {}
-        foreach output [dict get $section outputs] {
-            if {![char::evaluate [dict get $section function $output] $values]} {
-                lappend watched $output
-            }
-        }
-        if {[llength $watched] == 0} {
-            fail "$name leaves no output that must stay low, so nothing can show a late edge"
-        }
-        lappend result [dict create name $name pin $pin high $high watched $watched]
+        lappend result [dict create name $name pin [dict get $constraint pin] high $high watched $watched]
     }
     if {[llength $result] == 0} {
         fail "cells.tcl gives $cell no setup_falling constraint against $related"

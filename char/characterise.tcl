@@ -246,6 +246,11 @@ proc char::transient_edges {cell group} {
     return {rise rise}
 }
 
+# transients of a group measure one output edge or two
+proc char::edge_count {cell group} {
+    return [llength [lindex [transient_edges $cell $group] 0]]
+}
+
 proc char::measures {count} {
     if {$count == 1} {
         return {d1 s1 q1 v1 i0 i1}
@@ -412,8 +417,6 @@ proc char::edge_measures {in output vdd edges reads label} {
     return $lines
 }
 
-variable char::measure_names {d1 s1 q1 v1 d2 s2 q2 v2 i0 i1 i2}
-
 # one transient of a dynamic cell's group. It starts precharged (CLK high),
 # so no node starts from a DC point with CLK low. A clock group's CLK falls
 # at t1 and rises at t2; a data group's CLK falls before t1 and its pin
@@ -494,7 +497,7 @@ proc char::group_deck {cellname cell corner groupname netlist} {
     if {[llength $states] == 0} {
         error "group $groupname has no side state that makes [dict get $group output] follow [dict get $group pin]"
     }
-    set count_edges [llength [lindex [transient_edges $cell $group] 0]]
+    set count_edges [edge_count $cell $group]
     set lines [deck_header $cellname $cell $corner $netlist "$cellname $groupname $corner, written by char/characterise.tcl" \
         [driven_pins $cell $group]]
     lappend lines "cload [dict get $group output] 0 1f" ".control" "set num_threads=1" "set rndseed=1" \
@@ -1139,7 +1142,7 @@ proc char::probe {corner cellname groupname slew load folder {others {}}} {
     } finally {
         lassign $saved slews loads
     }
-    set edges [llength [lindex [transient_edges $cell $group] 0]]
+    set edges [edge_count $cell $group]
     set parsed [parse_group_lines $output $where [llength $states] $edges]
     set result {}
     foreach state $states entry $parsed {
@@ -1286,7 +1289,7 @@ proc char::step_check {cellname cell corner groupname netlist folder} {
     foreach fineness {1 10} {
         set deck [points_deck $cellname $cell $corner $groupname $netlist $corners $fineness 1]
         set output [run_spice [file join $folder x$fineness] $deck]
-        set edges [llength [lindex [transient_edges $cell [dict get $cell groups $groupname]] 0]]
+        set edges [edge_count $cell [dict get $cell groups $groupname]]
         set parsed [parse_points $output "$cellname $corner $groupname" $edges]
         dict set runs $fineness [dict get $parsed results]
         dict set elapsed $fineness [lindex [dict get $parsed times] end]
@@ -1317,12 +1320,12 @@ proc char::constraint_step_check {cellname cell corner name netlist folder} {
     }
     set worst 0.0
     set where ""
-    foreach coarse [dict get $runs 1] fine [dict get $runs 10] i [lrange {0 1 2 3 4 5 6 7 8} 0 [expr {[llength $constraint_slews] - 1}]] {
-        foreach a $coarse b $fine j [lrange {0 1 2 3 4 5 6 7 8} 0 [expr {[llength $constraint_slews] - 1}]] {
-            if {abs($a - $b) > $worst} {
-                set worst [expr {abs($a - $b)}]
-                set where "[lindex $constraint_slews $i] ns of the pin, [lindex $constraint_slews $j] ns of the clock"
-            }
+    foreach point [constraint_walk] {
+        lassign $point i j
+        set difference [expr {abs([lindex [dict get $runs 1] $i $j] - [lindex [dict get $runs 10] $i $j])}]
+        if {$difference > $worst} {
+            set worst $difference
+            set where "[lindex $constraint_slews $i] ns of the pin, [lindex $constraint_slews $j] ns of the clock"
         }
     }
     return [dict create worst $worst where $where seconds [dict get $seconds 1]]

@@ -236,7 +236,7 @@ A cell table entry may hold constraints of an input against the precharge pin. a
 
 The grid is 3 by 3, the pin's slew by CLK's slew, 0.0186, 0.3294 and 2.5074 ns on both (``CONSTRAINT_3x3``), which keeps the index's end points. The search walks the grid row by row and back, so that each point starts from its neighbour's result (the first from 0). From there it steps away by 10 ps, doubling, until the verdict changes, and then halves the bracket down to 1 ps, all in ngspice's control language, at most 30 transients a point. The table takes the least passing setup plus 1 ps. A point whose search finds no boundary, ends wider than 1 ps, or gives a result that its own transients do not bear out fails the run, naming the point.
 
-The time step is 10 ps. ``tclsh char/step_study.tcl apsis_mcc4_1 P1_setup`` runs a constraint's searches at this step and at a ten times finer one. On a netlist written from the schematic (2026-12-23) P1 at ss and G2 at tt moved by 0.6 ps at most at any grid point, and a 5 ps step agreed with 1 ps within 0.1 ps. The 1 ps added to each entry covers that difference, because the bench mcc_setup runs at a 2 ps step and checks each constraint exactly at its value.
+The time step is 10 ps. ``tclsh char/step_study.tcl apsis_mcc4_1 P1_setup`` runs a constraint's searches at this step and at a ten times finer one. On a netlist written from the schematic (2026-12-23) P1 at ss and G2 at tt moved by 0.6 ps at most at any grid point, in either direction, and a 5 ps step agreed with 1 ps within 0.1 ps. On the extracted cell of commit e5a4a56, G3's searches differed by 1.25 ps at both corners at the fastest grid point, where the 10 ps step gave the larger setup (-142.5 ps against -143.75 ps at tt), and agreed exactly at the middle point. The 1 ps added to each entry covers a difference in the other direction of the size the schematic showed, because the bench mcc_setup runs at a 2 ps step and checks each constraint exactly at its value.
 
 Cost and CI budget
 ------------------
