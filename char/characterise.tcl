@@ -1106,8 +1106,9 @@ proc char::points_deck {cellname cell corner groupname netlist points fineness {
 
 # one two-edge transient of every side state of a group at any slew and load,
 # between the grid's points; per state {d1 s1 d2 s2} in ns. Other states,
-# each the inputs held high, may be run beside the group's own.
-proc char::probe {corner cellname groupname slew load folder {others {}}} {
+# each the inputs held high, may be run beside the group's own, and
+# fineness divides every step.
+proc char::probe {corner cellname groupname slew load folder {others {}} {fineness 1}} {
     variable slews
     variable loads
     set where "$cellname $corner $groupname at $slew ns and $load pF"
@@ -1134,7 +1135,7 @@ proc char::probe {corner cellname groupname slew load folder {others {}}} {
         }
         set k 0
         foreach state $states {
-            lappend lines {*}[group_lines $corner $cell $group $state {0 0} $k]
+            lappend lines {*}[group_lines $corner $cell $group $state {0 0} $k $fineness]
             incr k
         }
         lappend lines "echo DONE" ".endc" ".end"

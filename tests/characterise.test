@@ -35,6 +35,18 @@ proc scratch_tree {name} {
     return $tree
 }
 
+# a listed miss runs and is printed, and never fails the suite
+set misses {}
+proc listed_miss {name description body expected} {
+    set result [uplevel 1 $body]
+    if {$result eq $expected} {
+        puts "listed miss $name now holds: $description"
+    } else {
+        puts "listed miss $name: $description (result $result, expected $expected)"
+        lappend ::misses $name
+    }
+}
+
 set states {{B 0 CI 0} {B 1 CI 1}}
 set output [read_text [file join $cases A_S_pos_tt.out]]
 set cells [char::read_cells]
@@ -739,6 +751,34 @@ test between-points {between grid points the table lies within 1% of ngspice, an
     list [expr {abs($with / $measured - 1) < 0.01}] [expr {$without / $measured < 0.97}] [expr {$without / $measured > 0.9}]
 } -result {1 1 1}
 
+# a transition table at the slowest slew and a middle load, where the output
+# edge is short against the window: fall_transition of A to CO of
+# apsis_fatg_1 at tt, in the state the table holds (B high, CI low)
+proc typical_table {cellname pinname related kind} {
+    set library [verilog::read_liberty [file join $::root liberty apsis_carry_typ_1p20V_25C.lib]]
+    set pin [verilog::child [verilog::child $library cell $cellname] pin $pinname]
+    foreach timing [verilog::children $pin timing] {
+        if {[string trim [verilog::attribute $timing related_pin] \"] eq $related} {
+            return [lindex [verilog::children $timing $kind] 0]
+        }
+    }
+    error "no $related to $pinname timing of $cellname in the typical Liberty"
+}
+
+# The characteriser's largest step there is 30 ps, against an output edge
+# of 77 ps, so the table lies 9% above the finer step. The case is kept as
+# a listed miss until the step follows the measured output edge.
+listed_miss transition-slow-slew {the typical fall_transition of apsis_fatg_1 A to CO at 2.5074 ns and 0.01 pF lies within 5% or 2 ps of a ten times finer step} {
+    set probe [char::probe tt apsis_fatg_1 A_CO 2.5074 0.01 [file join $::scratch transition] {} 10]
+    set fine [lindex [dict get $probe {B 1 CI 0}] 3]
+    set table [charge::lookup [typical_table apsis_fatg_1 CO A fall_transition] 2.5074 0.01]
+    if {abs($table - $fine) <= max(0.05 * $fine, 0.002)} {
+        set held ok
+    } else {
+        format "table %.1f ps, ngspice %.1f ps" [expr {$table * 1e3}] [expr {$fine * 1e3}]
+    }
+} ok
+
 test without-loads {taking the added loads out of a table leaves the kit's five} -body {
     split [string map {" " ""} [join [verilog::attribute [without_loads [carry_fall_table] {0.004 0.01}] index_2] ,]] ,
 } -result {0.001 0.0234 0.0648 0.18 0.3}
@@ -769,5 +809,5 @@ foreach corner {tt ss} {
 file delete -force $scratch
 set passed $::tcltest::numTests(Passed)
 set failed $::tcltest::numTests(Failed)
-puts "characterise.test: $passed passed, $failed failed"
+puts "characterise.test: $passed passed, $failed failed, [llength $misses] listed misses[expr {[llength $misses] ? " ([join $misses {, }])" : ""}]"
 exit [expr {$failed > 0}]
