@@ -273,7 +273,7 @@ The stages of these paths at ss, in the same run, with the load of each carry ne
      - 0.173 (xs)
      - 9 to 11 on nc, 4 on nt
 
-The wire delays between stages are 0 to 1 ps. apsis_fatg_1's carry from CI is as fast as the other topologies', and its CI to S is the shortest of the library's, but its bit 0 is the slow stage: A reaches CO through AN, the P multiplexer, P and the PN inverter before the carry multiplexer switches, and takes about twice a carry. apsis_fa28_1's slowest stages are its first, where the table's slowest side state (B low, CI high) raises CON through three series PMOS, and its last, where with A and B low SN rises through four. The pair crosses a bit pair in 0.46 ns, against 0.53 ns for two bits of apsis_famir_1, because each stage is one inverting gate. Its last stage drives S7 from the odd cell's mirror sum gate through three series devices. The Liberty gives S with the carry pin unloaded, while here the odd cell's CO drives the CO register, so STA's S7 is optimistic by the delay that this load adds (doc/characterisation.rst). The kit composition's carry takes two sg13g2_nand2_1 per bit. adder_synth is not a ripple chain. ABC maps the sum to a carry network of six gates from the A[0] register to the S[7] register. These paths take the side states that STA finds slowest. The ripple under the pattern of Example 7.1, measured in ngspice and set beside the Liberty stage by stage, is in doc/ripple.rst, where adder_kit runs through the nand of A and B at bit 0.
+The wire delays between stages are 0 to 1 ps. apsis_fatg_1's carry from CI is as fast as the other topologies', and its CI to S is the shortest of the library's, but its bit 0 is the slow stage: A reaches CO through AN, the P multiplexer, P and the PN inverter before the carry multiplexer switches, and takes about twice a carry. apsis_fa28_1's slowest stages are its first, where the table's slowest side state (B low, CI high) raises CON through three series PMOS, and its last, where with A and B low SN rises through four. The pair crosses a bit pair in 0.46 ns, against 0.53 ns for two bits of apsis_famir_1, because each stage is one inverting gate. Its last stage drives S7 from the odd cell's mirror sum gate through three series devices. The Liberty gives S with the carry pin unloaded, while here the odd cell's CO drives the CO register, so STA's S7 is optimistic by more than the delay that this load adds to the carry, because the sum gate also waits for the carry's slower edge, and STA does not bound it (doc/characterisation.rst). The kit composition's carry takes two sg13g2_nand2_1 per bit. adder_synth is not a ripple chain. ABC maps the sum to a carry network of six gates from the A[0] register to the S[7] register. These paths take the side states that STA finds slowest. The ripple under the pattern of Example 7.1, measured in ngspice and set beside the Liberty stage by stage, is in doc/ripple.rst, where adder_kit runs through the nand of A and B at bit 0.
 
 The whole reports, with every stage of all six paths at both corners, are in build/block/timing_ss.txt and timing_tt.txt after ``make block``. STA's figures are computed from the same Liberty tables that the characteriser wrote, so they are not a measurement of the routed adders. The ripple delay measured in ngspice on the routed adders is a separate study.
 

@@ -227,7 +227,7 @@ The Liberty sums of the routed adders against ngspice, in the CI run of commit 4
      - +6.3%
      - +2.9%
 
-No adder's sum falls short by more than 5% at either corner now. adder_fapair's back edge remains 3.4% short at tt and 3.0% at ss. Each of its cells takes its input from the other cell's carry gate, which drives the pin through series devices with no inverter, so the edge has a longer tail above 80% of the swing than the straight ramp of the characterisation, and the cell takes longer to answer it (doc/ripple.rst, section Where the shortfall lay). The Liberty lies 0.1% to 3.4% above the measurement elsewhere. signoff's arcs check passed every item of the five drawn cells at both corners on the new tables (580 items) in the CI run of commit 750b9e4.
+No adder's sum falls short by more than 5% at either corner now, for adder_fapair with its last CO unloaded, as the decks leave it. adder_fapair's back edge remains 3.4% short at tt and 3.0% at ss. Each of its cells takes its input from the other cell's carry gate, which drives the pin through series devices with no inverter, so the edge has a longer tail above 80% of the swing than the straight ramp of the characterisation, and the cell takes longer to answer it (doc/ripple.rst, section Where the shortfall lay). The Liberty lies 0.1% to 3.4% above the measurement elsewhere. signoff's arcs check passed every item of the five drawn cells at both corners on the new tables (580 items) in the CI run of commit 750b9e4.
 
 Setup constraints
 -----------------
@@ -651,7 +651,7 @@ Its own windows make apsis_faodd_1 the costliest cell to characterise. char/step
 
 In the CI run of commit bf6a32e on a clean clone (signoff 1.6c, 2026-12-23), ``signoff run signoff/apsis_carry.toml`` passed the logic, liberty, arcs and rebuilt items of both cells at both corners. Of the 66 delay comparisons of apsis_faeven_1, the largest difference was on A to CO_N, rising, at the second bend (96.6 ps into 1 fF at tt), where the table gives 118.8 ps and ngspice 120.3 ps (1.25%). Of the 60 of apsis_faodd_1, it was on A to CO, falling, at 18.6 ps and 23.4 fF at ss, where the table gives 479.6 ps and ngspice 482 ps (0.5%). The largest differences of the other figures were 19% on the energy of CO from CI_N of apsis_faodd_1 at tt (16.83 fJ against 14.13 fJ), 3.5% on the capacitance of A of apsis_faeven_1 at ss (7.743 fF against 7.444 to 7.479 fF), and none on leakage.
 
-Each cell's sum gate takes its own carry pin as an input, so the sum waits for that pin, and a load on the carry pin delays the sum. A Liberty arc cannot depend on another pin's load, and char/characterise.tcl loads only the measured output, so the S tables hold for an unloaded carry pin. signoff's arcs check loads the other output from 0 to 300 fF in its own runs and reports the spread. On CI to S, rising, of apsis_faeven_1 at 18.6 ps and 180 fF at ss, the table gives 1693 ps and ngspice 1692 to 4957 ps over that spread. In a chain the carry pin drives one carry input of the other cell (5.4 fF for CI_N of apsis_faodd_1 at tt) and its wiring, so STA's sum delays of the pair are optimistic by the delay that this load adds to the carry. On the routed adder_fapair the ripple decks of doc/ripple.rst leave the last cell's CO unloaded, as the table does, so they do not show it. apsis_famir_1 and apsis_fa28_1 do not have this dependence, because their carry pin is driven by an inverter from the node that the sum gate reads.
+Each cell's sum gate takes its own carry pin as an input, so the sum waits for that pin, and a load on the carry pin delays the sum. A Liberty arc cannot depend on another pin's load, and char/characterise.tcl loads only the measured output, so the S tables hold for an unloaded carry pin. signoff's arcs check loads the other output from 0 to 300 fF in its own runs and reports the spread. On CI to S, rising, of apsis_faeven_1 at 18.6 ps and 180 fF at ss, the table gives 1693 ps and ngspice 1692 to 4957 ps over that spread. In a chain the carry pin drives one carry input of the other cell (5.4 fF for CI_N of apsis_faodd_1 at tt) and its wiring, so STA's sum delays of the pair are optimistic by more than the delay that this load adds to the carry, because the sum gate also waits for the carry's slower edge. A sum arc in which the carry switches fails its table by that much in such a chain, so STA does not bound the sum paths of a pair chain. On the routed adder_fapair the ripple decks of doc/ripple.rst leave the last cell's CO unloaded, as the table does, so they do not show it. apsis_famir_1 and apsis_fa28_1 do not have this dependence, because their carry pin is driven by an inverter from the node that the sum gate reads.
 
 Results for apsis_xor2tg_1 and apsis_ha_1
 -----------------------------------------
@@ -837,7 +837,7 @@ apsis_mcc4_1 is the dynamic four-bit Manchester section (doc/manchester.rst). It
      - 332.3
      -
 
-CLK to CO_k rises after CLK falls with the slowest listed discharge path, which for CO3 is CI through P0 to P3, and falls after CLK rises, when the node precharges together with FOOT through the on G device. Each CO is driven by a 0.30/0.62 um inverter, against 0.74/1.12 um in sg13g2_inv_1, because a larger inverter loads its carry node (doc/manchester.rst, section Sizes chosen by probes).
+CLK to CO_k rises after CLK falls with the slowest listed discharge path, which for CO3 is CI through P0 to P3, and falls after CLK rises, when the node precharges together with FOOT through the on G device. Each CO is driven by a 0.30/0.62 um inverter, against 0.74/1.12 um in sg13g2_inv_1, because a larger inverter loads its carry node (doc/manchester.rst, section Sizes chosen by probes). Each CO's delay also grows with the loads on the other COs, because each carry node's keeper is gated by its own CO. The tables hold with the other COs unloaded, as the characteriser loads only the measured CO, so STA is optimistic when they carry large loads.
 
 .. list-table:: setup_falling at 0.3294 ns on both pins, and pin capacitance
    :header-rows: 1
