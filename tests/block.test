@@ -38,17 +38,7 @@ proc check {source_path final_path} {
     return [list $status $output]
 }
 
-# a listed miss runs and is printed, and never fails the suite
-set misses {}
-proc listed_miss {name description body expected} {
-    set result [uplevel 1 $body]
-    if {$result eq $expected} {
-        puts "listed miss $name now holds: $description"
-    } else {
-        puts "listed miss $name: $description (result $result, expected $expected)"
-        lappend ::misses $name
-    }
-}
+source [file join $root tests listed.tcl]
 
 proc patched {file patch} {
     file mkdir $::scratch
@@ -343,7 +333,4 @@ test slack-sum {each corner's slack is the capture edge at its period, less setu
 } -result {ss 3.000 1 tt 2.000 1}
 
 file delete -force $scratch
-set passed $::tcltest::numTests(Passed)
-set failed $::tcltest::numTests(Failed)
-puts "block.test: $passed passed, $failed failed, [llength $misses] listed misses[expr {[llength $misses] ? " ([join $misses {, }])" : ""}]"
-exit [expr {$failed > 0}]
+exit [expr {[suite_summary block.test] > 0}]

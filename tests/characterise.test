@@ -35,17 +35,7 @@ proc scratch_tree {name} {
     return $tree
 }
 
-# a listed miss runs and is printed, and never fails the suite
-set misses {}
-proc listed_miss {name description body expected} {
-    set result [uplevel 1 $body]
-    if {$result eq $expected} {
-        puts "listed miss $name now holds: $description"
-    } else {
-        puts "listed miss $name: $description (result $result, expected $expected)"
-        lappend ::misses $name
-    }
-}
+source [file join $root tests listed.tcl]
 
 set states {{B 0 CI 0} {B 1 CI 1}}
 set output [read_text [file join $cases A_S_pos_tt.out]]
@@ -807,7 +797,4 @@ foreach corner {tt ss} {
 }
 
 file delete -force $scratch
-set passed $::tcltest::numTests(Passed)
-set failed $::tcltest::numTests(Failed)
-puts "characterise.test: $passed passed, $failed failed, [llength $misses] listed misses[expr {[llength $misses] ? " ([join $misses {, }])" : ""}]"
-exit [expr {$failed > 0}]
+exit [expr {[suite_summary characterise.test] > 0}]

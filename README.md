@@ -56,6 +56,6 @@ A design on the ihp-sg13g2 platform takes the library's LEF, GDS and Liberty thr
 | block/usage/ | the probe of doc/orfs.rst: thirty apsis_fa28_1 in a plain design, run through OpenROAD-flow-scripts in six variants (`make -C block/usage VARIANT=footprint WORK_HOME=DIR`) |
 | signoff/ | the sign-off configuration, the specification's locked limits and the pending list |
 | doc/ | the review table of the architecture, the characterisation manual, the routed block, the ripple of its adders, the supply-noise study, the Manchester section and its Elmore model (manchester.rst) and the use of the cells in OpenROAD-flow-scripts (orfs.rst) |
-| tests/ | tcltest suites (template.test, layout.test, sizing.test, characterise.test, adders.test, block.test, usage.test, patterns.test, ripple.test, noise.test, elmore.test, manchester.test, mcc_setup.test) and the Icarus testbench adders_tb.v, with the project's own inputs in tests/cases, the faults that signoff plants in tests/faults, and files taken from elsewhere in tests/fixtures |
+| tests/ | tcltest suites (template.test, layout.test, sizing.test, characterise.test, adders.test, block.test, usage.test, patterns.test, ripple.test, noise.test, elmore.test, manchester.test, mcc_setup.test) listed.tcl (the listed misses, which run and are printed but never fail a suite), and the Icarus testbench adders_tb.v, with the project's own inputs in tests/cases, the faults that signoff plants in tests/faults, and files taken from elsewhere in tests/fixtures |
 
 GDS, .mag files, extraction output, waveforms and the routed block are build products under build/ and are never committed.
