@@ -26,7 +26,9 @@ namespace eval manchester {
         set ::env(PDK_ROOT) /opt/pdk
     }
 
-    # the block's clock (ns): CLK high for the first 1.2 ns of 3.0 ns. Inputs
+    # the clock (ns): CLK high for the first 1.2 ns of 3.0 ns, the block's
+    # precharge phase and the 1.8 ns of evaluation that the characteriser's
+    # constraints take (the block's period at ss is 3.1 ns). Inputs
     # change 0.2 ns after CLK rises, as a register's output would, and a late
     # input rises 0.3 ns after CLK falls.
     variable period 3.0

@@ -2,7 +2,7 @@ current_design apsis_adders
 
 set clk_name core_clock
 set clk_port_name clk
-set clk_period 3.0
+set clk_period 3.1
 set clk_io_pct 0.2
 
 # high for 1.2 ns, the precharge phase of the Manchester sections

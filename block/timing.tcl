@@ -8,7 +8,7 @@ set kit $::env(FLOW_HOME)/platforms/ihp-sg13g2/lib
 
 # corners
 set corners {
-    ss {period 3.0 kit sg13g2_stdcell_slow_1p08V_125C.lib apsis build/liberty/apsis_carry_slow_1p08V_125C.lib}
+    ss {period 3.1 kit sg13g2_stdcell_slow_1p08V_125C.lib apsis build/liberty/apsis_carry_slow_1p08V_125C.lib}
     tt {period 2.0 kit sg13g2_stdcell_typ_1p20V_25C.lib apsis build/liberty/apsis_carry_typ_1p20V_25C.lib}
 }
 
@@ -39,7 +39,7 @@ read_db $results/6_final.odb
 read_sdc $results/6_final.sdc
 read_spef $results/6_final.spef
 
-# another period keeps the high phase and the port delays in proportion, as in constraint.sdc
+# another period: CLK high for 40% of it, and port delays of 20% of it as in constraint.sdc
 set period [dict get $setting period]
 if {abs([get_property [get_clocks core_clock] period] - $period) > 1e-6} {
     create_clock -name core_clock -period $period -waveform [list 0 [expr {0.4 * $period}]] [get_ports clk]

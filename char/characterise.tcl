@@ -28,12 +28,12 @@ namespace eval char {
     variable default_settle_kohm $settle_kohm
     variable first_edge_ns 0.02
 
-    # largest time step: the window over steps_per_window, and at most the
-    # expected output edge (edge_ns plus the load times the resistance) over
-    # steps_per_edge; both set from the step study in doc/characterisation.rst
+    # largest time step: the window over steps_per_window. A point whose
+    # shorter output edge (20% to 80%) spans fewer than steps_per_edge such
+    # steps runs again at that edge over steps_per_edge; both set from the
+    # step study in doc/characterisation.rst
     variable steps_per_window 100
     variable steps_per_edge 10
-    variable edge_ns 0.05
 
     # a dynamic cell: a data edge follows the fall of the precharge clock
     # by a fast ramp and the cell's margin, so that the side state has
@@ -42,9 +42,9 @@ namespace eval char {
 
     # leakage of a dynamic cell: read as the mean over the last part of a
     # precharge and of the evaluation that follows. The evaluation runs past
-    # the block's 1.8 ns, because CLK's fall lifts the precharged nodes over
-    # the supply through the precharge devices' overlap, and the keepers
-    # take about 1.5 ns at ss to return that charge.
+    # the 1.8 ns that the constraints take, because CLK's fall lifts the
+    # precharged nodes over the supply through the precharge devices'
+    # overlap, and the keepers take about 1.5 ns at ss to return that charge.
     variable precharge_ns 1.2
     variable evaluation_ns 1.8
     variable leakage_evaluation_ns 4.0
@@ -70,13 +70,19 @@ namespace eval char {
         [list [expr {[llength $slews] - 1}] [expr {[llength $loads] - 1}]]]
 }
 
-# the four corners of the grid
-proc char::grid_corners {} {
+# the points of the step study: the four corners of the grid and the
+# slowest slew into every load, where the output edge is shortest against
+# the window
+proc char::step_points {} {
     variable slews
     variable loads
     set i [expr {[llength $slews] - 1}]
     set j [expr {[llength $loads] - 1}]
-    return [list {0 0} [list 0 $j] [list $i 0] [list $i $j]]
+    set points [list {0 0} [list 0 $j]]
+    for {set load 0} {$load <= $j} {incr load} {
+        lappend points [list $i $load]
+    }
+    return $points
 }
 
 proc char::fail {where message} {
@@ -289,14 +295,14 @@ proc char::settle {cell} {
     }
 }
 
-# time settings of one grid point, in ns; fineness divides the step
+# time settings of one grid point, in ns; fineness divides every step. An
+# output edge shorter than edge_limit runs again at the edge over edge_divisor.
 proc char::window {corner slew load {fineness 1}} {
     variable margin_ns
     variable settle_kohm
     variable first_edge_ns
     variable steps_per_window
     variable steps_per_edge
-    variable edge_ns
     variable default_settle_kohm
     variable default_margin_ns
     set ramp [expr {$slew / 0.6}]
@@ -306,11 +312,26 @@ proc char::window {corner slew load {fineness 1}} {
     # that a cell's own lengthens its windows and not its step
     set usual [expr {[dict get $default_settle_kohm $corner] * $load}]
     set usual_span [expr {$ramp + [dict get $default_margin_ns $corner] + $usual}]
-    set step [expr {min($usual_span / $steps_per_window, ($edge_ns + $usual) / $steps_per_edge) / $fineness}]
+    set coarse [expr {$usual_span / $steps_per_window}]
     set t1 $first_edge_ns
     set t2 [expr {$t1 + $span}]
     set end [expr {$t2 + $span}]
-    return [dict create ramp $ramp t1 $t1 t2 $t2 end $end stop [expr {$end + 0.01}] step $step]
+    return [dict create ramp $ramp t1 $t1 t2 $t2 end $end stop [expr {$end + 0.01}] step [expr {$coarse / $fineness}] \
+        edge_limit [expr {$coarse * $steps_per_edge}] edge_divisor [expr {$steps_per_edge * $fineness}]]
+}
+
+# the run again of a point whose shorter output edge is below the window's
+# edge_limit, at that edge over edge_divisor: the edges' slew vectors s1 (and
+# s2), the point's P line and the measurements, which the run repeats
+proc char::refine_lines {w edges label stop measures} {
+    set lines [list "let edge = s1"]
+    if {$edges > 1} {
+        lappend lines "if s2 < edge" "let edge = s2" "end"
+    }
+    lappend lines "if edge < [format %.6g [expr {[dict get $w edge_limit] * 1e-9}]]" \
+        "let fine = edge / [dict get $w edge_divisor]" "echo \"P $label\"" \
+        "tran \$&fine [ns $stop] 0 \$&fine" {*}$measures "end"
+    return $lines
 }
 
 proc char::ns {value} {
@@ -380,8 +401,11 @@ proc char::transient_lines {corner group state point tag {fineness 1} {keep {}}}
         lappend lines "alter @v_$side\[dc\] = [expr {$level ? $vdd : 0}]"
     }
     lappend lines "tran [ns [dict get $w step]] [ns [dict get $w stop]] 0 [ns [dict get $w step]]"
-    lappend lines {*}[edge_measures $in $output $vdd [list 1 rise $first $t1 $t2 2 fall $second $t2 [dict get $w end]] \
-        [list 0 $t1 1 $t2 2 [dict get $w end]] "$tag $i $j"] {*}$keep "destroy all"
+    set measures [edge_measures $in $output $vdd [list 1 rise $first $t1 $t2 2 fall $second $t2 [dict get $w end]] \
+        [list 0 $t1 1 $t2 2 [dict get $w end]] "$tag $i $j"]
+    lappend lines {*}[lrange $measures 0 end-1] \
+        {*}[refine_lines $w 2 "$tag $i $j" [dict get $w stop] [lrange $measures 0 end-1]] \
+        [lindex $measures end] {*}$keep "destroy all"
     return $lines
 }
 
@@ -467,7 +491,10 @@ proc char::dynamic_lines {corner cell group state point tag {fineness 1} {keep {
     foreach {n from to} $windows inedge $inputs edge $outputs {
         lappend edges $n $inedge $edge $from $to
     }
-    lappend lines {*}[edge_measures $in $output $vdd $edges $reads "$tag $i $j"] {*}$keep "destroy all"
+    set measures [edge_measures $in $output $vdd $edges $reads "$tag $i $j"]
+    lappend lines {*}[lrange $measures 0 end-1] \
+        {*}[refine_lines $w [llength $outputs] "$tag $i $j" [expr {$end + 0.01}] [lrange $measures 0 end-1]] \
+        [lindex $measures end] {*}$keep "destroy all"
     return $lines
 }
 
@@ -1280,15 +1307,15 @@ proc char::fields {line count numbers where point} {
     return $fields
 }
 
-# the current step settings against a ten times finer step at the four
-# corners of the grid: worst share of the bound, where, and the analysis time
+# the current step settings against a ten times finer step at the points
+# of the step study: worst share of the bound, where, and the analysis time
 # of the coarse run
 proc char::step_check {cellname cell corner groupname netlist folder} {
-    set corners [grid_corners]
+    set points [step_points]
     set runs {}
     set elapsed {}
     foreach fineness {1 10} {
-        set deck [points_deck $cellname $cell $corner $groupname $netlist $corners $fineness 1]
+        set deck [points_deck $cellname $cell $corner $groupname $netlist $points $fineness 1]
         set output [run_spice [file join $folder x$fineness] $deck]
         set edges [edge_count $cell [dict get $cell groups $groupname]]
         set parsed [parse_points $output "$cellname $corner $groupname" $edges]

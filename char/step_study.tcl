@@ -3,8 +3,9 @@
 #
 # cost of one two-edge transient at the smallest, middle and largest grid
 # points, and the error of each step setting against a ten times finer step
-# at the four corners of the grid, at tt and ss; for a setup constraint, the
-# whole search at its time step against a ten times finer one
+# at the four corners of the grid and at the slowest slew into every load,
+# at tt and ss; for a setup constraint, the whole search at its time step
+# against a ten times finer one
 
 source [file join [file dirname [file normalize [info script]]] characterise.tcl]
 
@@ -65,7 +66,8 @@ foreach corner {tt ss} {
         lassign $setting char::steps_per_window char::steps_per_edge
         set check [char::step_check $cellname $cell $corner $groupname $netlist \
             [file join $folder $corner [join $setting _]]]
-        puts [format "steps %s %3d per window, %2d per edge: %.3f s for 4 points, worst %.2f of the bound (%s)" \
-            $corner {*}$setting [dict get $check seconds] [dict get $check worst] [dict get $check where]]
+        puts [format "steps %s %3d per window, %2d per edge: %.3f s for %d points, worst %.2f of the bound (%s)" \
+            $corner {*}$setting [dict get $check seconds] [llength [char::step_points]] [dict get $check worst] \
+            [dict get $check where]]
     }
 }

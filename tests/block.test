@@ -301,7 +301,7 @@ foreach {name library instance cellname input output sense} {
 
 test slack-sum {each corner's slack is the capture edge at its period, less setup and arrival} -body {
     set result {}
-    foreach {corner period} {ss 3.000 tt 2.000} {
+    foreach {corner period} {ss 3.100 tt 2.000} {
         set text [report $corner]
         set start [string first "path adder_famir $corner" $text]
         set path [string range $text $start [expr {[string first "slack (" $text $start] + 6}]]
@@ -330,7 +330,7 @@ test slack-sum {each corner's slack is the capture edge at its period, less setu
         lappend result $corner $edge [expr {abs($edge + $latency + $crpr + $setup - $arrival - $slack) <= 0.002}]
     }
     set result
-} -result {ss 3.000 1 tt 2.000 1}
+} -result {ss 3.100 1 tt 2.000 1}
 
 file delete -force $scratch
 exit [expr {[suite_summary block.test] > 0}]

@@ -675,16 +675,17 @@ test liberty-missing {a missing Liberty file fails} -body {
 
 source [file join $root bench charge_sum.tcl]
 
-# one table of the first timing of a pin from a related pin in a committed Liberty
-proc liberty_table {name cellname pinname related kind} {
+# one table of the first timing (or internal_power) group of a pin from a
+# related pin in a committed Liberty
+proc liberty_table {name cellname pinname related kind {group timing}} {
     set library [verilog::read_liberty [file join $::root liberty $name.lib]]
     set pin [verilog::child [verilog::child $library cell $cellname] pin $pinname]
-    foreach timing [verilog::children $pin timing] {
+    foreach timing [verilog::children $pin $group] {
         if {[string trim [verilog::attribute $timing related_pin] \"] eq $related} {
             return [lindex [verilog::children $timing $kind] 0]
         }
     }
-    error "no $related to $pinname timing of $cellname in $name"
+    error "no $related to $pinname $group of $cellname in $name"
 }
 
 proc carry_fall_table {} {
@@ -748,18 +749,64 @@ test between-points {between grid points the table lies within 1% of ngspice, an
 
 # a transition table at the slowest slew and a middle load, where the output
 # edge is short against the window: fall_transition of A to CO of
-# apsis_fatg_1 at tt, in the state the table holds (B high, CI low). The
-# characteriser's largest step there is 30 ps, against an output edge of
-# 77 ps, so the table lies 9% above the finer step, and the case is kept as
-# a listed miss until the step follows the measured output edge.
-listed_miss transition-slow-slew {the typical fall_transition of apsis_fatg_1 A to CO at 2.5074 ns and 0.01 pF lies within 5% or 2 ps of a ten times finer step} {
+# apsis_fatg_1 at tt, in the state the table holds (B high, CI low), against
+# a ten times finer step
+test transition-slow-slew {the typical fall_transition of apsis_fatg_1 A to CO at 2.5074 ns and 0.01 pF lies within 5% or 2 ps of a ten times finer step} -body {
     set probe [char::probe tt apsis_fatg_1 A_CO 2.5074 0.01 [file join $::scratch transition] {} 10]
     set fine [lindex [dict get $probe {B 1 CI 0}] 3]
     set table [verilog::entry [liberty_table apsis_carry_typ_1p20V_25C apsis_fatg_1 CO A fall_transition] 2.5074 0.01]
-    if {abs($table - $fine) <= max(0.05 * $fine, 0.002)} {
+    if {abs($table - $fine) > max(0.05 * $fine, 0.002)} {
+        error [format "table %.1f ps, ngspice %.1f ps" [expr {$table * 1e3}] [expr {$fine * 1e3}]]
+    }
+    return ok
+} -result ok
+
+# the internal energy of a Manchester data arc at one point, ten times finer:
+# the table's own definition (group_tables on a grid of that one point, so
+# the slowest listed state is taken), in fJ
+proc data_energy {corner cellname groupname slew load fineness folder} {
+    set cell [char::cell [char::read_cells] $cellname]
+    set group [dict get $cell groups $groupname]
+    set netlist [file join $::root build extracted $cellname.spice]
+    set saved [list $char::slews $char::loads]
+    set char::slews [list $slew]
+    set char::loads [list $load]
+    try {
+        char::settle $cell
+        set lines [char::deck_header $cellname $cell $corner $netlist "$cellname $groupname $corner, energy" \
+            [char::driven_pins $cell $group]]
+        lappend lines "cload [dict get $group output] 0 1f" ".control" "set num_threads=1" "set rndseed=1"
+        set states [char::side_states $cell $group]
+        set results {}
+        for {set k 0} {$k < [llength $states]} {incr k} {
+            lappend lines {*}[char::group_lines $corner $cell $group [lindex $states $k] {0 0} $k $fineness]
+        }
+        lappend lines "echo DONE" ".endc" ".end"
+        set output [char::run_spice $folder [join $lines \n]\n]
+        set k 0
+        foreach entry [char::parse_group_lines $output "energy" [llength $states] [char::edge_count $cell $group]] {
+            dict set results "$k 0 0" $entry
+            incr k
+        }
+        set tables [char::group_tables $corner $group [dict create results $results slowest [lsort -integer [lmap key [dict keys $results] {lindex $key 0}]]] "energy" $cell]
+    } finally {
+        lassign $saved char::slews char::loads
+    }
+    expr {[lindex [dict get $tables tables rise_power] 0 0] * 1e3}
+}
+
+# the internal energy of a Manchester data arc at the slowest slew: the
+# rising CO's energy subtracts the leakage read at the input's edge over the
+# whole window, and that reading moves with the step, so the table lies
+# about a factor of 4 from a ten times finer step; kept as a listed miss at
+# signoff's factor of 1.35 for energy
+listed_miss energy-mcc-data-arc {the typical rise_power of apsis_mcc4_1 P1 to CO2 at 2.5074 ns and 0.0234 pF lies within a factor of 1.35 of a ten times finer step} {
+    set fine [data_energy tt apsis_mcc4_1 P1_CO2 2.5074 0.0234 10 [file join $::scratch energy]]
+    set table [expr {[verilog::entry [liberty_table apsis_carry_typ_1p20V_25C apsis_mcc4_1 CO2 P1 rise_power internal_power] 2.5074 0.0234] * 1e3}]
+    if {max($table, $fine) <= 1.35 * min($table, $fine)} {
         list held
     } else {
-        format "table %.1f ps, ngspice %.1f ps" [expr {$table * 1e3}] [expr {$fine * 1e3}]
+        format "table %.2f fJ, ngspice %.2f fJ" $table $fine
     }
 } held
 
@@ -771,11 +818,58 @@ test search-points {the side states are searched at the smallest, middle and lar
     set char::search_points
 } -result {{0 0} {2 3} {4 6}}
 
-test grid-corners {the step is held at the four corners of the grid} -body {
-    char::grid_corners
-} -result {{0 0} {0 6} {4 0} {4 6}}
+test step-points {the step is held at the four corners of the grid and at the slowest slew into every load} -body {
+    char::step_points
+} -result {{0 0} {0 6} {4 0} {4 1} {4 2} {4 3} {4 4} {4 5} {4 6}}
 
-# step settings against a ten times finer step at the four grid corners
+# the run again of a point: an RC output whose 20% to 80% rise is about
+# 144.5 ps, measured at a 20 ps step, runs again at 14.45 ps when the edge
+# limit lies 1% above the edge, and once only when it lies 1% below; an
+# output that never rises fails
+proc refine_case {name limit {resistance 1k}} {
+    set w [dict create edge_limit $limit edge_divisor 10]
+    set measure "meas tran s1 trig v(out) val=0.2 rise=1 targ v(out) val=0.8 rise=1"
+    set lines [list "refine case" "v1 in 0 pwl 0 0 1n 0 1.1n 1" "r1 in out $resistance" "c1 out 0 100f" \
+        ".control" "set num_threads=1" "echo \"P 0 0 0\"" "tran 20p 3n 0 20p" $measure \
+        {*}[char::refine_lines $w 1 "0 0 0" 3.0 [list $measure]] "echo \"R 0 0 0 \$&s1\"" "echo DONE" ".endc" ".end"]
+    set output [char::run_spice [file join $::scratch refine $name] [join $lines \n]\n]
+    foreach line [split $output \n] {
+        char::check_line [string trim $line] "refine case" "point 0 0 0"
+    }
+    list [char::count_transients $output] [format %.1f [expr {[lindex [regexp -inline -line {^R 0 0 0 (\S+)$} $output] 1] * 1e12}]]
+}
+
+test refine-just-past {an edge 1% short of the limit runs again at a tenth of the edge} -body {
+    refine_case past 0.146
+} -result {2 144.7}
+
+test refine-inside {an edge 1% above the limit runs once} -body {
+    refine_case inside 0.143
+} -result {1 144.5}
+
+test refine-no-edge {an output that never crosses 80% fails} -body {
+    refine_case none 0.146 1meg
+} -returnCodes error -match glob -result {*ngspice*}
+
+# at tt, 2.5074 ns and 0.01 pF the window is 4.179 + 0.5 + 0.25 = 4.929 ns,
+# its step 49.29 ps and the limit ten steps; the stop is two windows after
+# 0.02 ns, and 0.01 ns more
+test refine-lines {a two-edge point compares the shorter edge with the limit and runs again at it over the divisor} -body {
+    char::settle {inputs {A}}
+    set w [char::window tt 2.5074 0.01]
+    set lines [char::refine_lines $w 2 "1 4 2" [dict get $w stop] {{meas one}}]
+    list [format %.4g [dict get $w edge_limit]] [lrange $lines 0 4] [lrange $lines 5 end]
+} -result {0.4929 {{let edge = s1} {if s2 < edge} {let edge = s2} end {if edge < 4.929e-10}} {{let fine = edge / 10} {echo "P 1 4 2"} {tran $&fine 9.888n 0 $&fine} {meas one} end}}
+
+test refine-fineness {a ten times finer run keeps the limit and divides the step of both runs by ten} -body {
+    char::settle {inputs {A}}
+    set coarse [char::window ss 2.5074 0.01]
+    set fine [char::window ss 2.5074 0.01 10]
+    list [expr {[dict get $coarse edge_limit] == [dict get $fine edge_limit]}] \
+        [format %.4f [expr {[dict get $coarse step] / [dict get $fine step]}]] [dict get $coarse edge_divisor] [dict get $fine edge_divisor]
+} -result {1 10.0000 10 100}
+
+# step settings against a ten times finer step at the points of the step study
 
 foreach corner {tt ss} {
     foreach group {A_S_pos CI_CO} {
