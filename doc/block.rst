@@ -79,7 +79,7 @@ Flow
 
 The platform reads the apsis Liberty only through ADDITIONAL_TYP_LIBS, ADDITIONAL_SLOW_LIBS and ADDITIONAL_FAST_LIBS. The library has no fast corner, so the typical apsis file is given as the fast one. The flow reads the fast list only when CORNERS names fast, and this block does not set CORNERS. LIB_FILES is set to the slow files, so synthesis, timing repair and the final report all run at the slow corner.
 
-block/constraint.sdc sets a 3.0 ns clock that is high for the first 1.2 ns, and input and output delays of 20% of the period. The die is 190 um square with a 150 um core, as the platform's power ring needs about 20 um between core and die. The die grew from 160 um when adder_fa28 came in, to 180 um, and with adder_fapair to 190 um, each time because the cell area had passed PLACE_DENSITY (0.60) of the core. FILL_CELLS holds sg13g2_fill_1 and sg13g2_fill_2 only. The kit's decap cells were left out when the block was first routed, with apsis_famir_1 alone (commit 167bdc2), for rule M1.b. The runs of block/usage with the platform's fill list found no M1.b marker beside any apsis cell (Using the cells in OpenROAD-flow-scripts, section Fill cells), so that reason is not confirmed, and the list is kept so that the block's figures stay comparable. OR_SEED is fixed.
+block/constraint.sdc sets a 3.1 ns clock that is high for the first 1.2 ns, the Manchester sections' precharge phase, and input and output delays of 20% of the period. 3.1 ns is the least period in steps of 0.1 ns at which ``make block`` meets setup and hold at ss with the committed Liberty (design review, finding 3). The die is 190 um square with a 150 um core, as the platform's power ring needs about 20 um between core and die. The die grew from 160 um when adder_fa28 came in, to 180 um, and with adder_fapair to 190 um, each time because the cell area had passed PLACE_DENSITY (0.60) of the core. FILL_CELLS holds sg13g2_fill_1 and sg13g2_fill_2 only. The kit's decap cells were left out when the block was first routed, with apsis_famir_1 alone (commit 167bdc2), for rule M1.b. The runs of block/usage with the platform's fill list found no M1.b marker beside any apsis cell (Using the cells in OpenROAD-flow-scripts, section Fill cells), so that reason is not confirmed, and the list is kept so that the block's figures stay comparable. OR_SEED is fixed.
 
 block/io.tcl places the pins (IO_CONSTRAINTS). CI, A[0], B[0], A[1], B[1] and so on up to B[7] lie in that order on the left edge, and each adder's S[0] to S[7] and CO lie in bit order on the right edge, one group per adder. Before it, the platform spread the pins over all four edges and the placer pulled each bit's registers towards that bit's pins. With adder_fapair added to the 180 um die, the carry nets of adder_fatg carried 4 to 8 fF and its path missed setup at ss by 0.095 ns. On the 190 um die it missed by 0.051 ns, and with PLACE_DENSITY raised to 0.70 by 0.065 ns, with the eight cells of adder_famir spread over 110 um of the core's height. With the pins in bit order, adder_famir's cells span 83 um, the carry nets of adder_fatg carry 3 to 6 fF, and the block meets setup (the figures below). Each of these was a ``make block`` run on the working tree before commit bf6a32e, with the cells of that commit. The three runs that missed setup used a Liberty of the pair written before the characteriser's step was set apart from a cell's own resistance (doc/characterisation.rst), whose delays at the specify point differ from the commit's by 0 to 5 ps. PLACE_DENSITY stays at 0.60.
 
@@ -101,7 +101,7 @@ Timing
 
 block/timing.tcl loads 6_final.odb, 6_final.sdc and the SPEF that the flow's final stage extracts with the platform's RC rules, with the kit's and the library's Liberty of one corner. ``make block`` runs it once per corner into build/block/timing_ss.txt and timing_tt.txt. At ss it reads the flow's final constraints unchanged. At tt it sets the clock to 2.0 ns, high for 0.8 ns, with port delays of 0.4 ns. The same SPEF is read at both corners, because the platform has RC rules for one corner only. The run fails when setup or hold at ss is negative. The tt figures are reported and not required.
 
-The figures below are from ``make block`` in the CI run of commit 750b9e4 on a clean clone (OpenROAD 26Q2, 2026-12-23), where the stage took 110 s on 8 cores. The same run on the working tree gave the same reports. On commit c9ad103, with four adders, the stage held to two cores (``taskset -c 0,1`` and FLOW_CORES=2) took 168 s against 94 s and gave the same figures as on 8 cores.
+The figures below are from ``make block`` on the tree committed as ddbd7ed (OpenROAD 26Q2, 2026-12-24) on 8 cores, and a run of the same tree on 4 cores gave the same reports. On commit c9ad103, with four adders, the stage held to two cores (``taskset -c 0,1`` and FLOW_CORES=2) took 168 s against 94 s and gave the same figures as on 8 cores.
 
 .. list-table::
    :header-rows: 1
@@ -114,9 +114,9 @@ The figures below are from ``make block`` in the CI run of commit 750b9e4 on a c
    * - core
      - 149.76 um by 143.64 um (the rows inside the 150 um core area)
    * - cell area
-     - 12804 um2, 60% of the core
+     - 12802 um2, 60% of the core
    * - instances
-     - 2927, of which 2467 are fill cells
+     - 2927, of which 2468 are fill cells
 
 .. list-table::
    :header-rows: 1
@@ -128,17 +128,17 @@ The figures below are from ``make block`` in the CI run of commit 750b9e4 on a c
      - hold slack (ns)
      - verdict
    * - ss, 1.08 V, 125 C
-     - 3.0
-     - 0.035
-     - 0.267
+     - 3.1
+     - 0.087
+     - 0.310
      - met
    * - tt, 1.20 V, 25 C
      - 2.0
-     - 0.234
-     - 0.155
+     - 0.176
+     - 0.187
      - reported
 
-The worst setup path at ss is adder_fatg's, with adder_fa28's next (0.145 ns), and at tt it is adder_fatg's as well. The margin at ss is thin. adder_fatg's bit 0 takes 0.555 ns from A to CO in the side state that STA finds slowest, about twice a carry, so each new adder and each change to the Liberty must be checked against it. The path meets 3.0 ns only through clock skew. In a ``make block`` run of commit 9a6c790 (2026-12-24) the capture register's clock arrived 68 ps after the launch register's, and with the clocks taken as ideal (unset_propagated_clock in OpenSTA on the same database) the path missed by 0.020 ns. With the Liberty of commit 68d5d75 (branch issue-41-step-rule, not on main), whose delays lie within 1% of the committed ones, ``make block`` placed the registers and built the clock tree differently, and the path missed setup at ss by 0.026 ns, and by 0.008 ns with ideal clocks.
+The worst setup path at ss is adder_fatg's, with adder_fa28's next (0.180 ns), and at tt it is adder_fatg's as well. adder_fatg's bit 0 takes 0.551 ns from A to CO in the side state that STA finds slowest, about twice a carry, so each new adder and each change to the Liberty must be checked against it. On this path the capture register's clock arrives 2 ps after the launch register's, so the slack at ss does not rest on clock skew.
 
 Cells by type
 -------------
@@ -285,4 +285,4 @@ tests/block.test holds the report's figures against a second count and a hand ca
 - the count of every logic cell type equals a count of the final netlist's instances;
 - the design area equals the sum of the LEF areas of the logic cells within 1 um2, and the utilisation equals that sum over the core area, rounded to a whole percent;
 - the delays of u_kit.fa3.nc (B to Y, rise in, fall out) and of u_famir.fa7 (CI to S, fall in, fall out) at ss equal a bilinear interpolation of the slow Liberty table, at the stage's input slew and load, within 5%. On commit c9ad103 these were 132 ps against 133.9 ps and 435 ps against 433.3 ps. The other edge's table gives 98.2 ps and 267.8 ps, so a swapped edge would fail;
-- the slack of adder_famir's path at each corner equals the capture edge (3.000 ns and 2.000 ns), plus the clock latency and pessimism, less setup time and arrival, within 2 ps.
+- the slack of adder_famir's path at each corner equals the capture edge (3.100 ns and 2.000 ns), plus the clock latency and pessimism, less setup time and arrival, within 2 ps.

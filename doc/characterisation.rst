@@ -89,9 +89,9 @@ A missing netlist, an ngspice error or warning line, a measurement that fails, a
 Time step
 ---------
 
-ngspice's largest step is the smaller of the window over 100 and the expected output edge over 10, where the expected edge is 0.05 ns plus the load times the corner's resistance above. For a cell with its own resistance, both are taken at the default resistance. char/step_study.tcl compares candidate settings with a run whose step is ten times finer, at the four corners of the grid, on the delays and slews of both edges. The bound is 1% or 1 ps, whichever is larger, and the table gives the largest difference as a share of it.
+ngspice's largest step is the window over 100, taken at the default resistance and margin for a cell with its own. Each grid point runs at that step first and measures both output edges from 20% to 80%. Where the shorter edge spans fewer than 10 such steps, the point runs again in the same ngspice process at a largest step of that edge over 10, and the table takes the second run's measurements. At 2.5074 ns into 0.01 pF at tt the window is 4.929 ns and its step 49.3 ps, so an output edge of 77 ps runs again at 7.7 ps. char/step_study.tcl compares candidate settings, steps per window and per edge, with a run in which every step is ten times finer, on the delays and slews of both edges. It runs at the four corners of the grid and at the slowest slew into every load, where the output edge is shortest against its window. The bound is 1% or 1 ps, whichever is larger, and the table gives the largest difference as a share of it.
 
-.. list-table:: Step study on build/extracted/apsis_famir_1.spice, commit 3d870b5, 2026-12-22 (char/step_study.tcl, groups A_S_pos and CI_CO)
+.. list-table:: Step study on build/extracted/apsis_famir_1.spice, commit ddbd7ed, 2026-12-24 (char/step_study.tcl, groups A_S_pos and CI_CO)
    :header-rows: 1
 
    * - steps per window, per edge
@@ -100,32 +100,32 @@ ngspice's largest step is the smaller of the window over 100 and the expected ou
      - CI_CO tt
      - CI_CO ss
    * - 25, 3
-     - 6.29
-     - 6.06
-     - 5.97
-     - 7.83
+     - 11.64
+     - 20.10
+     - 18.03
+     - 13.61
    * - 50, 5
-     - 1.44
-     - 1.91
-     - 1.51
-     - 2.40
+     - 2.51
+     - 2.80
+     - 2.37
+     - 2.35
    * - 75, 8
-     - 0.88
-     - 1.03
-     - 0.72
-     - 0.89
+     - 0.92
+     - 0.83
+     - 0.77
+     - 0.76
    * - 100, 10 (used)
-     - 0.48
-     - 0.78
-     - 0.34
-     - 0.52
+     - 0.49
+     - 0.57
+     - 0.57
+     - 0.49
    * - 200, 20
-     - 0.10
-     - 0.20
-     - 0.08
-     - 0.15
+     - 0.13
+     - 0.14
+     - 0.11
+     - 0.11
 
-The worst point of every setting is the fastest one (0.0186 ns into 1 fF), where the 1 ps part of the bound applies. 100 and 10 is the coarsest setting within the bound at both corners, and tests/characterise.test holds it there at the four grid corners of A_S_pos and CI_CO at tt and ss.
+The worst point of every setting lies at the slowest slew (2.5074 ns), on the slew of an output edge, into 1 to 23.4 fF. 75 and 8 is the coarsest setting within the bound at both corners, at up to 0.92 of it. 100 and 10 is used, at up to 0.57 of the bound. tests/characterise.test holds it there at the study's points of A_S_pos and CI_CO at tt and ss, and holds the typical fall_transition of apsis_fatg_1 A to CO at 2.5074 ns and 0.01 pF within 5% or 2 ps of a ten times finer step (transition-slow-slew; 77.4 ps against 76.9 ps on commit ddbd7ed).
 
 Load index
 ----------
@@ -241,7 +241,7 @@ The time step is 10 ps. ``tclsh char/step_study.tcl apsis_mcc4_1 P1_setup`` runs
 Cost and CI budget
 ------------------
 
-The cost run was made on commit 3d870b5 on 2026-12-22, in a clean clone on this machine, with one thread per ngspice process. Each transient below is one two-edge transient of A_S_pos, repeated five times in one process at each point, and the figure is ngspice's analysis time.
+The cost run was made with char/step_study.tcl on commit ddbd7ed on 2026-12-24, on this machine with each group's study held to one core (``taskset``), beside the other group's study and a CI run held to two cores, and one thread per ngspice process. Each transient below is one two-edge transient of A_S_pos, repeated five times in one process at each point, with its run again where the point takes one, and the figure is ngspice's analysis time.
 
 .. list-table:: Cost of one two-edge transient (median of five)
    :header-rows: 1
@@ -250,48 +250,56 @@ The cost run was made on commit 3d870b5 on 2026-12-22, in a clean clone on this 
      - tt
      - ss
    * - 0.0186 ns, 0.001 pF
-     - 0.072 s
-     - 0.137 s
+     - 0.202 s
+     - 0.410 s
    * - 0.3294 ns, 0.0648 pF
-     - 0.071 s
-     - 0.142 s
+     - 0.072 s
+     - 0.165 s
    * - 2.5074 ns, 0.3 pF
-     - 0.070 s
-     - 0.136 s
+     - 0.071 s
+     - 0.170 s
 
-Because the step follows the window, the cost hardly changes across the grid. The whole characterisation of apsis_famir_1 (``make -j2 liberty`` on the same commit) ran 924 transients, 450 per corner in the nine timing groups and 12 for the pins, in 102.5 s of ngspice processes and 52.7 s of wall time on 2 cores, which is 0.111 s per transient with the model loading and measurements included. Every group of apsis_famir_1 had both of its side states slowest at one of the search points at least, so each ran its whole grid twice.
+At the fastest point the window's step is 5.6 ps at tt and 8.7 ps at ss, and the output edges into 1 fF span fewer than ten of them, so the point runs again at a tenth of the shorter edge and costs two to three times as much. Elsewhere the step follows the window, and the cost changes little across the grid.
 
-.. list-table:: Transients of the library at two corners, from the measured counts
+.. list-table:: Transients of the characterisation of commit ddbd7ed, by cell and corner
    :header-rows: 1
 
-   * - cells
-     - per cell and corner
-     - transients
-   * - seven full adders (9 groups of 2 states, 12 pin transients)
-     - 462 at most
-     - 6,468
-   * - apsis_xor2tg_1, apsis_xnor2tg_1 (4 groups of 1 state, 4 pin transients)
-     - 104
-     - 416
-   * - apsis_ha_1 (6 groups of 1 state, 4 pin transients)
-     - 154
-     - 308
-   * - apsis_mcc4_1 (28 groups of 83 listed states, 87 pin transients, nine constraints), measured
-     - 2,426 at tt, 2,480 at ss
-     - 4,906
+   * - cell
+     - tt
+     - ss
+   * - apsis_fa28_1
+     - 981
+     - 935
+   * - apsis_famir_1
+     - 981
+     - 937
+   * - apsis_fatg_1
+     - 969
+     - 949
+   * - apsis_faeven_1
+     - 914
+     - 873
+   * - apsis_faodd_1
+     - 807
+     - 769
+   * - apsis_xor2tg_1
+     - 220
+     - 212
+   * - apsis_ha_1
+     - 334
+     - 320
+   * - apsis_mcc4_1 (28 groups of 83 listed states, 87 pin transients, nine constraints)
+     - 2,953
+     - 2,955
    * - total
-     -
-     - 12,098
+     - 8,159
+     - 7,950
 
-At 0.111 s each the static cells need 798 core-seconds. The Manchester section's transients are longer and took 0.23 s each in its first run (below), 1133 core-seconds, so the library comes to about 32 core-minutes, 16 minutes on 2 cores, within the characterisation stage's line of 22 minutes. The count is higher than the architecture's first estimate of 5,800, because a full adder's groups keep both side states. Nothing was cut. CI prints the stage time and the transient count of each run, and the stage estimate is checked against them as cells are added.
+Each full adder has nine timing groups of two side states and 12 pin transients, the XOR2 four groups of one state and the half adder six, each with four pin transients. A group runs 3 search points per state and 32 more grid points per flagged state, and each point whose output edge is short against its window takes one transient more. apsis_mcc4_1's nine constraints take 1,066 transients at tt and 1,120 at ss, at their own 10 ps step, about 13.5 a grid point. The search starts each constraint point from its neighbour's result, which saves little: neighbouring points of the grid lie 78 to 529 ps apart, and the search doubles from 10 ps before it halves.
 
-In the CI run of commit bf6a32e (2026-12-23, 8 cores) the five drawn cells took 4576 transients and 709.6 s of ngspice processes, and the stage 99 s of wall time. apsis_faodd_1 alone took 281 s of them and apsis_faeven_1 128 s, against 94 to 104 s for each of the other three, because their own windows are longer. In the CI run of commit ec36495 held to two cores (``taskset -c 0,1``, 2026-12-23), the stage took 342 s, within its 10 minutes, and the whole of .ci/run 732 s. apsis_faodd_2 will add about as much as apsis_faodd_1.
+In the CI run of commit ddbd7ed on a clean clone held to two cores (``taskset -c 0,1``, 2026-12-24), the stage took 1572 s of wall time, 26.2 minutes, and 3118.7 s of ngspice processes for the 16,109 transients. That is over the architecture's line of 22 minutes for eleven cells, with eight of them drawn. apsis_xnor2tg_1 and the two drive-2 cells would add about 3,900 transients by the counts above (one XOR2, one apsis_famir_1 and one apsis_faodd_1), about 6 minutes more on two cores at this run's cost per cell. The whole of .ci/run took 49.4 minutes in that run (characterisation 1572 s, block 236 s, ripple 31 s, tests 301 s, signoff 816 s), within its 60 minutes.
 
-The load index of commit 750b9e4 runs each flagged state on 35 grid points instead of 25. In the CI run of that commit (8 cores) the five cells took 6356 transients, against 4576 before, and 1014.8 s of ngspice processes, and the stage 140 s of wall time. A CI run of the same commit held to two cores (``taskset -c 0,1``, 2026-12-23) took 457 s for the stage and 902.2 s of ngspice processes, within its 10 minutes. At the same cost per cell, apsis_famir_2 and apsis_faodd_2 bring the seven full adders to about 12 minutes on two cores, above the 10-minute line before the two-input cells and the Manchester section are counted, so the stage's line must be set again when those cells come.
-
-The first characterisation of apsis_mcc4_1 was timed in a CI run of commit e5a4a56 on a clean clone held to two cores (``taskset -c 0,1``, 2026-12-23). The eight drawn cells took 11,978 transients and 2103 s of ngspice processes, and the stage 1068 s of wall time. The section took 4,906 transients and 1133 s of them: 2,720 transients in 576 s for its 28 timing groups and its pins, and 2,186 in 557 s for its nine constraints at two corners, about 13.5 transients a grid point. That is about 9.6 minutes of the stage on two cores for the section, against the architecture's estimate of about 9, and 17.8 minutes for the stage, against its line of 22 minutes for eleven cells. apsis_xnor2tg_1 and the two drive-2 cells, about 4 minutes more by the same counts, would bring the stage to its line. The whole of .ci/run took 37.2 minutes in that run (characterisation 1068 s, block 226 s, ripple 27 s, tests 200 s, signoff 706 s). The neighbour's start saves little here: the first point of each search, started from zero, took 12 to 14 transients, and the other eight points 13.5 on average, because neighbouring points of the grid lie 78 to 529 ps apart and the search doubles from 10 ps before it halves.
-
-The Liberty of one cell took 34.6 kB per corner on 5x5 tables. On 5x7 tables the five cells take 197 kB per corner in commit 750b9e4, about 39.5 kB a cell, so eleven cells of this size come to about 0.87 MB for both corners.
+The Liberty takes 324 kB at tt and 323 kB at ss for the eight cells on 5x7 tables, about 40 kB a cell and corner, so eleven cells of this size come to about 0.89 MB for both corners.
 
 Results for apsis_famir_1
 -------------------------
@@ -647,7 +655,7 @@ apsis_faodd_1:
      - 485
      - 350
 
-Its own windows make apsis_faodd_1 the costliest cell to characterise. char/step_study.tcl on its A_S_pos group, with the windows of 200 and 320 kOhm and the step of the default resistance, held the used setting (100 and 10) to 0.24 of the bound at tt and 0.21 at ss, at its worst point (2.5074 ns into 1 fF at tt, 0.0186 ns into 1 fF at ss). A first version that took the step from the cell's own resistance came to 2.46 and 3.29 of the bound, on the slew at 2.5074 ns into 1 fF, so the step now keeps the default resistance. One two-edge transient costs 0.09 s at tt and 0.18 s at ss into 1 fF, and 0.30 s at tt and 0.64 to 0.67 s at ss at the two larger grid points. Both studies were run on 2026-12-23 on the working tree before commit bf6a32e, whose layout and schematic of apsis_faodd_1 they used.
+Its own windows make apsis_faodd_1 the costliest full adder to characterise. char/step_study.tcl on its A_S_pos group, with the windows of 200 and 320 kOhm and the step of the default resistance, held the used setting (100 and 10) to 0.48 of the bound at tt and at ss on commit ddbd7ed (2026-12-24), at its worst points (2.5074 ns into 10 fF at tt, 2.5074 ns into 1 fF at ss). One two-edge transient cost 0.16 s at tt and 0.22 s at ss at the fastest grid point, and 0.36 to 0.51 s at tt and 0.53 to 0.74 s at ss at the two larger ones, held to one core while other runs shared the machine. A step taken from the cell's own resistance came to 2.46 and 3.29 of the bound in a study of the working tree before commit bf6a32e (2026-12-23), on the slew at 2.5074 ns into 1 fF, so the step keeps the default resistance.
 
 In the CI run of commit bf6a32e on a clean clone (signoff 1.6c, 2026-12-23), ``signoff run signoff/apsis_carry.toml`` passed the logic, liberty, arcs and rebuilt items of both cells at both corners. Of the 66 delay comparisons of apsis_faeven_1, the largest difference was on A to CO_N, rising, at the second bend (96.6 ps into 1 fF at tt), where the table gives 118.8 ps and ngspice 120.3 ps (1.25%). Of the 60 of apsis_faodd_1, it was on A to CO, falling, at 18.6 ps and 23.4 fF at ss, where the table gives 479.6 ps and ngspice 482 ps (0.5%). The largest differences of the other figures were 19% on the energy of CO from CI_N of apsis_faodd_1 at tt (16.83 fJ against 14.13 fJ), 3.5% on the capacitance of A of apsis_faeven_1 at ss (7.743 fF against 7.444 to 7.479 fF), and none on leakage.
 

@@ -19,7 +19,7 @@ First review
      - The characterisation budget assumed 30 to 60 ms per transient, and kit compositions took 0.11 to 0.51 s, so CI would run more than an hour.
      - high
      - 5x5 grids from the kit's index, side states searched at three grid points, ``alter`` on the load and the PWL source, scaled stop time and step held to 1% or 1 ps of a ten times finer run, one thread per ngspice process.
-     - Built. char/characterise.tcl follows the fix, tests/characterise.test holds the scaled steps to 1% or 1 ps of a ten times finer step at the four grid corners, and doc/characterisation.rst gives the cost measured on the extracted apsis_famir_1 and the CI budget that follows from it. Commit 750b9e4 added the loads 0.004 and 0.01 pF to the kit's five, because the routed carry nets lie between 0.001 and 0.0234 pF (doc/characterisation.rst, section Load index), so the tables are 5x7 and the five cells took 6356 transients in its CI run, against 4576 in the CI run of commit bf6a32e.
+     - Built. char/characterise.tcl follows the fix, tests/characterise.test holds the scaled steps to 1% or 1 ps of a ten times finer step at the four grid corners and at the slowest slew into every load, a point whose shorter output edge spans fewer than ten steps runs again at a tenth of that edge, and doc/characterisation.rst gives the cost measured on the extracted apsis_famir_1 and the CI budget that follows from it. Commit 750b9e4 added the loads 0.004 and 0.01 pF to the kit's five, because the routed carry nets lie between 0.001 and 0.0234 pF (doc/characterisation.rst, section Load index), so the tables are 5x7 and the five cells took 6356 transients in its CI run, against 4576 in the CI run of commit bf6a32e.
    * - 2
      - The Manchester data arcs have no falling edge, because nothing recharges a node while CLK is low.
      - high
@@ -28,8 +28,8 @@ First review
    * - 3
      - adder_kit with sg13g2_dfrbp_1 arrives at 2.11 to 2.62 ns at the slow corner, against a 2.0 ns period.
      - high
-     - 3.0 ns period at the slow corner with the slow Liberty in the flow, 2.0 ns reported at the typical corner, noise benches stepped every 6.0 ns.
-     - Built for the first six adders (adder_famir, adder_fa28, adder_fatg, adder_fapair, adder_kit and adder_synth). block/constraint.sdc sets the 3.0 ns clock, the flow runs with the slow Liberty, and block/timing.tcl fails ``make block`` when setup or hold at ss is negative. On commit c9ad103 the routed block met setup by 0.036 ns (adder_fa28's path) and hold by 0.324 ns at ss, and adder_kit's own path met setup by 0.433 ns. At tt with 2.0 ns the setup slack was 0.174 ns (doc/block.rst). With adder_fatg added, the CI run of commit 76020b0 met setup by 0.022 ns (adder_fatg's path) and hold by 0.234 ns at ss, and setup by 0.179 ns at tt. With adder_fapair added, the die grew to 190 um and block/io.tcl placed the pins in bit order, and the CI run of commit bf6a32e met setup by 0.031 ns (adder_fatg's path) and hold by 0.281 ns at ss, and setup by 0.197 ns at tt. With the load index of commit 750b9e4 that placement missed setup at ss by up to 0.120 ns (adder_fatg), and block/placement.tcl now places each structural adder as a column. The CI run of commit 750b9e4 met setup by 0.035 ns (adder_fatg's path) and hold by 0.267 ns at ss, and setup by 0.234 ns at tt (doc/block.rst). The ripple comparison is built (doc/ripple.rst).
+     - 3.1 ns period at the slow corner with the slow Liberty in the flow, 2.0 ns reported at the typical corner, noise benches stepped every 6.0 ns.
+     - Built for the first six adders (adder_famir, adder_fa28, adder_fatg, adder_fapair, adder_kit and adder_synth). block/constraint.sdc sets the 3.1 ns clock, the least period in steps of 0.1 ns at which the routed block meets setup and hold at ss with the committed Liberty. The flow runs with the slow Liberty, block/placement.tcl places each structural adder as a column, and block/timing.tcl fails ``make block`` when setup or hold at ss is negative. On commit ddbd7ed the routed block met setup by 0.087 ns (adder_fatg's path) and hold by 0.310 ns at ss, and setup by 0.176 ns at tt with 2.0 ns (doc/block.rst). The ripple comparison is built (doc/ripple.rst).
    * - 4
      - The contacted gate pitch is 0.51 um, not the 0.48 um site, so a 28-transistor adder cannot meet a 16-site binding row.
      - high
@@ -58,7 +58,7 @@ First review
    * - 9
      - An 8-bit Manchester chain took 1.02 ns from CLK falling to S7 at ss, against 0.81 ns left of a 1.0 ns low phase.
      - medium
-     - 3.0 ns period with CLK high for 1.2 ns and low for 1.8 ns, about 1.58 ns for evaluation after setup.
+     - 3.1 ns period at ss with CLK high for 1.2 ns and low for 1.9 ns. The section is characterised and checked for 1.8 ns of evaluation, about 1.58 ns after setup.
      - Setup of adder_mcc in the routed block at ss (``unbuilt:adder:adder_mcc``).
    * - 10
      - Two Liberty files at the kit's format come to about 1.2 MB.

@@ -219,7 +219,7 @@ k = 1.4 is chosen. It is the largest factor whose steps of 0.1 each cut the mode
 Schematic bench
 ---------------
 
-``tclsh bench/manchester.tcl schematic`` runs bench/mcc_schematic.sp on the schematic at tt and ss with 5 fF on each CO, the block's clock (3.0 ns period, CLK high for the first 1.2 ns) and 0.1 ns edges. Inputs change 0.2 ns after CLK rises, as a register's outputs would, and a late input rises 0.3 ns after CLK falls. The run is 49 cycles long, in this order:
+``tclsh bench/manchester.tcl schematic`` runs bench/mcc_schematic.sp on the schematic at tt and ss with 5 fF on each CO, a 3.0 ns clock high for the first 1.2 ns and 0.1 ns edges. The high phase is the block's precharge phase, and the low phase the 1.8 ns of evaluation that the characteriser's constraints take, 0.1 ns less than the block's at ss (doc/block.rst). Inputs change 0.2 ns after CLK rises, as a register's outputs would, and a late input rises 0.3 ns after CLK falls. The run is 49 cycles long, in this order:
 
 .. list-table::
    :header-rows: 1
