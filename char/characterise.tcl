@@ -320,6 +320,14 @@ proc char::window {corner slew load {fineness 1}} {
         edge_limit [expr {$coarse * $steps_per_edge}] edge_divisor [expr {$steps_per_edge * $fineness}]]
 }
 
+# the measurements of a point, its run again where the shorter output edge
+# is below the window's edge_limit, and the R line that edge_measures ends
+# with, which then reads the second run
+proc char::measured_lines {w edges label stop measures} {
+    set repeated [lrange $measures 0 end-1]
+    return [list {*}$repeated {*}[refine_lines $w $edges $label $stop $repeated] [lindex $measures end]]
+}
+
 # the run again of a point whose shorter output edge is below the window's
 # edge_limit, at that edge over edge_divisor: the edges' slew vectors s1 (and
 # s2), the point's P line and the measurements, which the run repeats
@@ -403,9 +411,7 @@ proc char::transient_lines {corner group state point tag {fineness 1} {keep {}}}
     lappend lines "tran [ns [dict get $w step]] [ns [dict get $w stop]] 0 [ns [dict get $w step]]"
     set measures [edge_measures $in $output $vdd [list 1 rise $first $t1 $t2 2 fall $second $t2 [dict get $w end]] \
         [list 0 $t1 1 $t2 2 [dict get $w end]] "$tag $i $j"]
-    lappend lines {*}[lrange $measures 0 end-1] \
-        {*}[refine_lines $w 2 "$tag $i $j" [dict get $w stop] [lrange $measures 0 end-1]] \
-        [lindex $measures end] {*}$keep "destroy all"
+    lappend lines {*}[measured_lines $w 2 "$tag $i $j" [dict get $w stop] $measures] {*}$keep "destroy all"
     return $lines
 }
 
@@ -492,9 +498,8 @@ proc char::dynamic_lines {corner cell group state point tag {fineness 1} {keep {
         lappend edges $n $inedge $edge $from $to
     }
     set measures [edge_measures $in $output $vdd $edges $reads "$tag $i $j"]
-    lappend lines {*}[lrange $measures 0 end-1] \
-        {*}[refine_lines $w [llength $outputs] "$tag $i $j" [expr {$end + 0.01}] [lrange $measures 0 end-1]] \
-        [lindex $measures end] {*}$keep "destroy all"
+    lappend lines {*}[measured_lines $w [llength $outputs] "$tag $i $j" [expr {$end + 0.01}] $measures] \
+        {*}$keep "destroy all"
     return $lines
 }
 
@@ -1136,6 +1141,17 @@ proc char::points_deck {cellname cell corner groupname netlist points fineness {
 # each the inputs held high, may be run beside the group's own, and
 # fineness divides every step.
 proc char::probe {corner cellname groupname slew load folder {others {}} {fineness 1}} {
+    set result {}
+    dict for {state entry} [probe_entries $corner $cellname $groupname $slew $load $folder $others $fineness] {
+        set names [lrange {d1 s1 d2 s2} 0 [expr {[dict exists $entry d2] ? 3 : 1}]]
+        dict set result $state [lmap name $names {expr {[dict get $entry $name] * 1e9}}]
+    }
+    return $result
+}
+
+# the same transients, per state every measurement of its R line as
+# parse_group_lines reads it
+proc char::probe_entries {corner cellname groupname slew load folder {others {}} {fineness 1}} {
     variable slews
     variable loads
     set where "$cellname $corner $groupname at $slew ns and $load pF"
@@ -1170,11 +1186,10 @@ proc char::probe {corner cellname groupname slew load folder {others {}} {finene
     } finally {
         lassign $saved slews loads
     }
-    set edges [edge_count $cell $group]
-    set parsed [parse_group_lines $output $where [llength $states] $edges]
+    set parsed [parse_group_lines $output $where [llength $states] [edge_count $cell $group]]
     set result {}
     foreach state $states entry $parsed {
-        dict set result $state [lmap name [lrange {d1 s1 d2 s2} 0 [expr {2 * $edges - 1}]] {expr {[dict get $entry $name] * 1e9}}]
+        dict set result $state $entry
     }
     return $result
 }

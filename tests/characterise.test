@@ -761,34 +761,23 @@ test transition-slow-slew {the typical fall_transition of apsis_fatg_1 A to CO a
     return ok
 } -result ok
 
-# the internal energy of a Manchester data arc at one point, ten times finer:
-# the table's own definition (group_tables on a grid of that one point, so
-# the slowest listed state is taken), in fJ
+# the internal energy of a Manchester data arc at one point: the probe's
+# transients read by the table's own definition (group_tables on a grid of
+# that one point, so the slowest listed state is taken), in fJ
 proc data_energy {corner cellname groupname slew load fineness folder} {
     set cell [char::cell [char::read_cells] $cellname]
-    set group [dict get $cell groups $groupname]
-    set netlist [file join $::root build extracted $cellname.spice]
+    set results {}
+    set k 0
+    dict for {state entry} [char::probe_entries $corner $cellname $groupname $slew $load $folder {} $fineness] {
+        dict set results "$k 0 0" $entry
+        incr k
+    }
     set saved [list $char::slews $char::loads]
     set char::slews [list $slew]
     set char::loads [list $load]
     try {
-        char::settle $cell
-        set lines [char::deck_header $cellname $cell $corner $netlist "$cellname $groupname $corner, energy" \
-            [char::driven_pins $cell $group]]
-        lappend lines "cload [dict get $group output] 0 1f" ".control" "set num_threads=1" "set rndseed=1"
-        set states [char::side_states $cell $group]
-        set results {}
-        for {set k 0} {$k < [llength $states]} {incr k} {
-            lappend lines {*}[char::group_lines $corner $cell $group [lindex $states $k] {0 0} $k $fineness]
-        }
-        lappend lines "echo DONE" ".endc" ".end"
-        set output [char::run_spice $folder [join $lines \n]\n]
-        set k 0
-        foreach entry [char::parse_group_lines $output "energy" [llength $states] [char::edge_count $cell $group]] {
-            dict set results "$k 0 0" $entry
-            incr k
-        }
-        set tables [char::group_tables $corner $group [dict create results $results slowest [lsort -integer [lmap key [dict keys $results] {lindex $key 0}]]] "energy" $cell]
+        set tables [char::group_tables $corner [dict get $cell groups $groupname] \
+            [dict create results $results slowest [lsort -integer [lmap key [dict keys $results] {lindex $key 0}]]] "energy" $cell]
     } finally {
         lassign $saved char::slews char::loads
     }
